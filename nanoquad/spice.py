@@ -1,0 +1,99 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+KITS = {"sky130": "sky130A/libs.tech/combined/sky130.lib.spice"}
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
+
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                   r"unable to open|undefined parameter|could not find a valid modelname|is not a valid .* line", re.I | re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+
+class SpiceError(RuntimeError):
+    """A simulation that failed or printed something that could not be read."""
+
+
+def model_library(kit, process):
+    if kit not in KITS:
+        raise SpiceError(f"unknown kit {kit!r}; this tool knows {', '.join(KITS)}")
+    if process not in PROCESSES:
+        raise SpiceError(f"unknown process corner {process!r}; one of {', '.join(PROCESSES)}")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set, so the kit's models cannot be found")
+    path = Path(root, KITS[kit])
+    if not path.is_file():
+        raise SpiceError(f"the {kit} model library is missing at {path}")
+    return f".lib {path} {process}"
+
+
+def run_folder(base, name):
+    folder = Path(base, name)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    return folder
+
+
+def run(deck, folder, name="deck", steps=None):
+    """Write the deck into its own folder, run ngspice in batch mode and return what it printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    if shutil.which("ngspice") is None:
+        raise SpiceError(f"{path}: ngspice is not installed")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, env=environment)
+    text = done.stdout + done.stderr
+    (folder / f"{name}.out").write_text(text)
+    found = ERROR.search(text)
+    if done.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+        raise SpiceError(f"{path}: ngspice failed ({reason})")
+    return text
+
+
+def values(text, names, deck="deck"):
+    """The figures printed as 'name = number'; a missing or unreadable one is an error that names the deck."""
+    found = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match and match.group(1).lower() in names:
+            try:
+                found[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise SpiceError(f"{deck}: cannot read {line.strip()!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SpiceError(f"{deck}: printed no value for {', '.join(missing)}")
+    return found
+
+
+def table(path, columns):
+    """A wrdata file as an array with the given number of columns; any unreadable line is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: the simulation wrote no data")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise SpiceError(f"{path}:{number}: cannot read {line.strip()[:60]!r}") from None
+        if len(row) != columns or not np.all(np.isfinite(row)):
+            raise SpiceError(f"{path}:{number}: expected {columns} finite numbers, found {line.strip()[:60]!r}")
+        rows.append(row)
+    if not rows:
+        raise SpiceError(f"{path}: the simulation wrote no data")
+    return np.array(rows)
