@@ -33,20 +33,20 @@ def model_library(kit, process):
     return f".lib {path} {process}"
 
 
-def run_folder(base, name):
-    folder = Path(base, name)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    return folder
+def start_lines():
+    """The start-up lines: those signoff prepared, when it runs us, with one thread always."""
+    lines = []
+    given = os.environ.get("SPICE_USERINIT_DIR")
+    if given and Path(given, ".spiceinit").is_file():
+        lines = [line for line in Path(given, ".spiceinit").read_text().splitlines() if "num_threads" not in line]
+    return lines + [line for line in SPICEINIT if line not in lines]
 
 
 def run(deck, folder, name="deck", steps=None):
     """Write the deck into its own folder, run ngspice in batch mode and return what it printed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(start_lines()) + "\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     if shutil.which("ngspice") is None:

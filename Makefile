@@ -1,0 +1,48 @@
+SHELL := bash
+PYTHON ?= python3
+VENV := .venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+SIZING := design/vco.sizing.toml
+TEMPLATES := $(wildcard cells/*.spice.j2)
+NETLISTS := $(TEMPLATES:.spice.j2=.spice)
+CELLS := gm_unit
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: run test setup netlists layout signoff pending clean
+
+# MAIN COMMANDS
+run: setup netlists layout signoff
+
+test: setup netlists
+	python3 -m pytest -q
+
+# SET-UP
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	mkdir -p $(HOME)/.xschem
+	touch $@
+
+# BUILD
+netlists: setup
+	python3 -m nanoquad.cli render --sizing $(SIZING)
+
+layout: setup $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py layout/primitives.py $(SIZING)
+	mkdir -p build/gds
+	python3 -m layout.$* --sizing $(SIZING) --out $@
+
+# SIGN-OFF
+signoff: netlists layout
+	signoff run signoff/vco.toml
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

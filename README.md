@@ -1,0 +1,35 @@
+# nanoquad-sizer
+
+nanoquad-sizer is a gm/ID and equation sizing tool for OTA-C circuits on the SKY130 low-threshold devices at 1.2 V. It is proved on a laid-out OTA-C quadrature VCO, a 40 MHz quadrature LO that also serves as the master tuning reference for gm-C filters, and then on a gm-C biquad slaved to the VCO's tuning current. The oscillator is the two-integrator loop of "10 MHz CMOS OTA-C voltage-controlled quadrature oscillator", moved to SKY130 and 40 MHz.
+
+The first cell built is gm_unit, the transconductor from which every gm of the loop is made: a multi-tanh doublet (two cross-connected nfet_01v8_lvt pairs of width ratio 7, built from identical 0.5 um fingers) and its two NMOS tails, with no load. Its sizes are in design/vco.sizing.toml, its netlist is rendered from cells/gm_unit.spice.j2, and its layout is drawn by layout/gm_unit.py with the project's own klayout.db primitives.
+
+## Commands
+
+On a fresh machine, from the repository's root:
+
+| command | what it does |
+|---|---|
+| `make run` | sets up a Python venv, renders the netlists, draws the layouts and runs `signoff run signoff/vco.toml` on the packaged default sizing |
+| `make test` | sets up the venv, renders the netlists and runs the tests |
+
+`.ci/run` does both on a clean tree and prints signoff/pending, the list of every row, cell, fault and view that is not met or not built yet.
+
+## Required tools
+
+- `signoff`, the machine's sign-off command. It is the project's sign-off, and only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on signoff/pending.
+- ngspice, Magic, Netgen and KLayout on the PATH, and the sky130A kit under `$PDK_ROOT`.
+- Python 3.11 with venv. The packages (numpy, scipy, pandas, matplotlib, jinja2, klayout, pytest) come from PyPI through the venv.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| nanoquad/ | the tool: rendering, ngspice runs and measurements |
+| design/ | sizing files |
+| cells/ | netlist templates and the netlists rendered from them |
+| layout/ | primitives and cell generators in klayout.db |
+| benches/ | sign-off benches and the sizing sweeps |
+| signoff/ | the sign-off configuration, the locked limits copy and the pending list |
+| tests/ | pytest; tests/cases holds inputs we write, tests/fixtures files from elsewhere, tests/faults planted patches |
+| doc/ | design notes and the design review table |
