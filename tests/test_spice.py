@@ -1,0 +1,60 @@
+import pytest
+
+from nanoquad import spice
+
+DIVIDER = """* divider
+v1 a 0 1.2
+r1 a b 1k
+r2 b 0 1k
+.control
+op
+print v(b)
+echo "half = $&v(b)"
+.endc
+.end
+"""
+
+
+def test_run_and_read_a_value(tmp_path):
+    text = spice.run(DIVIDER, tmp_path, "divider")
+    assert spice.values(text, ["half"], "divider")["half"] == pytest.approx(0.6)
+    assert "num_threads=1" in (tmp_path / ".spiceinit").read_text()
+
+
+def test_ngspice_error_names_the_deck(tmp_path):
+    deck = DIVIDER.replace("r2 b 0 1k", "x2 b 0 no_such_model")
+    with pytest.raises(spice.SpiceError, match=r"broken\.sp"):
+        spice.run(deck, tmp_path, "broken")
+
+
+def test_missing_and_garbled_values_fail():
+    with pytest.raises(spice.SpiceError, match="deck_a: printed no value for gain"):
+        spice.values("other = 1\n", ["gain"], "deck_a")
+    with pytest.raises(spice.SpiceError, match="deck_b: cannot read"):
+        spice.values("gain = 1.2.3\n", ["gain"], "deck_b")
+
+
+def test_table_refuses_garbled_lines(tmp_path):
+    path = tmp_path / "data.txt"
+    path.write_text(" 0.0 1.0\n 0.1 oops\n")
+    with pytest.raises(spice.SpiceError, match=r"data\.txt:2"):
+        spice.table(path, 2)
+    path.write_text(" 0.0 1.0 2.0\n")
+    with pytest.raises(spice.SpiceError, match="expected 2"):
+        spice.table(path, 2)
+    path.write_text(" 0.0 nan\n")
+    with pytest.raises(spice.SpiceError, match="finite"):
+        spice.table(path, 2)
+    with pytest.raises(spice.SpiceError, match="wrote no data"):
+        spice.table(tmp_path / "absent.txt", 2)
+    path.write_text("\n")
+    with pytest.raises(spice.SpiceError, match="wrote no data"):
+        spice.table(path, 2)
+
+
+def test_model_library_refuses_an_unknown_kit_or_corner():
+    with pytest.raises(spice.SpiceError, match="unknown kit 'nokit'"):
+        spice.model_library("nokit", "tt")
+    with pytest.raises(spice.SpiceError, match="unknown process corner"):
+        spice.model_library("sky130", "typical")
+    assert spice.model_library("sky130", "ss").endswith("sky130.lib.spice ss")
