@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was read against its requirements before design work, and a second set of cases came later from a reading of the plan and the specification. This table keeps each finding with its fix and the test or run that covers it. A test marked *present* exists in this repository and runs in CI. One marked *to be built* waits for the cell, bench or tool module that it needs, and its item is on signoff/pending.
+
+The gm_unit figures quoted below come from the sweeps in benches/sweeps (``gm_unit_sweep.py``) and from the gm_dc and gm_op benches of ``signoff run signoff/vco.toml``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, status
+   * - DR1
+     - At ss, -40 C, 1.08 V the input VGS and body effect leave a common-mode window of 80 mV at 40 MHz and 45 mV at a 90 MHz IABC max.
+     - high
+     - Tuning target 18 to 70 MHz at tt, input density capped at 1.5 uA/um at IABC max, tails and loads sized for saturation at IABC max, an isolated p-well if the window still falls below 50 mV. The tails' VDS target is 0.16 V, because the kit's vdsat of a wide nfet_01v8_lvt tail stays near 0.09 to 0.11 V at 125 C however wide it is drawn.
+     - gm_op bench: least vds - vdsat of every gm_unit device at both swing extremes, at the 40 MHz and IABC-max tail currents, at least 50 mV at the five corners, *present*. node_load, tune bench and crossings run, *to be built*.
+   * - DR2
+     - A ratio-4 doublet has 4 to 7% third-harmonic current at 300 mVpp and its describing-function gm is 10% low, which breaks THD and the frequency prediction.
+     - high
+     - The doublet ratio is chosen from simulated DC transfer curves. The sweep chose ratio 7 at 0.75 uA/um, and the tool will solve amplitude and frequency together from Gm(A) and N(A).
+     - gm_dc bench: HD3 at 160 mV peak at most 1% and Gm(0.16 V)/gm at least 0.97 at the five corners, *present*. Sine-drive transient against the describing function, acceptance test, osc thd_pct, *to be built*.
+   * - DR3
+     - A fixed IREF makes E follow the xhrpoly sheet resistance, a 2:1 spread, and the amplitude spread reaches 3:1.
+     - high
+     - IREF is a reference voltage over the same resistor type, so E is a ratio. loss_trim and k3, k4 hold the net excess in a 2:1 window, and the switch current follows IABC.
+     - The tool's E and amplitude at every corner, osc at ss_cold_low and ff_hot_low, *to be built*.
+   * - DR4
+     - The doublet's lowered gm leaves a unit gain near 44 and a loss angle of 1.3 degrees, and whole-unit trimming moves the error by 4 degrees a step.
+     - medium
+     - loss_trim cancels about 70% of node A's loss in fine steps, and the excess phase has its own budget line.
+     - osc phase_error_deg, the Monte Carlo row, the integrator .ac rows, *to be built*.
+   * - DR5
+     - The faults step repeated the osc search, push ran at every corner and the pnoise length was unset, so CI came to 66 to 70 minutes on two cores.
+     - high
+     - Command benches start from the tool's IABC, push runs at tt only, the pnoise record is fixed by its resolution bandwidth, the tool faults use the fast acceptance test, and ``.ci/run`` prints each step's wall time.
+     - ``.ci/run`` step times, *present* for the gm_unit steps.
+   * - DR6
+     - With gm3 and gm4 swapped the loop dies, the search finds no frequency and the run is void, or settling passes against a near-zero final amplitude.
+     - high
+     - A dead loop is a measured result: amplitudes as measured, settle_us as the record length, search measures in may_fail.
+     - Unit test on a decaying sine and the signoff faults check, *to be built*.
+   * - DR7
+     - If the search stops short, THD and supply current are judged away from 40 MHz.
+     - medium
+     - The own row f_osc_mhz from 39.6 to 40.4, and a search that does not converge fails the bench.
+     - A copy with IABC 10% off, *to be built*.
+   * - DR8
+     - A mirror diode at 0.55 V against tails at 0.12 V gives 8 to 12% less current, and ratioed devices of other widths straddle model bins.
+     - medium
+     - The reference drain is held at the tails' VDS, every device is read at its own bias, ratioed devices are identical 0.5 um fingers, and the tables are swept at that width.
+     - The gm_unit benches bias the tails from one tail finger whose drain is servoed to the tails' target, *present*. The .op of the bias cell and the table check at two widths, *to be built*.
+   * - DR9
+     - G was fixed by IREF while gm3 - gm4 scales with IABC, so amplitude and loss angle moved over the tuning range unseen.
+     - medium
+     - The switch current is mirrored from IABC, and own tune rows cover both amplitudes and the phase error at both ends.
+     - tune bench at the five corners, *to be built*.
+   * - DR10
+     - The sizing subtracted an extracted wiring figure that a build from source cannot have yet.
+     - low
+     - The wiring figure is a sizing input that names its extraction, and CI fails when the fresh extraction differs by more than 15%.
+     - CI comparison for IP, IN, QP and QN, *to be built*.
+   * - DR11
+     - A quarter-width switch planted in the template leaves the drawn switch full width.
+     - medium
+     - Size faults are planted in design/vco.sizing.toml, which the renderer and the layout generator both read.
+     - The layout generator reads its finger counts from the sizing file and a test changes one, *present*. The fault entries, *to be built*.
+   * - DR12
+     - One common-mode amplifier in every OTA gave four loops fighting over node B.
+     - low
+     - gm_unit carries no load. Each node has exactly one node_load.
+     - gm_unit has no load device, *present*. The current budget against osc idd_ua, *to be built*.
+   * - DR13
+     - A lock folder without a pending file might count as a locked, empty list.
+     - no fault
+     - None needed. The lock holds no pending file and the project keeps its own.
+     - ``signoff run`` ends OPEN with the project's rows accepted, *present*.
+   * - DR14
+     - A -5% pushing step at the 1.08 V corners leaves the supply range.
+     - low
+     - Pushing is measured at 1.14 V and 1.26 V at tt only.
+     - push bench, *to be built*.
+   * - DR15
+     - Doubling C2 moves the quadrature error by sqrt 2 to 2 from about 1 degree and raises the I amplitude by sqrt 2.
+     - expected miss
+     - None, because raising the nominal error to catch the fault would weaken the design.
+     - The C2-doubled fault entries, one expected to be a listed miss, *to be built*.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, status
+   * - R2.1
+     - The quad Monte Carlo row reads only the phase of a short transient, so a sample whose mismatch has pushed the net excess below zero still passes while its kick decays.
+     - high
+     - The net-excess budget gets a mismatch line. quad runs past settling, and own 40-sample rows hold both amplitudes, so a sample that does not sustain oscillation fails.
+     - build:row:quad_sustained, *to be built*.
+   * - R2.2
+     - The VCO has no port that passes its tuning current to a slaved filter, so the biquad would have nothing to mirror.
+     - medium
+     - A port that delivers a mirrored copy of IABC, with its ratio, compliance and EN-low state defined with the bias cell and loaded in every VCO bench.
+     - build:port:tune_copy, *to be built*.
+   * - R2.3
+     - The quadrature error was defined as Q's phase against I's less 90 degrees. The correct circuit, with Q lagging, then reads -180 degrees and a circuit with Q crossed reads 0 and passes.
+     - high
+     - The error is I's phase against Q's, less 90 degrees, wrapped to +/-180 degrees, in ``nanoquad.measure``.
+     - tests/test_measure.py holds a Q-lagging pair at 0, offsets of both signs and a Q-leading pair near 180, *present*. The osc bench, *to be built*.
+   * - R2.4
+     - A signed pushing slope of -30 MHz/V passes a row that has only a maximum.
+     - medium
+     - Pushing is the magnitude of the slope, in ``nanoquad.measure``.
+     - tests/test_measure.py holds rising and falling frequencies just past 4 MHz/V, *present*. The push bench, *to be built*.
