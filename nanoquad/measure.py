@@ -1,0 +1,262 @@
+import math
+import numbers
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from .spice import SpiceError
+
+BALANCE_SPAN = 0.02  # V either side of balance
+BALANCE_DEGREE = 5
+BALANCE_POINTS = 11
+DRIVE_POINTS = 20
+THETA_POINTS = 4096
+PERIOD_POINTS = 256
+LEAST_PERIODS = 3
+HIGHEST_HARMONIC = 9
+
+
+class MeasureError(SpiceError):
+    """A figure that cannot be taken from the data it was given."""
+
+
+# INPUT CHECKS
+
+def _samples(names, *arrays):
+    checked = []
+    for name, array in zip(names, arrays):
+        try:
+            array = np.asarray(array, dtype=float)
+        except (TypeError, ValueError):
+            raise MeasureError(f"{name} is not numeric") from None
+        if array.ndim != 1 or array.size == 0:
+            raise MeasureError(f"{name} must be a non-empty list of samples")
+        if not np.all(np.isfinite(array)):
+            raise MeasureError(f"{name} holds NaN or infinite samples")
+        checked.append(array)
+    if len({array.size for array in checked}) != 1:
+        sizes = ", ".join(f"{name} {array.size}" for name, array in zip(names, checked))
+        raise MeasureError(f"sample counts differ ({sizes})")
+    return checked
+
+
+def _ascending(name, values):
+    steps = np.diff(values)
+    if not np.all(steps > 0):
+        where = int(np.argmin(steps > 0))
+        raise MeasureError(f"{name} is not strictly ascending (sample {where + 1} to {where + 2}: "
+                           f"{values[where]:.6g} then {values[where + 1]:.6g})")
+
+
+def _curve(voltage, current):
+    voltage, current = _samples(("input voltage", "output current"), voltage, current)
+    _ascending("input voltage", voltage)
+    return voltage, current
+
+
+# DC TRANSFER
+
+def balance_gm(voltage, current, span=BALANCE_SPAN):
+    """Slope of i(v) at v = 0, from a polynomial fitted over the samples within +/-span."""
+    voltage, current = _curve(voltage, current)
+    near = np.abs(voltage) <= span
+    below, above = np.count_nonzero(near & (voltage < 0)), np.count_nonzero(near & (voltage > 0))
+    if np.count_nonzero(near) < BALANCE_POINTS or below < 3 or above < 3:
+        raise MeasureError(f"the curve has {np.count_nonzero(near)} samples within +/-{span * 1e3:g} mV of balance "
+                           f"({below} below, {above} above); the fit needs {BALANCE_POINTS}, at least 3 each side")
+    fit = np.polynomial.Polynomial.fit(voltage[near], current[near], BALANCE_DEGREE)
+    return float(fit.deriv()(0.0))
+
+
+def drive_harmonics(voltage, current, amplitude, orders=(1, 3)):
+    """Sine coefficients b_n of i(A sin theta), with the curve interpolated by a cubic spline."""
+    voltage, current = _curve(voltage, current)
+    if not math.isfinite(amplitude) or amplitude <= 0:
+        raise MeasureError(f"drive amplitude must be positive, not {amplitude!r}")
+    if voltage[0] > -amplitude or voltage[-1] < amplitude:
+        raise MeasureError(f"the curve spans {voltage[0]:.6g} to {voltage[-1]:.6g} V, "
+                           f"short of the +/-{amplitude:.6g} V drive")
+    inside = np.count_nonzero(np.abs(voltage) <= amplitude)
+    if inside < DRIVE_POINTS:
+        raise MeasureError(f"only {inside} samples lie within the +/-{amplitude:.6g} V drive; "
+                           f"at least {DRIVE_POINTS} are needed")
+
+    theta = 2 * np.pi * np.arange(THETA_POINTS) / THETA_POINTS
+    response = CubicSpline(voltage, current)(amplitude * np.sin(theta))
+    return {order: float(2 / THETA_POINTS * np.sum(response * np.sin(order * theta))) for order in orders}
+
+
+def describing_gm(voltage, current, amplitude):
+    """Fundamental output current over the peak of a sine drive."""
+    return drive_harmonics(voltage, current, amplitude, (1,))[1] / amplitude
+
+
+def hd3(voltage, current, amplitude):
+    """Third over first harmonic of the output current under a sine drive."""
+    harmonics = drive_harmonics(voltage, current, amplitude, (1, 3))
+    if harmonics[1] == 0:
+        raise MeasureError(f"the curve gives no fundamental at a {amplitude:.6g} V drive")
+    return abs(harmonics[3]) / abs(harmonics[1])
+
+
+# OPERATING-POINT LISTING
+
+def read_listing(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no operating-point listing")
+    try:
+        return path.read_text()
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path}: the listing is not text") from None
+
+
+def show_listing(text, source="listing"):
+    """Devices of an ngspice 'show' listing as (name, {row: words}) in listing order."""
+    devices = []
+    block = None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            block = None
+            continue
+        if words[0] == "device":
+            if len(words) < 2:
+                raise MeasureError(f"{source}:{number}: a device row with no devices")
+            block = [(name, {}) for name in words[1:]]
+            devices.extend(block)
+            continue
+        if block is None:
+            continue  # model titles between blocks
+        if len(words) != len(block) + 1:
+            raise MeasureError(f"{source}:{number}: row {words[0]!r} has {len(words) - 1} values "
+                               f"for {len(block)} devices")
+        for (name, rows), word in zip(block, words[1:]):
+            rows[words[0]] = word
+    if not devices:
+        raise MeasureError(f"{source}: no device listing found")
+    return devices
+
+
+def _row_value(source, name, rows, row):
+    if row not in rows:
+        raise MeasureError(f"{source}: no {row} row for {name}")
+    try:
+        value = float(rows[row])
+    except ValueError:
+        raise MeasureError(f"{source}: cannot read {row} {rows[row]!r} of {name}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{source}: {row} of {name} is {rows[row]}")
+    return value
+
+
+def headroom(text, prefix, source="listing"):
+    """Least |vds| - |vdsat| over the devices whose names start with the prefix, and that device."""
+    least = None
+    for name, rows in show_listing(text, source):
+        margin = abs(_row_value(source, name, rows, "vds")) - abs(_row_value(source, name, rows, "vdsat"))
+        if name.startswith(prefix) and (least is None or margin < least[0]):
+            least = (margin, name)
+    if least is None:
+        raise MeasureError(f"{source}: no device under {prefix!r}")
+    return least
+
+
+# PERIODIC WAVEFORMS
+
+def _swing(signal, name):
+    low, high = float(np.min(signal)), float(np.max(signal))
+    if high - low <= 1e-9 * max(abs(high), abs(low), 1e-30):
+        raise MeasureError(f"{name} is flat at {high:.6g}")
+    return low, high
+
+
+def _rising_crossings(time, signal, name):
+    low, high = _swing(signal, name)
+
+    # Crossings are taken through the middle of the swing, so a common-mode level does no harm.
+    level = signal - (high + low) / 2
+    rising = np.flatnonzero((level[:-1] < 0) & (level[1:] >= 0))
+    fraction = -level[rising] / (level[rising + 1] - level[rising])
+    return time[rising] + fraction * (time[rising + 1] - time[rising])
+
+
+def _whole_periods(time, signal, name, least):
+    crossings = _rising_crossings(time, signal, name)
+    count = crossings.size - 1
+    if count < least:
+        raise MeasureError(f"{name} holds {max(count, 0)} whole periods; at least {least} are needed")
+    return crossings[0], (crossings[-1] - crossings[0]) / count, count
+
+
+def _coherent_spectra(time, signals, start, period, count, points=PERIOD_POINTS):
+    grid = start + period * np.arange(count * points) / points
+    return [np.fft.rfft(CubicSpline(time, signal)(grid)) for signal in signals]
+
+
+def _fundamental(spectrum, count, signal, name):
+    low, high = _swing(signal, name)
+    amplitude = 2 * abs(spectrum[count]) / (count * PERIOD_POINTS)
+    if amplitude < 1e-3 * (high - low) / 2:
+        raise MeasureError(f"{name} has no component at the fundamental ({amplitude:.3g} against a "
+                           f"{high - low:.3g} swing)")
+    return spectrum[count]
+
+
+def quadrature_error(time, in_phase, quadrature, least=LEAST_PERIODS):
+    """Phase of I against Q less 90 degrees, wrapped to +/-180; zero when Q lags I by exactly 90."""
+    time, in_phase, quadrature = _samples(("time", "I", "Q"), time, in_phase, quadrature)
+    _ascending("time", time)
+    start, period, count = _whole_periods(time, in_phase, "I", least)
+
+    spectrum_i, spectrum_q = _coherent_spectra(time, (in_phase, quadrature), start, period, count)
+    fundamental_i = _fundamental(spectrum_i, count, in_phase, "I")
+    fundamental_q = _fundamental(spectrum_q, count, quadrature, "Q")
+
+    error = math.degrees(np.angle(fundamental_i) - np.angle(fundamental_q)) - 90
+    return (error + 180) % 360 - 180
+
+
+def thd(time, signal, frequency=None, least=1):
+    """Harmonics 2 to 9 over the fundamental, from a coherent FFT over whole periods.
+
+    With a frequency, the last whole periods of the record are used; without, the periods
+    between the signal's own first and last rising crossings.
+    """
+    time, signal = _samples(("time", "signal"), time, signal)
+    _ascending("time", time)
+    if frequency is None:
+        start, period, count = _whole_periods(time, signal, "signal", least)
+    else:
+        if not isinstance(frequency, numbers.Real) or not math.isfinite(frequency) or frequency <= 0:
+            raise MeasureError(f"frequency must be a positive number, not {frequency!r}")
+        period = 1 / frequency
+        count = int(math.floor((time[-1] - time[0]) / period * (1 + 1e-9)))
+        if count < least:
+            raise MeasureError(f"the record holds {count} whole periods of {frequency:.6g} Hz; "
+                               f"at least {least} are needed")
+        start = max(time[-1] - count * period, time[0])
+
+    spectrum = _coherent_spectra(time, (signal,), start, period, count)[0]
+    fundamental = abs(_fundamental(spectrum, count, signal, "signal"))
+    harmonics = np.abs(spectrum[count * np.arange(2, HIGHEST_HARMONIC + 1)])
+    return float(np.sqrt(np.sum(harmonics ** 2)) / fundamental)
+
+
+# SUPPLY PUSHING
+
+def supply_pushing(first_supply, first_frequency, second_supply, second_frequency):
+    """Magnitude of the frequency slope between two supply points, in MHz/V (frequencies in Hz)."""
+    values = (first_supply, first_frequency, second_supply, second_frequency)
+    try:
+        first_supply, first_frequency, second_supply, second_frequency = map(float, values)
+    except (TypeError, ValueError):
+        raise MeasureError(f"supply pushing needs numbers, not {values!r}") from None
+    if not all(map(math.isfinite, (first_supply, first_frequency, second_supply, second_frequency))):
+        raise MeasureError(f"supply pushing needs finite supplies and frequencies, not {values!r}")
+    if first_frequency <= 0 or second_frequency <= 0:
+        raise MeasureError(f"frequencies must be positive, not {first_frequency!r} and {second_frequency!r}")
+    if first_supply == second_supply:
+        raise MeasureError(f"both supply points are {first_supply!r} V, so no slope can be taken")
+    return abs(second_frequency - first_frequency) / abs(second_supply - first_supply) / 1e6
