@@ -1,0 +1,345 @@
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+
+from nanoquad.render import SizingError
+
+from . import primitives
+
+SIZING_KEYS = {
+    "device": str, "finger_w_um": float, "input_l_um": float, "ratio": int, "small_fingers": int,
+    "tail_device": str, "tail_l_um": float, "tail_fingers": int,
+}
+PORTS = ("INP", "INN", "OUTP", "OUTN", "VBN", "VSS")
+
+# Every finger as (drain, gate, source)
+DEVICES = {
+    "xa1": ("OUTN", "INP", "s1"), "xb1": ("OUTP", "INN", "s1"),
+    "xa2": ("OUTN", "INP", "s2"), "xb2": ("OUTP", "INN", "s2"),
+    "xt1": ("s1", "VBN", "VSS"), "xt2": ("s2", "VBN", "VSS"),
+}
+
+# Routing, nm
+TRACK = 300           # met2 track width
+TRACK_PITCH = 600
+MARGIN = 500          # diffusion or gate pad edge to the nearest track centre
+STRAP = 400           # met3 strap width
+STRAPS = {"VBN": 0, "OUTP": -800, "OUTN": 800, "s1": -1600, "s2": 1600}
+JUMPER = 2400         # met3 from a source track to its tail track, either side of the centre
+LINK = 700            # met1 joining the two tracks of an input, beyond the outermost gate
+TAIL_PITCH = 820      # leaves 150 nm of met1 between a VSS strap and a gate stub
+SEGMENT_SPACE = 200   # between the s1 and s2 pieces of a source track
+CLEARANCE = 340       # content to the inner edge of the guard ring
+VIA_REACH = primitives.VIA // 2 + 85
+VIA2_REACH = primitives.VIA2 // 2 + 200
+
+
+def read_sizing(path):
+    """The [gm_unit] values that the layout draws, checked for presence and type."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: no such sizing file")
+    try:
+        sizing = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: not valid TOML ({error})") from None
+    unit = sizing.get("gm_unit")
+    if not isinstance(unit, dict):
+        raise SizingError(f"{path}: missing table [gm_unit]")
+    values = {}
+    for key, kind in SIZING_KEYS.items():
+        if key not in unit:
+            raise SizingError(f"{path}: [gm_unit] is missing {key}")
+        value = unit[key]
+        if kind is float and isinstance(value, int) and not isinstance(value, bool):
+            value = float(value)
+        if not isinstance(value, kind) or isinstance(value, bool):
+            raise SizingError(f"{path}: [gm_unit] {key} must be {kind.__name__}, found {value!r}")
+        values[key] = value
+    for key in ("ratio", "small_fingers", "tail_fingers"):
+        if values[key] < 1:
+            raise SizingError(f"{path}: [gm_unit] {key} must be at least 1, found {values[key]}")
+    for key in ("device", "tail_device"):
+        if values[key] not in primitives.FLAVORS:
+            raise SizingError(f"{path}: [gm_unit] {key} {values[key]!r} has no layout "
+                              f"(drawn: {', '.join(primitives.FLAVORS)})")
+    return values
+
+
+# ROWS
+
+def chain_length(devices, start, net):
+    """How many fingers from start follow on from a strip on net, each sharing a strip with the last."""
+    count = 0
+    for name in devices[start:]:
+        drain, _, source = DEVICES[name]
+        if net == drain:
+            net = source
+        elif net == source:
+            net = drain
+        else:
+            break
+        count += 1
+    return count
+
+
+def chain(devices):
+    """Split a finger order into diffusions: [(strip nets, gate nets)], breaking only where no strip can be shared."""
+    groups = []
+    start = 0
+    while start < len(devices):
+        drain, _, source = DEVICES[devices[start]]
+        net = max((drain, source), key=lambda side: chain_length(devices, start, side))
+        strips, gates = [net], []
+        for name in devices[start:start + chain_length(devices, start, net)]:
+            drain, gate, source = DEVICES[name]
+            strips.append(source if strips[-1] == drain else drain)
+            gates.append(gate)
+        groups.append((strips, gates))
+        start += len(gates)
+    return groups
+
+
+def dummy(layout, name, device, width, length, pitch=0):
+    return primitives.mos_row(layout, name, device, width, length, ["VSS", "VSS"], ["VSS"], pitch)
+
+
+def row(layout, name, device, width, length, orders, pitch=0):
+    """Diffusions for each finger order, side by side, with a shorted dummy at either end."""
+    parts = [dummy(layout, f"{name}_dummy_left", device, width, length, pitch)]
+    for number, devices in enumerate(orders):
+        for part, (strips, gates) in enumerate(chain(devices)):
+            parts.append(primitives.mos_row(layout, f"{name}_{number}_{part}", device, width, length,
+                                            strips, gates, pitch))
+    parts.append(dummy(layout, f"{name}_dummy_right", device, width, length, pitch))
+    return primitives.abut(layout, name, parts)
+
+
+def input_row(layout, name, sizing, small, big):
+    orders = [["xb1"] * small + ["xa1"] * big, ["xb2"] * big + ["xa2"] * small]
+    return row(layout, name, sizing["device"], sizing["finger_w_um"], sizing["input_l_um"],
+               [order for order in orders if order])
+
+
+def tail_row(layout, name, sizing, first):
+    other = "xt2" if first == "xt1" else "xt1"
+    order = [first if index % 4 in (0, 3) else other for index in range(sizing["tail_fingers"])]
+    return row(layout, name, sizing["tail_device"], sizing["finger_w_um"], sizing["tail_l_um"], [order], TAIL_PITCH)
+
+
+def place(top, mos, fix, edge, target):
+    """Place a row turned by fix, centred on x = 0, with the y of edge(placed row) moved to target."""
+    turned = mos.placed(db.Trans(fix))
+    extent = turned.extent
+    trans = db.Trans(-(extent.left + extent.right) // 2, target - edge(turned)) * db.Trans(fix)
+    top.insert(db.CellInstArray(mos.cell.cell_index(), trans))
+    return mos.placed(trans)
+
+
+def ends(mos):
+    """Strips and gates of the two dummies, which hold the outermost diffusions, left one first."""
+    dummies = sorted([mos.diffusions[0], mos.diffusions[-1]], key=lambda box: box.left)
+    return [([pad for pad in mos.strips if box.contains(pad.metal.center())],
+             [pad for pad in mos.gates if box.contains(db.Point(pad.x, box.center().y))]) for box in dummies]
+
+
+def real(pads, mos):
+    """The pads over the diffusions between the two dummies."""
+    inner = mos.diffusions[1:-1]
+    return [pad for pad in pads if any(box.left <= pad.x <= box.right for box in inner)]
+
+
+# WIRES
+
+def track(cell, y, left, right):
+    return primitives.rect(cell, "met2", left, y - TRACK // 2, right, y + TRACK // 2)
+
+
+def wire(cell, x, low, high):
+    """A vertical met1 of pad width from low to high."""
+    half = primitives.STRIP_METAL // 2
+    primitives.rect(cell, "met1", x - half, low, x + half, high)
+
+
+def stub(cell, pad, y):
+    """met1 from a pad to the track at y, with a via1 on the track."""
+    wire(cell, pad.x, min(pad.metal.bottom, y - VIA_REACH), max(pad.metal.top, y + VIA_REACH))
+    primitives.square(cell, "via", pad.x, y, primitives.VIA)
+
+
+def link(cell, x, low, high):
+    """met1 joining the tracks at low and high."""
+    wire(cell, x, low - VIA_REACH, high + VIA_REACH)
+    for y in (low, high):
+        primitives.square(cell, "via", x, y, primitives.VIA)
+
+
+def strap(cell, x, crossings):
+    """met3 at x over the tracks at crossings, with a via2 on each."""
+    primitives.rect(cell, "met3", x - STRAP // 2, min(crossings) - VIA2_REACH,
+                    x + STRAP // 2, max(crossings) + VIA2_REACH)
+    for y in crossings:
+        primitives.square(cell, "via2", x, y, primitives.VIA2)
+
+
+def drains_and_sources(cell, mos, tail, ys, nets):
+    """One channel of tracks between an input row and a tail row, ys and nets from the input row outward."""
+    tracks = dict(zip(nets, ys))
+    strips = real(mos.strips, mos)
+    tails = [pad for pad in real(tail.strips, tail) if pad.net != "VSS"]
+    for pad in strips:
+        stub(cell, pad, tracks["s_row" if pad.net in ("s1", "s2") else pad.net])
+    for pad in tails:
+        stub(cell, pad, tracks[pad.net])
+
+    xs = [pad.x for pad in strips + tails] + [-JUMPER, JUMPER]
+    left, right = min(xs) - VIA2_REACH, max(xs) + VIA2_REACH
+    for net in ("OUTP", "OUTN", "s1", "s2"):
+        track(cell, tracks[net], left, right)
+
+    # The row's sources share one track, s1 on one side of the centre and s2 on the other
+    segments = []
+    for net in ("s1", "s2"):
+        xs = [pad.x for pad in strips if pad.net == net]
+        if not xs:
+            continue
+        jump = -JUMPER if sum(xs) < 0 else JUMPER
+        segment = db.Box(min(min(xs) - VIA_REACH, jump - VIA2_REACH), 0,
+                         max(max(xs) + VIA_REACH, jump + VIA2_REACH), 1)
+        if any(segment.overlaps(other.enlarged(SEGMENT_SPACE, 0)) for other in segments):
+            raise ValueError("the s1 and s2 sources of an input row do not sit either side of its centre")
+        segments.append(segment)
+        track(cell, tracks["s_row"], segment.left, segment.right)
+        strap(cell, jump, [tracks["s_row"], tracks[net]])
+    return tracks
+
+
+def tie_dummies(cell, mos, ring):
+    """li1 from the dummies' strips and gate to the guard ring's li1."""
+    overlap = (ring.outer.right - ring.inner.right) // 2
+    for (strips, gates), side in zip(ends(mos), ("left", "right")):
+        band = gates[0].li
+        for pad in strips:
+            primitives.draw(cell, "li1", pad.li + db.Box(pad.li.left, band.bottom, pad.li.right, band.top))
+        reach = [pad.li for pad in strips] + [band]
+        if side == "left":
+            left, right = ring.inner.left - overlap, max(box.right for box in reach)
+        else:
+            left, right = min(box.left for box in reach), ring.inner.right + overlap
+        primitives.rect(cell, "li1", left, band.bottom, right, band.top)
+
+
+# CELL
+
+def build(sizing):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("gm_unit")
+
+    # Each input row holds half of every device, and row two is row one turned by 180 degrees
+    small = sizing["small_fingers"]
+    big = sizing["ratio"] * small
+    first = ((small + 1) // 2, (big + 1) // 2)
+    second = (small - first[0], big - first[1])
+    upper = input_row(layout, "gm_unit_input_a", sizing, *first)
+    lower = upper if second == first else input_row(layout, "gm_unit_input_b", sizing, *second)
+    tail_upper = tail_row(layout, "gm_unit_tail_a", sizing, "xt1")
+    tail_lower = tail_row(layout, "gm_unit_tail_b", sizing, "xt2")
+
+    # PLACEMENT, TOP DOWN FROM INPUT ROW ONE
+    one = place(top, upper, db.Trans.R0, lambda mos: mos.extent.bottom, 0)
+    upper_tracks = [one.extent.top + MARGIN + index * TRACK_PITCH for index in range(5)]
+    tail_one = place(top, tail_upper, db.Trans.M0, lambda mos: mos.extent.bottom, upper_tracks[-1] + MARGIN)
+    gate_tracks = [min(pad.metal.bottom for pad in one.gates) - MARGIN - index * TRACK_PITCH for index in range(4)]
+    two = place(top, lower, db.Trans.R180, lambda mos: max(pad.metal.top for pad in mos.gates),
+                gate_tracks[-1] - MARGIN)
+    lower_tracks = [two.extent.bottom - MARGIN - index * TRACK_PITCH for index in range(5)]
+    tail_two = place(top, tail_lower, db.Trans.R0, lambda mos: mos.extent.top, lower_tracks[-1] - MARGIN)
+
+    # DRAINS AND SOURCES
+    # The outputs swap tracks between the two channels to see the same wiring
+    above = drains_and_sources(top, one, tail_one, upper_tracks, ["OUTP", "OUTN", "s_row", "s1", "s2"])
+    below = drains_and_sources(top, two, tail_two, lower_tracks, ["OUTN", "OUTP", "s_row", "s2", "s1"])
+    for net in ("OUTP", "OUTN", "s1", "s2"):
+        strap(top, STRAPS[net], [above[net], below[net]])
+
+    # INPUT GATES
+    # Each input has one track beside its row and one beyond the other input's track
+    gate_nets = {("one", "INP"): 0, ("one", "INN"): 1, ("two", "INP"): 2, ("two", "INN"): 3}
+    gates = {"one": real(one.gates, one), "two": real(two.gates, two)}
+    for name, pads in gates.items():
+        for pad in pads:
+            stub(top, pad, gate_tracks[gate_nets[(name, pad.net)]])
+    xs = [pad.x for pads in gates.values() for pad in pads]
+    inp_x, inn_x = min(xs) - LINK, max(xs) + LINK
+    for y in gate_tracks:
+        track(top, y, inp_x - VIA2_REACH, inn_x + VIA2_REACH)
+    link(top, inp_x, gate_tracks[2], gate_tracks[0])
+    link(top, inn_x, gate_tracks[3], gate_tracks[1])
+
+    # TAIL GATES
+    bias = []
+    for tail in (tail_one, tail_two):
+        pads = real(tail.gates, tail)
+        y = pads[0].y
+        for pad in pads:
+            primitives.square(top, "via", pad.x, y, primitives.VIA)
+        xs = [pad.x for pad in pads] + [STRAPS["VBN"]]
+        track(top, y, min(xs) - VIA2_REACH, max(xs) + VIA2_REACH)
+        bias.append(y)
+    strap(top, STRAPS["VBN"], bias)
+
+    # GUARD RING AND VSS
+    middle = (gate_tracks[0] + gate_tracks[-1]) // 2
+    inner = top.bbox().enlarged(CLEARANCE, CLEARANCE)
+    ring = primitives.guard_ring(layout, "gm_unit_ring", inner, "p")
+    top.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
+    width = ring.outer.right - ring.inner.right
+    for tail in (tail_one, tail_two):
+        for pad in real(tail.strips, tail):
+            if pad.net != "VSS":
+                continue
+            edge = ring.inner.top + width // 2 if pad.y > middle else ring.inner.bottom - width // 2
+            wire(top, pad.x, min(pad.metal.bottom, edge), max(pad.metal.top, edge))
+    for mos in (one, two, tail_one, tail_two):
+        tie_dummies(top, mos, ring)
+
+    # PORT LABELS
+    primitives.label(top, "met2", "INP", db.Point(inp_x, gate_tracks[0]))
+    primitives.label(top, "met2", "INN", db.Point(inn_x, gate_tracks[1]))
+    for net in ("OUTP", "OUTN", "VBN"):
+        primitives.label(top, "met3", net, db.Point(STRAPS[net], middle))
+    primitives.label(top, "met1", "VSS", db.Point(ring.outer.left + width // 2, ring.outer.center().y))
+
+    top.transform(db.Trans(-ring.outer.left, -ring.outer.bottom))
+    return layout
+
+
+def write(sizing_path, out):
+    layout = build(read_sizing(sizing_path))
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    return layout.top_cell().dbbox()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m layout.gm_unit",
+                                     description="Draw the gm_unit layout from the sizing file.")
+    parser.add_argument("--sizing", default="design/vco.sizing.toml")
+    parser.add_argument("--out", default="build/gds/gm_unit.gds")
+    arguments = parser.parse_args(argv)
+    try:
+        box = write(arguments.sizing, arguments.out)
+    except (SizingError, ValueError) as error:
+        print(f"gm_unit: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {arguments.out} ({box.width():.2f} x {box.height():.2f} um)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,67 @@
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from layout import gm_unit
+from nanoquad.render import SizingError
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZING = ROOT / "design/vco.sizing.toml"
+METALS = {67: "li1", 68: "met1", 69: "met2", 70: "met3"}
+
+
+def sizing_with(tmp_path, pattern, replacement):
+    text, count = re.subn(pattern, replacement, SIZING.read_text(), count=1, flags=re.M)
+    assert count == 1
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    return path
+
+
+def input_gates(path):
+    """Gate fingers of the input length, the dummies included."""
+    sizing = gm_unit.read_sizing(path)
+    layout = gm_unit.build(sizing)
+    top = layout.top_cell()
+    poly = db.Region(top.begin_shapes_rec(layout.layer(66, 20)))
+    diff = db.Region(top.begin_shapes_rec(layout.layer(65, 20)))
+    length = round(sizing["input_l_um"] * 1000)
+    return sum(1 for gate in (poly & diff).each() if gate.bbox().width() == length)
+
+
+def test_committed_sizing_gives_labelled_ports(tmp_path):
+    out = tmp_path / "gm_unit.gds"
+    assert gm_unit.main(["--sizing", str(SIZING), "--out", str(out)]) == 0
+
+    layout = db.Layout()
+    layout.read(str(out))
+    top = layout.top_cell()
+    assert top.name == "gm_unit"
+    found = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.layer not in METALS or info.datatype != 5:
+            continue
+        metal = db.Region(top.begin_shapes_rec(layout.layer(info.layer, 20)))
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            text = shape.text
+            spot = db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
+            assert metal.interacting(spot).count(), text.string
+            found[text.string] = found.get(text.string, 0) + 1
+    assert found == {port: 1 for port in gm_unit.PORTS}
+
+
+def test_small_fingers_sets_input_fingers(tmp_path):
+    ratio = gm_unit.read_sizing(SIZING)["ratio"]
+    twice = sizing_with(tmp_path, r"^small_fingers = \d+", "small_fingers = 4")
+    assert input_gates(twice) - input_gates(SIZING) == 2 * (1 + ratio) * (4 - 2)
+
+
+def test_missing_key_is_named(tmp_path, capsys):
+    path = sizing_with(tmp_path, r"^tail_l_um = .*$", "")
+    with pytest.raises(SizingError, match=r"\[gm_unit\] is missing tail_l_um"):
+        gm_unit.read_sizing(path)
+    assert gm_unit.main(["--sizing", str(path), "--out", str(tmp_path / "gm_unit.gds")]) == 1
+    assert "missing tail_l_um" in capsys.readouterr().err
