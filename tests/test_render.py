@@ -48,7 +48,7 @@ def test_missing_key_names_it(tmp_path):
 
 
 def test_garbled_toml_fails(tmp_path):
-    path = write(tmp_path, SIZING.read_text().replace("ratio = 7", "ratio = = 7"))
+    path = write(tmp_path, SIZING.read_text().replace("ratio = ", "ratio = = ", 1))
     with pytest.raises(render.SizingError, match="not valid TOML"):
         render.load(path)
 
@@ -84,7 +84,7 @@ def test_wrong_type_and_missing_corner_fail(tmp_path):
     with pytest.raises(render.SizingError, match="ratio must be int"):
         render.load(write(tmp_path, sizing_text(ratio='"seven"')))
     with pytest.raises(render.SizingError, match="missing ff_hot_low"):
-        render.load(write(tmp_path, re.sub(r"(?m)^ff_hot_low = 6.*\n", "", SIZING.read_text(), count=1)))
+        render.load(write(tmp_path, re.sub(r"(?m)^ff_hot_low = .*\n", "", SIZING.read_text(), count=1)))
 
 
 def test_cli_render_reports_errors(tmp_path, capsys):
