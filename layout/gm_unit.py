@@ -1,10 +1,10 @@
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
 
+from nanoquad import render
 from nanoquad.render import SizingError
 
 from . import primitives
@@ -38,30 +38,9 @@ VIA2_REACH = primitives.VIA2 // 2 + 200
 
 
 def read_sizing(path):
-    """The [gm_unit] values that the layout draws, checked for presence and type."""
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"{path}: no such sizing file")
-    try:
-        sizing = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: not valid TOML ({error})") from None
-    unit = sizing.get("gm_unit")
-    if not isinstance(unit, dict):
-        raise SizingError(f"{path}: missing table [gm_unit]")
-    values = {}
-    for key, kind in SIZING_KEYS.items():
-        if key not in unit:
-            raise SizingError(f"{path}: [gm_unit] is missing {key}")
-        value = unit[key]
-        if kind is float and isinstance(value, int) and not isinstance(value, bool):
-            value = float(value)
-        if not isinstance(value, kind) or isinstance(value, bool):
-            raise SizingError(f"{path}: [gm_unit] {key} must be {kind.__name__}, found {value!r}")
-        values[key] = value
-    for key in ("ratio", "small_fingers", "tail_fingers"):
-        if values[key] < 1:
-            raise SizingError(f"{path}: [gm_unit] {key} must be at least 1, found {values[key]}")
+    """The [gm_unit] values that the layout draws, from a sizing file that the renderer accepts."""
+    unit = render.load(path)["gm_unit"]
+    values = {key: kind(unit[key]) for key, kind in SIZING_KEYS.items()}
     for key in ("device", "tail_device"):
         if values[key] not in primitives.FLAVORS:
             raise SizingError(f"{path}: [gm_unit] {key} {values[key]!r} has no layout "
