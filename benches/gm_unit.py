@@ -32,7 +32,7 @@ def bias(unit, corner, current_ua):
 * will set it. The tail gate comes from one tail finger at the tail's density whose
 * drain is servoed to the same target, so the tails carry their current without the
 * drain-voltage error of a plain diode mirror.
-vtarget target 0 {unit['tail_vds_v']}
+vtarget target 0 {unit['tail_vds_v'][corner]}
 ireplica vdd cm {{{current_ua}e-6*{width}/{pair_width}}}
 xreplica cm cm target 0 {finger}
 itail vdd tail_drain {{{current_ua}e-6/{unit['tail_fingers']}}}

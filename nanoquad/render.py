@@ -14,7 +14,7 @@ CORNERS = ("tt", "ss_cold_low", "ss_hot_low", "ff_cold_high", "ff_hot_low")
 
 GM_UNIT = {
     "device": str, "finger_w_um": float, "input_l_um": float, "ratio": int, "small_fingers": int,
-    "tail_device": str, "tail_l_um": float, "tail_fingers": int, "tail_vds_v": float,
+    "tail_device": str, "tail_l_um": float, "tail_fingers": int, "tail_vds_v": dict,
     "density_40mhz_ua_per_um": float, "density_max_ua_per_um": float,
     "tail_ua_40mhz": dict, "tail_ua_max": dict,
 }
@@ -54,13 +54,13 @@ def check(sizing, path="sizing"):
     for key in ("ratio", "small_fingers", "tail_fingers"):
         if unit[key] < 1:
             raise SizingError(f"{path}: [gm_unit] {key} must be at least 1, found {unit[key]}")
-    for key in ("tail_ua_40mhz", "tail_ua_max"):
+    for key in ("tail_ua_40mhz", "tail_ua_max", "tail_vds_v"):
         missing = [corner for corner in CORNERS if corner not in unit[key]]
         if missing:
             raise SizingError(f"{path}: [gm_unit.{key}] is missing {', '.join(missing)}")
         for corner, current in unit[key].items():
             if not isinstance(current, (int, float)) or isinstance(current, bool) or current <= 0:
-                raise SizingError(f"{path}: [gm_unit.{key}] {corner} must be a positive current in uA")
+                raise SizingError(f"{path}: [gm_unit.{key}] {corner} must be a positive number")
     device_size(path, unit["device"], unit["finger_w_um"], unit["input_l_um"])
     device_size(path, unit["tail_device"], unit["finger_w_um"], unit["tail_l_um"])
 

@@ -52,7 +52,7 @@ def tail(job):
     process, temp, _, _ = CORNERS[corner]
     deck = Template((HERE / "tail_vdsat.sp").read_text()).substitute(
         models=spice.model_library("sky130", process), temp=temp, finger=0.5, length=0.5,
-        fingers=fingers, vds=0.16, current=f"{current_ua * 1e-6:.4e}")
+        fingers=fingers, vds=0.2, current=f"{current_ua * 1e-6:.4e}")
     folder = RUNS / f"tail_{corner}_{fingers}_{current_ua}"
     text = spice.run(deck, folder, "tail_vdsat")
     lines = [line.split("=")[1] for line in text.splitlines() if line.strip().startswith(("middle", "@m.xtail"))]
@@ -106,7 +106,7 @@ def main():
             lines.append(f"| {ratio} | {density} | " + " | ".join(cells) + " |")
 
     lines += ["", "## Tail vdsat", "",
-              "One tail of 0.5 um by 0.5 um fingers at VDS 0.16 V. Each cell gives vdsat in mV at 6 uA and at 12 uA.", "",
+              "One tail of 0.5 um by 0.5 um fingers at VDS 0.2 V. Each cell gives vdsat in mV at 6 uA and at 12 uA.", "",
               "| fingers | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     jobs = [(corner, fingers, current) for fingers in TAIL_FINGERS for corner in CORNERS for current in (6.0, 12.0)]
     with ProcessPoolExecutor(workers) as pool:
