@@ -85,7 +85,7 @@ def deck_op(unit, corner, paths):
         extremes = [(vin, vout) for vin in (SWING_V, -SWING_V) for vout in (SWING_V, -SWING_V)]
         for number, (vin, vout) in enumerate(extremes, 1):
             lines += [f"alter vd dc = {vin}", f"alter vo dc = {vout}", "op",
-                      f"show m : vds vdsat id > op_{group}_{number}.txt"]
+                      f"show m : vgs vds vdsat id > op_{group}_{number}.txt"]
     control = "\n".join(lines)
     return f"""* gm_unit operating points at both swing extremes, corner {corner}
 .include "{paths['header']}"

@@ -20,12 +20,12 @@ Findings of the first review
    * - DR1
      - At ss, -40 C, 1.08 V the input VGS and body effect leave a common-mode window of 80 mV at 40 MHz and 45 mV at a 90 MHz IABC max.
      - high
-     - Tuning target 18 to 70 MHz at tt, input density capped at 1.5 uA/um at IABC max, tails and loads sized for saturation at IABC max, an isolated p-well if the window still falls below 50 mV. The tails' VDS target is 0.16 V, because the kit's vdsat of a wide nfet_01v8_lvt tail stays near 0.09 to 0.11 V at 125 C however wide it is drawn.
+     - Tuning target 18 to 70 MHz at tt, input density capped at 1.5 uA/um at IABC max, tails and loads sized for saturation at IABC max, an isolated p-well if the window still falls below 50 mV. The tails' drain-source target rises from 0.165 V at -40 C to 0.20 V at 125 C, because the kit's vdsat of a wide nfet_01v8_lvt tail is near 0.1 V at 125 C however wide it is drawn, and one pair's source falls by about 40 mV at a swing extreme.
      - gm_op bench: least vds - vdsat of every gm_unit device at both swing extremes, at the 40 MHz and IABC-max tail currents, at least 50 mV at the five corners, *present*. node_load, tune bench and crossings run, *to be built*.
    * - DR2
      - A ratio-4 doublet has 4 to 7% third-harmonic current at 300 mVpp and its describing-function gm is 10% low, which breaks THD and the frequency prediction.
      - high
-     - The doublet ratio is chosen from simulated DC transfer curves. The sweep chose ratio 7 at 0.75 uA/um, and the tool will solve amplitude and frequency together from Gm(A) and N(A).
+     - The doublet ratio is chosen from simulated DC transfer curves. The sweep chose ratio 8 at 0.73 uA/um at tt, which keeps HD3 below 0.4% over the corners' 40 MHz densities of 0.54 to 1.04 uA/um, and the tool will solve amplitude and frequency together from Gm(A) and N(A).
      - gm_dc bench: HD3 at 160 mV peak at most 1% and Gm(0.16 V)/gm at least 0.97 at the five corners, *present*. Sine-drive transient against the describing function, acceptance test, osc thd_pct, *to be built*.
    * - DR3
      - A fixed IREF makes E follow the xhrpoly sheet resistance, a 2:1 spread, and the amplitude spread reaches 3:1.

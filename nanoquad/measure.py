@@ -15,6 +15,7 @@ THETA_POINTS = 4096
 PERIOD_POINTS = 256
 LEAST_PERIODS = 3
 HIGHEST_HARMONIC = 9
+SHORTED_V = 1e-6
 
 
 class MeasureError(SpiceError):
@@ -151,12 +152,21 @@ def _row_value(source, name, rows, row):
     return value
 
 
+def shorted(source, name, rows):
+    """A device whose gate, drain and source sit at one voltage, as a dummy tied to one net does."""
+    if "vgs" not in rows:
+        return False
+    return abs(_row_value(source, name, rows, "vgs")) < SHORTED_V and abs(_row_value(source, name, rows, "vds")) < SHORTED_V
+
+
 def headroom(text, prefix, source="listing"):
-    """Least |vds| - |vdsat| over the devices whose names start with the prefix, and that device."""
+    """Least |vds| - |vdsat| over the devices whose names start with the prefix, and that device.
+
+    Shorted dummies are left out where the listing has a vgs row to tell them by."""
     least = None
     for name, rows in show_listing(text, source):
         margin = abs(_row_value(source, name, rows, "vds")) - abs(_row_value(source, name, rows, "vdsat"))
-        if name.startswith(prefix) and (least is None or margin < least[0]):
+        if name.startswith(prefix) and not shorted(source, name, rows) and (least is None or margin < least[0]):
             least = (margin, name)
     if least is None:
         raise MeasureError(f"{source}: no device under {prefix!r}")

@@ -127,14 +127,16 @@ def test_curve_garbled():
 
 # HEADROOM
 
-def listing(devices):
-    """A 'show m : vds vdsat id' listing of (name, vds, vdsat), three devices a block."""
+def listing(devices, gates=None):
+    """A 'show m : vds vdsat id' listing of (name, vds, vdsat), three devices a block, with vgs rows if given."""
     blocks = []
     for start in range(0, len(devices), 3):
         group = devices[start:start + 3]
         rows = [" BSIM4v5: Berkeley Short Channel IGFET Model-4"]
         rows.append("     device" + "".join(f"{name[:21]:>22}" for name, _, _ in group))
         rows.append("      model" + "".join(f"{'nlowvt_model':>22}" for _ in group))
+        if gates is not None:
+            rows.append("        vgs" + "".join(f"{gates[start + index]:>22.6g}" for index in range(len(group))))
         rows.append("        vds" + "".join(f"{vds:>22.6g}" for _, vds, _ in group))
         rows.append("      vdsat" + "".join(f"{vdsat:>22.6g}" for _, _, vdsat in group))
         rows.append("         id" + "".join(f"{5.6e-7:>22.6g}" for _ in group))
@@ -163,6 +165,28 @@ def test_headroom_picks_least(order):
     margin, device = measure.headroom(listing(devices), "m.xdut.")
     assert device == "m.xdut.xa1_1.msky130"
     assert margin == pytest.approx(0.047, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["dummy first", "dummy last"])
+def test_headroom_leaves_out_shorted_dummies(order):
+    devices = [("m.xdut.xt1_1.msky130", 0.150, 0.084), ("m.xdut.x9.msky130", 0.0, 0.056),
+               ("m.xdut.xb1_1.msky130", 0.620, 0.132)][::order]
+    gates = [0.52, 0.0, 0.48][::order]
+    margin, device = measure.headroom(listing(devices, gates), "m.xdut.")
+    assert device == "m.xdut.xt1_1.msky130"
+    assert margin == pytest.approx(0.066, abs=1e-9)
+
+
+def test_headroom_keeps_a_conducting_device_at_zero_vds():
+    devices = [("m.xdut.xt1_1.msky130", 0.150, 0.084), ("m.xdut.xs.msky130", 0.0, 0.056)]
+    margin, device = measure.headroom(listing(devices, [0.52, 0.6]), "m.xdut.")
+    assert device == "m.xdut.xs.msky130"
+    assert margin == pytest.approx(-0.056, abs=1e-9)
+
+
+def test_headroom_without_vgs_counts_every_device():
+    devices = [("m.xdut.xt1_1.msky130", 0.150, 0.084), ("m.xdut.x9.msky130", 0.0, 0.056)]
+    assert measure.headroom(listing(devices), "m.xdut.")[1] == "m.xdut.x9.msky130"
 
 
 def test_headroom_truncated_listing():

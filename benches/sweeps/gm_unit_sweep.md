@@ -27,22 +27,22 @@ Ideal tail current sources, 0.5 um by 1 um fingers with two in the small device,
 
 ## Tail vdsat
 
-One tail of 0.5 um by 0.5 um fingers at VDS 0.16 V. Each cell gives vdsat in mV at 6 uA and at 12 uA.
+One tail of 0.5 um by 0.5 um fingers at VDS 0.2 V. Each cell gives vdsat in mV at 6 uA and at 12 uA.
 
 | fingers | tt | ss_cold_low | ss_hot_low | ff_cold_high | ff_hot_low |
 |---|---|---|---|---|---|
-| 16 | 73 / 91 | 60 / 75 | 96 / 120 | 57 / 71 | 93 / 114 |
-| 32 | 61 / 73 | 49 / 60 | 80 / 96 | 48 / 57 | 78 / 93 |
-| 48 | 56 / 65 | 45 / 53 | 73 / 86 | 44 / 51 | 72 / 83 |
+| 16 | 73 / 90 | 59 / 74 | 95 / 119 | 57 / 71 | 92 / 113 |
+| 32 | 61 / 73 | 49 / 59 | 79 / 95 | 47 / 57 | 78 / 92 |
+| 48 | 56 / 65 | 44 / 53 | 73 / 85 | 44 / 51 | 72 / 83 |
 
 ## Tail current at the 40 MHz point
 
-The sized unit (cells/gm_unit.spice with the bench bias of benches/gm_unit.py) at 6.0 uA a pair at tt sets the target gm. At each other corner the current is found that gives that gm times the corner's capacitance factor, 1.08 with the high MIM corner and 0.92 with the low, for a node whose capacitance is about 70% MIM.
+The sized unit (cells/gm_unit.spice with the bench bias of benches/gm_unit.py) at 6.6 uA a pair at tt sets the target gm. At each other corner the current is found that gives that gm times the corner's capacitance factor, 1.08 with the high MIM corner and 0.92 with the low, for a node whose capacitance is about 70% MIM.
 
 | corner | gm at tt current (uS) | current for 40 MHz (uA a pair) |
 |---|---|---|
-| tt | 47.1 | 6.00 |
-| ss_cold_low | 52.8 | 5.73 |
-| ss_hot_low | 39.4 | 8.41 |
-| ff_cold_high | 55.5 | 4.45 |
-| ff_hot_low | 41.6 | 6.33 |
+| tt | 47.2 | 6.60 |
+| ss_cold_low | 53.0 | 6.28 |
+| ss_hot_low | 39.2 | 9.37 |
+| ff_cold_high | 55.6 | 4.88 |
+| ff_hot_low | 41.3 | 7.02 |
