@@ -70,3 +70,25 @@ def test_dc_figures_agree_with_a_sine_drive_transient(tmp_path):
     assert first / DRIVE == pytest.approx(describing, rel=0.01)
     assert abs(third / first) == pytest.approx(distortion, abs=0.001)
     assert describing / gm == pytest.approx((first / DRIVE) / gm, rel=0.01)
+
+
+def test_headroom_listing_agrees_with_direct_probes(tmp_path):
+    unit = render.load(ROOT / "design/vco.sizing.toml")["gm_unit"]
+    paths = {"header": header(tmp_path), "netlist": ROOT / "cells/gm_unit.spice"}
+    deck = bench.deck_op(unit, "tt", paths)
+    probes = []
+    for device in ("xt2_1", "xb2_1", "xa1_1"):
+        model = f"@m.xdut.{device}.msky130_fd_pr__nfet_01v8_lvt"
+        probes.append(f"let {device}_margin = abs({model}[vds]) - abs({model}[vdsat])")
+        probes.append(f'echo "{device}_margin = $&{device}_margin"')
+    last = deck.rindex(".endc")
+    deck = deck[:last] + "\n".join(probes) + "\n" + deck[last:]
+    text = spice.run(deck, tmp_path, "gm_unit_op")
+
+    listing = measure.show_listing((tmp_path / "op_max_4.txt").read_text())
+    direct = spice.values(text, [f"{device}_margin" for device in ("xt2_1", "xb2_1", "xa1_1")], "gm_unit_op")
+    for device in ("xt2_1", "xb2_1", "xa1_1"):
+        rows = dict(listing)[f"m.xdut.{device}.msky130_"]
+        parsed = abs(float(rows["vds"])) - abs(float(rows["vdsat"]))
+        assert parsed == pytest.approx(direct[f"{device}_margin"], abs=1e-6)
+    assert measure.headroom((tmp_path / "op_max_4.txt").read_text(), "m.xdut.")[0] <= min(direct.values()) + 1e-9
