@@ -1,0 +1,53 @@
+# gm_unit
+
+gm_unit is the transconductor from which every gm of the VCO is built. It is a multi-tanh doublet: two nfet_01v8_lvt differential pairs whose devices differ in width by a ratio of 8, offset in opposite directions and summed at the outputs, so that the third-order terms of the two pairs cancel near balance. Each pair has its own NMOS tail. The cell has no load, because each node of the loop has exactly one node_load, which holds its common-mode level.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| INP, INN | input | differential input, at the driving node's common-mode level |
+| OUTP, OUTN | output | differential output current; a positive input pulls more current out of OUTN |
+| VBN | input | gate of both tails |
+| VSS | supply | tail sources, body and the P+ guard ring |
+
+## Devices
+
+Every device is a row of identical 0.5 um fingers, so that each device of a group sits in the same model bin.
+
+| device | gate | drain | source | fingers | W x L (um) |
+|---|---|---|---|---|---|
+| xa1 | INP | OUTN | s1 | 16 | 0.5 x 1 |
+| xb1 | INN | OUTP | s1 | 2 | 0.5 x 1 |
+| xa2 | INP | OUTN | s2 | 2 | 0.5 x 1 |
+| xb2 | INN | OUTP | s2 | 16 | 0.5 x 1 |
+| xt1 | VBN | s1 | VSS | 32 | 0.5 x 0.5 |
+| xt2 | VBN | s2 | VSS | 32 | 0.5 x 0.5 |
+
+The sizes live in design/vco.sizing.toml, which both the netlist template and the layout generator read. The ratio and the 40 MHz density come from benches/sweeps/gm_unit_sweep.md. Ratio 7 left HD3 at 0.88% and Gm(160 mV)/gm at 0.972 at two corners on the schematic, while ratio 8 keeps both well inside their rows over the 40 MHz densities of the five corners (0.54 to 1.04 uA/um). The cost is about 7% less gm for the same current.
+
+## Bias and the benches
+
+The benches hold the unit as the loop will. The input and output common-mode level is set by a replica input finger at the pair's current density whose source sits at the tails' drain-source target, which is what node_load's reference is to do. The tail gate comes from one tail finger at the tail's density with its drain servoed to the same target, so the tails carry their current without the drain-voltage error of a plain diode mirror.
+
+The target is not one number. At a swing extreme the common source of one pair falls by about 40 mV, and the kit's vdsat of a wide nfet_01v8_lvt tail grows from about 60 mV at -40 C to 95 mV at 125 C at the IABC-max current. The target is therefore 0.165 V at the cold corners, 0.18 V at tt and 0.20 V at the hot corners. The hot corners also have the lowest thresholds, so the higher level there costs no common-mode window.
+
+The 40 MHz tail current at each corner is the current that gives the typical corner's gm times the corner's capacitance factor. The IABC-max current is 12 uA a pair at every corner, 1.33 uA/um.
+
+## Results
+
+The run below is `.ci/run` on a clean clone of commit 6807da3, restricted to two cores, 2026-12-24. The figures are from the extracted layout.
+
+| corner | gm (uS) | Gm(160 mV)/gm | HD3 at 160 mV (%) | headroom at 40 MHz (mV) | headroom at IABC max (mV) |
+|---|---|---|---|---|---|
+| tt | 47.1 | 1.016 | 0.31 | 84.0 | 67.9 |
+| ss_cold_low | 51.1 | 1.018 | 0.14 | 85.1 | 68.0 |
+| ss_hot_low | 51.1 | 0.985 | 0.36 | 70.5 | 62.7 |
+| ff_cold_high | 43.5 | 1.048 | 0.15 | 95.2 | 72.8 |
+| ff_hot_low | 43.3 | 1.015 | 0.36 | 83.1 | 67.3 |
+
+Headroom is the least of |vds| - |vdsat| over every device at the four combinations of a +/-160 mV input and a +/-160 mV output. In every case the least margin was a tail finger. Gm(A)/gm above 1 means that the doublet is slightly expansive at 160 mV, which the tool's describing-function solution will carry into the amplitude and frequency.
+
+## Layout
+
+The cell measures 31.4 um by 15.6 um (491 um2) inside one P+ guard ring tied to VSS. The two input rows hold the four input devices common-centroid, the second row being the first turned by 180 degrees, and the two tail rows interleave xt1 and xt2 as ABBA in one diffusion each. Every row ends in a dummy whose gate, source and drain are all on VSS, which LVS drops. OUTP and OUTN are routed as mirror images, and the extraction gives each the same capacitance to within 0.1%. INP and INN are labelled on met2, OUTP, OUTN and VBN on met3, and VSS on the ring's met1.
