@@ -1,4 +1,3 @@
-"""Command bench for gm_unit: writes and runs the DC-transfer or operating-point deck for one corner."""
 import argparse
 import os
 import sys

@@ -1,4 +1,3 @@
-"""Sizing sweeps behind the hand-sized gm_unit in design/vco.sizing.toml; writes benches/sweeps/gm_unit_sweep.md."""
 import os
 import sys
 from concurrent.futures import ProcessPoolExecutor
