@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from layout import gm_unit
+from layout import gm_unit, primitives
 from nanoquad.render import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -65,3 +65,26 @@ def test_missing_key_is_named(tmp_path, capsys):
         gm_unit.read_sizing(path)
     assert gm_unit.main(["--sizing", str(path), "--out", str(tmp_path / "gm_unit.gds")]) == 1
     assert "missing tail_l_um" in capsys.readouterr().err
+
+
+def region(cell, name):
+    return db.Region(cell.begin_shapes_rec(primitives.layer(cell.layout(), name)))
+
+
+def test_pfet_row_sits_in_nwell_under_lvtn():
+    layout = db.Layout()
+    mos = primitives.mos_row(layout, "pfet", "pfet_01v8_lvt", 1.0, 0.5, ["S", "D", "S", "D", "S"])
+    diffusion = region(mos.cell, "diff")
+    gates = region(mos.cell, "poly") & diffusion
+    assert gates.count() == 4
+    assert (diffusion.sized(primitives.NWELL_ENCLOSES_DIFF) - region(mos.cell, "nwell")).is_empty()
+    assert (gates.sized(primitives.MARKER_ENCLOSES_GATE) - region(mos.cell, "lvtn")).is_empty()
+
+
+def test_n_guard_ring_is_closed():
+    layout = db.Layout()
+    ring = primitives.guard_ring(layout, "ring", db.Box(0, 0, 6000, 4000), "n")
+    taps = list(region(ring.cell, "tap").merged().each())
+    assert len(taps) == 1 and taps[0].holes() == 1
+    assert taps[0].bbox() == ring.outer
+    assert (region(ring.cell, "tap").sized(primitives.NWELL_ENCLOSES_DIFF) - region(ring.cell, "nwell")).is_empty()
