@@ -4,8 +4,6 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 SIZING := design/vco.sizing.toml
-TEMPLATES := $(wildcard cells/*.spice.j2)
-NETLISTS := $(TEMPLATES:.spice.j2=.spice)
 CELLS := gm_unit
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 

@@ -18,10 +18,17 @@ def environment():
     return {name[8:].lower(): os.environ[name] for name in names}
 
 
+def bias_currents(unit, current_ua):
+    """Currents of the replica input finger and the replica tail finger, in A, for a pair's tail current."""
+    width = unit["finger_w_um"]
+    pair_width = (unit["ratio"] + 1) * unit["small_fingers"] * width
+    return current_ua * 1e-6 * width / pair_width, current_ua * 1e-6 / unit["tail_fingers"]
+
+
 def bias(unit, corner, current_ua):
     """Bench bias: a common-mode replica and a servoed tail replica, both at the unit's own densities."""
     width = unit["finger_w_um"]
-    pair_width = (unit["ratio"] + 1) * unit["small_fingers"] * width
+    replica, tail_finger = bias_currents(unit, current_ua)
     finger = f"sky130_fd_pr__{unit['device']} w={width} l={unit['input_l_um']}"
     tail = f"sky130_fd_pr__{unit['tail_device']} w={width} l={unit['tail_l_um']}"
     return f"""
@@ -32,9 +39,9 @@ def bias(unit, corner, current_ua):
 * drain is servoed to the same target, so the tails carry their current without the
 * drain-voltage error of a plain diode mirror.
 vtarget target 0 {unit['tail_vds_v'][corner]}
-ireplica vdd cm {{{current_ua}e-6*{width}/{pair_width}}}
+ireplica vdd cm {replica:.6e}
 xreplica cm cm target 0 {finger}
-itail vdd tail_drain {{{current_ua}e-6/{unit['tail_fingers']}}}
+itail vdd tail_drain {tail_finger:.6e}
 xtail tail_drain vbn 0 0 {tail}
 eservo vbn 0 tail_drain target 200
 """
@@ -74,13 +81,11 @@ wrdata gm_unit_dc.txt idiff
 
 
 def deck_op(unit, corner, paths):
-    width = unit["finger_w_um"]
-    pair_width = (unit["ratio"] + 1) * unit["small_fingers"] * width
     lines = []
     for group, table in (("40mhz", "tail_ua_40mhz"), ("max", "tail_ua_max")):
-        current = unit[table][corner] * 1e-6
-        lines.append(f"alter ireplica dc = {current * width / pair_width:.6e}")
-        lines.append(f"alter itail dc = {current / unit['tail_fingers']:.6e}")
+        replica, tail_finger = bias_currents(unit, unit[table][corner])
+        lines.append(f"alter ireplica dc = {replica:.6e}")
+        lines.append(f"alter itail dc = {tail_finger:.6e}")
         extremes = [(vin, vout) for vin in (SWING_V, -SWING_V) for vout in (SWING_V, -SWING_V)]
         for number, (vin, vout) in enumerate(extremes, 1):
             lines += [f"alter vd dc = {vin}", f"alter vo dc = {vout}", "op",

@@ -1,20 +1,17 @@
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from nanoquad import measure  # noqa: E402
-from nanoquad.spice import SpiceError, table  # noqa: E402
+from nanoquad.spice import SpiceError, signoff_folder, table  # noqa: E402
 
 DRIVE = 0.16  # V peak differential
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise SpiceError("SIGNOFF_DIR is not set, so there is no run folder to read")
-    curve = table(Path(folder, "gm_unit_dc.txt"), 2)
+    folder = signoff_folder()
+    curve = table(folder / "gm_unit_dc.txt", 2)
     voltage, current = curve[:, 0], curve[:, 1]
 
     gm = measure.balance_gm(voltage, current)

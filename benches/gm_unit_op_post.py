@@ -1,11 +1,10 @@
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from nanoquad import measure  # noqa: E402
-from nanoquad.spice import SpiceError  # noqa: E402
+from nanoquad.spice import SpiceError, signoff_folder  # noqa: E402
 
 PREFIX = "m.xdut."
 GROUPS = {"headroom_40mhz_mv": "op_40mhz_*.txt", "headroom_max_mv": "op_max_*.txt"}
@@ -24,9 +23,7 @@ def least_headroom(folder, pattern):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise SpiceError("SIGNOFF_DIR is not set, so there is no run folder to read")
+    folder = signoff_folder()
 
     # Every group is read before anything is printed, so a failed run prints no figure.
     found = {name: least_headroom(folder, pattern) for name, pattern in GROUPS.items()}

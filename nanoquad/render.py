@@ -58,8 +58,8 @@ def check(sizing, path="sizing"):
         missing = [corner for corner in CORNERS if corner not in unit[key]]
         if missing:
             raise SizingError(f"{path}: [gm_unit.{key}] is missing {', '.join(missing)}")
-        for corner, current in unit[key].items():
-            if not isinstance(current, (int, float)) or isinstance(current, bool) or current <= 0:
+        for corner, value in unit[key].items():
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
                 raise SizingError(f"{path}: [gm_unit.{key}] {corner} must be a positive number")
     device_size(path, unit["device"], unit["finger_w_um"], unit["input_l_um"])
     device_size(path, unit["tail_device"], unit["finger_w_um"], unit["tail_l_um"])

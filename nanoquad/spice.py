@@ -42,7 +42,7 @@ def start_lines():
     return lines + [line for line in SPICEINIT if line not in lines]
 
 
-def run(deck, folder, name="deck", steps=None):
+def run(deck, folder, name="deck"):
     """Write the deck into its own folder, run ngspice in batch mode and return what it printed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -76,6 +76,14 @@ def values(text, names, deck="deck"):
     if missing:
         raise SpiceError(f"{deck}: printed no value for {', '.join(missing)}")
     return found
+
+
+def signoff_folder():
+    """The run folder that signoff gives a bench or post script."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SpiceError("SIGNOFF_DIR is not set, so there is no run folder to read")
+    return Path(folder)
 
 
 def table(path, columns):
