@@ -7,12 +7,12 @@ SIZING := design/vco.sizing.toml
 CELLS := gm_unit node_load integrator
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: run test setup netlists layout signoff pending clean
+.PHONY: run test setup netlists tables predict layout signoff pending clean
 
 # MAIN COMMANDS
-run: setup netlists layout signoff
+run: setup netlists tables predict layout signoff
 
-test: setup netlists
+test: setup netlists tables
 	python3 -m pytest -q
 
 # SET-UP
@@ -28,6 +28,13 @@ $(VENV)/.installed: pyproject.toml
 # BUILD
 netlists: setup
 	python3 -m nanoquad.cli render --sizing $(SIZING)
+
+# Sweeps only the tables that are missing or stale; they live in build/tables
+tables: setup
+	python3 -m nanoquad.cli tables
+
+predict: tables
+	python3 -m nanoquad.cli predict --sizing $(SIZING)
 
 layout: setup $(LAYOUTS)
 

@@ -19,17 +19,22 @@ class SpiceError(RuntimeError):
     """A simulation that failed or printed something that could not be read."""
 
 
-def model_library(kit, process):
+def library_path(kit):
     if kit not in KITS:
         raise SpiceError(f"unknown kit {kit!r}; this tool knows {', '.join(KITS)}")
-    if process not in PROCESSES:
-        raise SpiceError(f"unknown process corner {process!r}; one of {', '.join(PROCESSES)}")
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SpiceError("PDK_ROOT is not set, so the kit's models cannot be found")
     path = Path(root, KITS[kit])
     if not path.is_file():
         raise SpiceError(f"the {kit} model library is missing at {path}")
+    return path
+
+
+def model_library(kit, process):
+    path = library_path(kit)
+    if process not in PROCESSES:
+        raise SpiceError(f"unknown process corner {process!r}; one of {', '.join(PROCESSES)}")
     return f".lib {path} {process}"
 
 
@@ -105,3 +110,36 @@ def table(path, columns):
     if not rows:
         raise SpiceError(f"{path}: the simulation wrote no data")
     return np.array(rows)
+
+
+def read_raw(path):
+    """Vector names and a points-by-vectors array from a binary ngspice rawfile of one real analysis."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: the simulation wrote no rawfile")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SpiceError(f"{path}: not a binary rawfile")
+    lines = data[:marker].decode(errors="replace").splitlines()
+    fields = {}
+    names = []
+    for number, line in enumerate(lines):
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            names = [row.split()[1] for row in lines[number + 1:] if len(row.split()) >= 3]
+            break
+        fields[key.strip()] = value.strip()
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise SpiceError(f"{path}: the rawfile header gives no vector or point count") from None
+    if "complex" in fields.get("Flags", ""):
+        raise SpiceError(f"{path}: complex data; only real analyses are read")
+    if len(names) != count:
+        raise SpiceError(f"{path}: the header names {len(names)} vectors, not {count}")
+    body = np.frombuffer(data[marker + len(b"Binary:\n"):], dtype="<f8")
+    if body.size != count * points:
+        raise SpiceError(f"{path}: {body.size} numbers where {count} vectors of {points} points were expected")
+    names = [re.sub(r"^[iv]\((.*)\)$", r"\1", name) for name in names]
+    return names, body.reshape(points, count)

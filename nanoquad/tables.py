@@ -1,0 +1,584 @@
+import hashlib
+import json
+import math
+import os
+import re
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from functools import lru_cache
+from importlib import resources
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import RegularGridInterpolator
+from scipy.optimize import brentq
+
+from . import spice
+
+FORMAT = 1
+FOLDER = Path("build/tables")
+LIMITS = Path("signoff/vco.limits.toml")
+
+# Figures read from the models in the sweep, and the per-finger totals kept in a table
+SAVED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "csb",
+         "capbd", "capbs", "cgso", "cgdo", "cgbo")
+STORED = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "csb")
+DERIVED = ("id_w", "gm_id", "gm_gds", "gmb_gm", "ft")
+LOGARITHMIC = ("id", "gm", "gds", "gmb")
+UNITS = {"id": "A", "gm": "S", "gds": "S", "gmb": "S", "vth": "V", "vdsat": "V", "cgg": "F", "cgs": "F",
+         "cgd": "F", "cdd": "F", "csb": "F", "id_w": "uA/um", "gm_id": "1/V", "gm_gds": "", "gmb_gm": "",
+         "ft": "Hz"}
+TOLERANCE = 1e-9
+
+
+class TableError(RuntimeError):
+    """A device table that cannot be built, read or trusted, or a lookup it cannot answer."""
+
+
+# GRID
+
+@dataclass(frozen=True)
+class Grid:
+    device: str
+    polarity: str
+    width: float
+    lengths: tuple
+    vsb: tuple
+    vgs: tuple
+    vds: tuple
+    strip: float
+
+    def describe(self):
+        return {"device": self.device, "polarity": self.polarity, "width": self.width, "lengths": self.lengths,
+                "vsb": self.vsb, "vgs": self.vgs, "vds": self.vds, "strip": self.strip}
+
+
+def _steps(device, name, value):
+    try:
+        start, stop, step = (float(value[key]) for key in ("start", "stop", "step"))
+    except (TypeError, KeyError, ValueError):
+        raise TableError(f"grid of {device}: {name} needs start, stop and step") from None
+    count = round((stop - start) / step) + 1
+    if step <= 0 or count < 4 or abs(start + (count - 1) * step - stop) > 1e-6:
+        raise TableError(f"grid of {device}: {name} from {start} to {stop} in steps of {step} is not a whole sweep")
+    return tuple(round(start + index * step, 6) for index in range(count))
+
+
+def _axis(device, name, values):
+    if not isinstance(values, list) or len(values) < 2 or any(not isinstance(v, (int, float)) for v in values):
+        raise TableError(f"grid of {device}: {name} must be a list of at least two numbers")
+    values = tuple(float(v) for v in values)
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise TableError(f"grid of {device}: {name} must rise")
+    return values
+
+
+def grids(path=None):
+    """The sweep grid of each device, from the packaged file unless another is given."""
+    if path is None:
+        text = resources.files("nanoquad").joinpath("data/tables.toml").read_text()
+        path = "nanoquad/data/tables.toml"
+    else:
+        if not Path(path).is_file():
+            raise TableError(f"{path}: no such grid file")
+        text = Path(path).read_text()
+    try:
+        data = tomllib.loads(text)
+        strip = float(data["strip_um"])
+        devices = data["device"]
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise TableError(f"{path}: not a grid file ({error})") from None
+    found = {}
+    for device, entry in devices.items():
+        try:
+            polarity, width = entry["polarity"], float(entry["finger_w_um"])
+            lengths, vsb = entry["lengths_um"], entry["vsb_v"]
+            vgs, vds = entry["vgs_v"], entry["vds_v"]
+        except (KeyError, TypeError, ValueError) as error:
+            raise TableError(f"{path}: device {device} lacks {error}") from None
+        if polarity not in ("n", "p"):
+            raise TableError(f"{path}: device {device} has polarity {polarity!r}, not n or p")
+        found[device] = Grid(device, polarity, width, _axis(device, "lengths_um", lengths),
+                             _axis(device, "vsb_v", vsb), _steps(device, "vgs_v", vgs),
+                             _steps(device, "vds_v", vds), strip)
+    return found
+
+
+def corners(limits=LIMITS):
+    """The kit and each corner's process, temperature and capacitor corner, as the specification gives them."""
+    limits = Path(limits)
+    if not limits.is_file():
+        raise TableError(f"{limits}: no such limits file")
+    try:
+        data = tomllib.loads(limits.read_text())
+        kit = data["kit"]
+        found = {entry["name"]: {"process": entry["process"], "temp": float(entry["temp"]),
+                                 "cap": entry.get("cap", "nominal")}
+                 for entry in data["corner"]}
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise TableError(f"{limits}: cannot read the kit and corners ({error})") from None
+    if not found:
+        raise TableError(f"{limits}: no corners")
+    return kit, found
+
+
+# MODEL FILES
+
+def _library(kit):
+    try:
+        return spice.library_path(kit)
+    except spice.SpiceError as error:
+        raise TableError(str(error)) from None
+
+
+def _section(path, name):
+    lines = path.read_text(errors="replace").splitlines()
+    start = next((index for index, line in enumerate(lines) if line.lower().split()[:2] == [".lib", name.lower()]),
+                 None)
+    if start is None:
+        raise TableError(f"{path}: no section {name}")
+    end = next((index for index in range(start + 1, len(lines)) if lines[index].lower().startswith(".endl")),
+               len(lines))
+    return lines[start + 1:end]
+
+
+@lru_cache(maxsize=None)
+def model_files(kit, process):
+    """Every file that the kit's library section for this process reads, in the order read."""
+    if process not in spice.PROCESSES:
+        raise TableError(f"unknown process corner {process!r}; one of {', '.join(spice.PROCESSES)}")
+    found = []
+
+    def follow(path, section=None):
+        if not path.is_file():
+            raise TableError(f"the model library reads {path}, which is missing")
+        lines = _section(path, section) if section else path.read_text(errors="replace").splitlines()
+        if path not in found:
+            found.append(path)
+        for line in lines:
+            words = line.split()
+            if len(words) >= 2 and words[0].lower() == ".include":
+                follow((path.parent / words[1].strip("\"'")).resolve())
+            elif len(words) >= 3 and words[0].lower() == ".lib":
+                follow((path.parent / words[1].strip("\"'")).resolve(), words[2])
+
+    follow(_library(kit).resolve(), process)
+    return tuple(found)
+
+
+@lru_cache(maxsize=None)
+def model_hash(kit, process):
+    digest = hashlib.sha256()
+    for path in model_files(kit, process):
+        digest.update(path.name.encode())
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+@lru_cache(maxsize=None)
+def length_range(kit, process, device, width):
+    """Least and greatest L, in um, that the device's model bins cover at this finger width."""
+    subckt = re.compile(rf"^\.subckt\s+sky130_fd_pr__{re.escape(device)}\s", re.I | re.M)
+    for path in model_files(kit, process):
+        text = path.read_text(errors="replace")
+        found = subckt.search(text)
+        if found:
+            break
+    else:
+        raise TableError(f"the {kit} models define no device {device}")
+    body = text[found.end():text.lower().find(".ends", found.end())]
+    instance = re.search(rf"^M\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)", body, re.M)
+    if not instance:
+        raise TableError(f"{path}: cannot find the model that {device} uses")
+    model = instance.group(1)
+    bins = []
+    for block in re.finditer(rf"^\.model\s+{re.escape(model)}\.\d+\s+[np]mos(.*?)(?=^\.model|^\.ends|\Z)",
+                             text, re.I | re.M | re.S):
+        limits = {}
+        for key in ("lmin", "lmax", "wmin", "wmax"):
+            value = re.search(rf"\b{key}\s*=\s*([-+\d.eE]+)", block.group(1))
+            if not value:
+                raise TableError(f"{path}: a bin of {model} has no {key}")
+            limits[key] = float(value.group(1)) * 1e6
+        if limits["wmin"] - TOLERANCE <= width <= limits["wmax"] + TOLERANCE:
+            bins.append((limits["lmin"], limits["lmax"]))
+    if not bins:
+        raise TableError(f"{path}: no bin of {device} covers W = {width} um")
+    bins.sort()
+    for (_, upper), (lower, _) in zip(bins, bins[1:]):
+        if lower > upper + TOLERANCE:
+            raise TableError(f"{path}: the bins of {device} at W = {width} um leave a gap from {upper:.4g} "
+                             f"to {lower:.4g} um")
+    return round(bins[0][0], 6), round(max(upper for _, upper in bins), 6)
+
+
+def check_lengths(kit, process, grid, lengths=None):
+    least, greatest = length_range(kit, process, grid.device, grid.width)
+    for length in grid.lengths if lengths is None else lengths:
+        if not least - TOLERANCE <= length <= greatest + TOLERANCE:
+            raise TableError(f"{grid.device} at W = {grid.width} um has models for L from {least:g} to "
+                             f"{greatest:g} um only, not {length:g} um")
+
+
+# SWEEP
+
+def instance(grid, index, step):
+    return f"x{index}_{step}"
+
+
+def sweep_deck(kit, grid, corner, process, temp):
+    """One deck for one device and corner: every length and VSB of the grid as its own finger."""
+    sign = 1 if grid.polarity == "n" else -1
+    area = grid.width * grid.strip / 2
+    perimeter = grid.width + grid.strip
+    try:
+        library = spice.model_library(kit, process)
+    except spice.SpiceError as error:
+        raise TableError(str(error)) from None
+    lines = [f"* {grid.device} table at corner {corner}", library, f".temp {temp:g}", "vg g 0 0", "vd d 0 0"]
+    saves = ["v(g)", "v(d)"]
+    for step, vsb in enumerate(grid.vsb):
+        lines.append(f"vb{step} b{step} 0 {-sign * vsb:g}")
+        for index, length in enumerate(grid.lengths):
+            name = instance(grid, index, step)
+            lines.append(f"{name} d g 0 b{step} sky130_fd_pr__{grid.device} w={grid.width:g} l={length:g} "
+                         f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}")
+            saves += [f"@m.{name}.msky130_fd_pr__{grid.device}[{figure}]" for figure in SAVED]
+    gate = (sign * grid.vgs[0], sign * grid.vgs[-1], sign * (grid.vgs[1] - grid.vgs[0]))
+    drain = (sign * grid.vds[0], sign * grid.vds[-1], sign * (grid.vds[1] - grid.vds[0]))
+    lines.append(".control")
+    lines += ["save " + " ".join(saves[start:start + 16]) for start in range(0, len(saves), 16)]
+    lines.append("dc vg {:.6g} {:.6g} {:.6g} vd {:.6g} {:.6g} {:.6g}".format(*gate, *drain))
+    lines += ["write sweep.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _totals(column, grid):
+    """The per-finger totals that a node sees: intrinsic, overlap and junction parts together."""
+    sign = 1 if grid.polarity == "n" else -1
+    return {
+        "id": sign * column("id"),
+        "gm": column("gm"),
+        "gds": column("gds"),
+        "gmb": column("gmbs"),
+        "vth": sign * column("vth"),
+        "vdsat": sign * column("vdsat"),
+        "cgg": column("cgg") + column("cgso") + column("cgdo") + column("cgbo"),
+        "cgs": -column("cgs") + column("cgso"),
+        "cgd": -column("cgd") + column("cgdo"),
+        "cdd": column("cdd") + column("cgdo") + column("capbd"),
+        "csb": -column("csb") + column("capbs"),
+    }
+
+
+def parse_sweep(path, grid):
+    """Arrays of shape (L, VSB, VDS, VGS) for every stored figure, from the sweep's rawfile."""
+    names, data = spice.read_raw(path)
+    shape = (len(grid.vds), len(grid.vgs))
+    if data.shape[0] != shape[0] * shape[1]:
+        raise TableError(f"{path}: {data.shape[0]} points where the grid has {shape[0] * shape[1]}")
+    position = {name.lower(): index for index, name in enumerate(names)}
+    sign = 1 if grid.polarity == "n" else -1
+    for node, axis, repeat in (("g", grid.vgs, "tile"), ("d", grid.vds, "repeat")):
+        if node not in position:
+            raise TableError(f"{path}: no vector v({node})")
+        expected = np.tile(axis, shape[0]) if repeat == "tile" else np.repeat(axis, shape[1])
+        if not np.allclose(sign * data[:, position[node]], expected, atol=1e-6):
+            raise TableError(f"{path}: v({node}) does not follow the grid")
+    arrays = {name: np.empty((len(grid.lengths), len(grid.vsb)) + shape) for name in STORED}
+    for index in range(len(grid.lengths)):
+        for step in range(len(grid.vsb)):
+            prefix = f"@m.{instance(grid, index, step)}.msky130_fd_pr__{grid.device}"
+
+            def column(figure):
+                key = f"{prefix}[{figure}]".lower()
+                if key not in position:
+                    raise TableError(f"{path}: no vector {prefix}[{figure}]")
+                return data[:, position[key]].reshape(shape)
+
+            for name, values in _totals(column, grid).items():
+                arrays[name][index, step] = values
+    for name, values in arrays.items():
+        if not np.all(np.isfinite(values)):
+            raise TableError(f"{path}: {name} holds numbers that are not finite")
+    return arrays
+
+
+# CACHE
+
+def key(kit, grid, corner, conditions):
+    """What a table must have been made from: the kit's model files, the grid and the corner's conditions."""
+    process, temp = conditions["process"], conditions["temp"]
+    grid_text = json.dumps(grid.describe(), sort_keys=True)
+    return {"format": FORMAT, "kit": kit, "device": grid.device, "corner": corner, "process": process,
+            "temp": temp, "models": model_hash(kit, process),
+            "grid": hashlib.sha256(grid_text.encode()).hexdigest()}
+
+
+def path_of(folder, kit, device, corner):
+    return Path(folder) / kit / f"{device}__{corner}.npz"
+
+
+def read(path, expected):
+    """The table at path, or a TableError that says why it cannot be used."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no table")
+    try:
+        with np.load(path, allow_pickle=False) as stored:
+            meta = json.loads(str(stored["meta"]))
+            arrays = {name: np.array(stored[name], dtype=float) for name in STORED}
+            axes = {name: tuple(float(v) for v in stored[f"axis_{name}"]) for name in ("lengths", "vsb", "vds", "vgs")}
+    except (OSError, ValueError, KeyError, EOFError, json.JSONDecodeError) as error:
+        raise TableError(f"{path}: garbled table ({type(error).__name__}: {error})") from None
+    if not isinstance(meta, dict):
+        raise TableError(f"{path}: garbled table (no description)")
+    if meta.get("kit") != expected["kit"]:
+        raise TableError(f"{path}: made for kit {meta.get('kit')!r}, not {expected['kit']!r}")
+    for field in ("format", "device", "corner", "process", "temp", "models", "grid"):
+        if meta.get(field) != expected[field]:
+            reason = {"models": "the model files changed", "grid": "the sweep grid changed"}.get(
+                field, f"{field} {meta.get(field)!r} where {expected[field]!r} is needed")
+            raise TableError(f"{path}: stale table ({reason})")
+    shape = tuple(len(axes[name]) for name in ("lengths", "vsb", "vds", "vgs"))
+    for name, values in arrays.items():
+        if values.shape != shape or not np.all(np.isfinite(values)):
+            raise TableError(f"{path}: garbled table ({name} is not a finite array of shape {shape})")
+    return Table(meta, axes, arrays, path)
+
+
+def write(path, meta, grid, arrays):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.stem + ".partial.npz")
+    np.savez(partial, meta=np.array(json.dumps(meta)),
+             axis_lengths=np.array(grid.lengths), axis_vsb=np.array(grid.vsb),
+             axis_vds=np.array(grid.vds), axis_vgs=np.array(grid.vgs),
+             **{name: values.astype(np.float32) for name, values in arrays.items()})
+    os.replace(partial, path)
+
+
+def sweep(kit, grid, corner, conditions, folder=FOLDER):
+    """Run one device-and-corner sweep in its own run folder and cache the table."""
+    process, temp = conditions["process"], conditions["temp"]
+    check_lengths(kit, process, grid)
+    meta = key(kit, grid, corner, conditions)
+    run_folder = Path(folder) / "runs" / f"{grid.device}__{corner}"
+    deck = sweep_deck(kit, grid, corner, process, temp)
+    try:
+        spice.run(deck, run_folder, "sweep")
+        arrays = parse_sweep(run_folder / "sweep.raw", grid)
+    except spice.SpiceError as error:
+        raise TableError(str(error)) from None
+    path = path_of(folder, kit, grid.device, corner)
+    write(path, meta, grid, arrays)
+    (run_folder / "sweep.raw").unlink()
+    return path
+
+
+def workers_allowed(requested=None):
+    cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 1
+    return max(1, min(cores, requested or cores))
+
+
+def build(limits=LIMITS, devices=None, corner_names=None, folder=FOLDER, workers=None, rebuild=False,
+          grid_file=None, log=print):
+    """Sweep every table that is missing, stale or garbled; a fresh one is kept. Returns the paths."""
+    kit, conditions = corners(limits)
+    grid = grids(grid_file)
+    devices = list(grid) if devices is None else list(devices)
+    corner_names = list(conditions) if corner_names is None else list(corner_names)
+    for device in devices:
+        if device not in grid:
+            raise TableError(f"no grid for device {device!r}; the grid has {', '.join(grid)}")
+    for corner in corner_names:
+        if corner not in conditions:
+            raise TableError(f"{limits}: no corner {corner!r}")
+
+    jobs = []
+    paths = []
+    for device in devices:
+        check_lengths(kit, conditions[corner_names[0]]["process"], grid[device])
+        for corner in corner_names:
+            path = path_of(folder, kit, device, corner)
+            paths.append(path)
+            if not rebuild:
+                try:
+                    read(path, key(kit, grid[device], corner, conditions[corner]))
+                    log(f"table {device} {corner}: up to date")
+                    continue
+                except TableError as error:
+                    if path.is_file():
+                        log(f"{error}; sweeping again")
+            jobs.append((device, corner))
+
+    started = time.monotonic()
+    pool_size = min(workers_allowed(workers), max(1, len(jobs)))
+
+    def one(device, corner):
+        begin = time.monotonic()
+        sweep(kit, grid[device], corner, conditions[corner], folder)
+        return time.monotonic() - begin
+
+    with ThreadPoolExecutor(max_workers=pool_size) as pool:
+        running = {pool.submit(one, device, corner): (device, corner) for device, corner in jobs}
+        failures = []
+        for done in as_completed(running):
+            device, corner = running[done]
+            try:
+                log(f"table {device} {corner}: {done.result():.1f} s")
+            except TableError as error:
+                failures.append(str(error))
+    if failures:
+        raise TableError("; ".join(failures))
+    if jobs:
+        log(f"{len(jobs)} tables in {time.monotonic() - started:.1f} s with {pool_size} workers")
+    return paths
+
+
+def load(device, corner, limits=LIMITS, folder=FOLDER, grid_file=None):
+    """The cached table of a device at a corner; anything missing or stale is refused, never swept here."""
+    kit, conditions = corners(limits)
+    grid = grids(grid_file)
+    if device not in grid:
+        raise TableError(f"no grid for device {device!r}; the grid has {', '.join(grid)}")
+    if corner not in conditions:
+        raise TableError(f"{limits}: no corner {corner!r}")
+    path = path_of(folder, kit, device, corner)
+    try:
+        table = read(path, key(kit, grid[device], corner, conditions[corner]))
+    except TableError as error:
+        raise TableError(f"{error}; run `nanoquad tables` to sweep it") from None
+    table.models = length_range(kit, conditions[corner]["process"], device, grid[device].width)
+    table.width = grid[device].width
+    return table
+
+
+# LOOKUP
+
+class Table:
+    """One device at one corner, per finger, with cubic interpolation in VSB, VDS and VGS at each length."""
+
+    def __init__(self, meta, axes, arrays, path):
+        self.meta = meta
+        self.device = meta["device"]
+        self.corner = meta["corner"]
+        self.path = path
+        self.lengths = np.array(axes["lengths"])
+        self.axes = {"vsb": np.array(axes["vsb"]), "vds": np.array(axes["vds"]), "vgs": np.array(axes["vgs"])}
+        self.arrays = arrays
+        self.models = None
+        self.width = None
+        self._slices = {}
+
+    def __repr__(self):
+        return f"Table({self.device}, {self.corner})"
+
+    def _slice(self, quantity, index):
+        if (quantity, index) not in self._slices:
+            values = self.arrays[quantity][index]
+            if quantity in LOGARITHMIC:
+                values, scale = np.log(np.maximum(np.abs(values), 1e-30)), 1.0
+            else:
+                # The spline solver stops at an absolute tolerance, so femtofarads are scaled to order one
+                scale = float(np.max(np.abs(values))) or 1.0
+                values = values / scale
+            interpolator = RegularGridInterpolator((self.axes["vsb"], self.axes["vds"], self.axes["vgs"]), values,
+                                                   method="cubic")
+            self._slices[quantity, index] = lambda points: scale * interpolator(points)
+        return self._slices[quantity, index]
+
+    def _inside(self, name, values):
+        axis = self.axes[name]
+        values = np.asarray(values, dtype=float)
+        low, high = values.min(), values.max()
+        if low < axis[0] - TOLERANCE or high > axis[-1] + TOLERANCE:
+            bad = low if low < axis[0] - TOLERANCE else high
+            raise TableError(f"{self.device} at {self.corner}: {name.upper()} {bad:.4g} V is outside the grid's "
+                             f"{axis[0]:g} to {axis[-1]:g} V")
+        return np.clip(values, axis[0], axis[-1])
+
+    def check_length(self, length):
+        if self.models and not self.models[0] - TOLERANCE <= length <= self.models[1] + TOLERANCE:
+            raise TableError(f"{self.device} at W = {self.width:g} um has models for L from {self.models[0]:g} "
+                             f"to {self.models[1]:g} um only, not {length:g} um")
+        if not self.lengths[0] - TOLERANCE <= length <= self.lengths[-1] + TOLERANCE:
+            raise TableError(f"{self.device} at {self.corner}: L {length:g} um is outside the grid's "
+                             f"{self.lengths[0]:g} to {self.lengths[-1]:g} um")
+
+    def check_width(self, width):
+        if width is not None and self.width is not None and abs(width - self.width) > TOLERANCE:
+            raise TableError(f"{self.device} is tabled at a {self.width:g} um finger, not {width:g} um; "
+                             f"build wider devices from that finger")
+
+    def _stored(self, quantity, length, vds, vsb, vgs):
+        self.check_length(length)
+        vsb, vds, vgs = np.broadcast_arrays(self._inside("vsb", vsb), self._inside("vds", vds),
+                                            self._inside("vgs", vgs))
+        points = np.stack([vsb.ravel(), vds.ravel(), vgs.ravel()], axis=-1)
+        # Between two tabled lengths the figure is interpolated in log L, which the 1/L law follows
+        upper = int(np.searchsorted(self.lengths, length - TOLERANCE))
+        if abs(self.lengths[upper] - length) <= TOLERANCE:
+            values = self._slice(quantity, upper)(points)
+        else:
+            lower = upper - 1
+            share = math.log(length / self.lengths[lower]) / math.log(self.lengths[upper] / self.lengths[lower])
+            values = (1 - share) * self._slice(quantity, lower)(points) + share * self._slice(quantity, upper)(points)
+        if quantity in LOGARITHMIC:
+            values = np.exp(values)
+        return values.reshape(vgs.shape)
+
+    def _value(self, quantity, length, vds, vsb, vgs):
+        if quantity in STORED:
+            return self._stored(quantity, length, vds, vsb, vgs)
+        if quantity == "id_w":
+            return self._stored("id", length, vds, vsb, vgs) / self.width * 1e6
+        if quantity == "gm_id":
+            return self._stored("gm", length, vds, vsb, vgs) / self._stored("id", length, vds, vsb, vgs)
+        if quantity == "gm_gds":
+            return self._stored("gm", length, vds, vsb, vgs) / self._stored("gds", length, vds, vsb, vgs)
+        if quantity == "gmb_gm":
+            return self._stored("gmb", length, vds, vsb, vgs) / self._stored("gm", length, vds, vsb, vgs)
+        if quantity == "ft":
+            return self._stored("gm", length, vds, vsb, vgs) / (2 * math.pi * self._stored("cgg", length, vds, vsb, vgs))
+        raise TableError(f"no quantity {quantity!r}; the tables give {', '.join(STORED + DERIVED)}")
+
+    def lookup(self, quantity, length, vds, vsb, vgs=None, gm_id=None, id_w=None, width=None):
+        """A quantity of one finger at L (um), VDS and VSB (V) and one of VGS (V), gm/ID (1/V) or ID/W (uA/um)."""
+        self.check_width(width)
+        given = [name for name, value in (("vgs", vgs), ("gm_id", gm_id), ("id_w", id_w)) if value is not None]
+        if len(given) != 1:
+            raise TableError(f"give exactly one of vgs, gm_id and id_w, not {', '.join(given) or 'none'}")
+        if vgs is None:
+            vgs = self.vgs(length, vds, vsb, gm_id=gm_id, id_w=id_w)
+        values = self._value(quantity, length, vds, vsb, vgs)
+        return float(values) if values.ndim == 0 else values
+
+    def vgs(self, length, vds, vsb, gm_id=None, id_w=None, width=None):
+        """The VGS that gives a gm/ID or a current density at L, VDS and VSB."""
+        self.check_width(width)
+        if (gm_id is None) == (id_w is None):
+            raise TableError("give exactly one of gm_id and id_w")
+        quantity, target = ("gm_id", gm_id) if gm_id is not None else ("id_w", id_w)
+        axis = self.axes["vgs"]
+        curve = self._value(quantity, length, np.full(axis.shape, float(vds)), np.full(axis.shape, float(vsb)), axis)
+        if quantity == "id_w":
+            above = np.nonzero(curve >= target)[0]
+            if target <= curve[0] or not above.size:
+                raise TableError(f"{self.device} at {self.corner}: ID/W {target:g} uA/um is outside the grid's "
+                                 f"{curve[0]:.3g} to {curve[-1]:.3g} uA/um at L {length:g} um, VDS {vds:g} V, VSB {vsb:g} V")
+            upper = above[0]
+        else:
+            # gm/ID falls from weak to strong inversion; the crossing nearest strong inversion is taken
+            above = np.nonzero(curve >= target)[0]
+            if not above.size or above[-1] == len(axis) - 1:
+                raise TableError(f"{self.device} at {self.corner}: gm/ID {target:g} /V is outside the grid's "
+                                 f"{curve.min():.3g} to {curve.max():.3g} /V at L {length:g} um, VDS {vds:g} V, VSB {vsb:g} V")
+            upper = above[-1] + 1
+
+        def error(value):
+            return float(self._value(quantity, length, vds, vsb, value)) - target
+
+        return brentq(error, axis[upper - 1], axis[upper], xtol=1e-7)
