@@ -5,6 +5,7 @@ import os
 import re
 import time
 import tomllib
+import zipfile
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from functools import lru_cache
@@ -17,7 +18,7 @@ from scipy.optimize import brentq
 
 from . import spice
 
-FORMAT = 1
+FORMAT = 2  # raised whenever what a table holds changes
 FOLDER = Path("build/tables")
 LIMITS = Path("signoff/vco.limits.toml")
 
@@ -49,10 +50,15 @@ class Grid:
     vgs: tuple
     vds: tuple
     strip: float
+    pitch: float
 
     def describe(self):
         return {"device": self.device, "polarity": self.polarity, "width": self.width, "lengths": self.lengths,
-                "vsb": self.vsb, "vgs": self.vgs, "vds": self.vds, "strip": self.strip}
+                "vsb": self.vsb, "vgs": self.vgs, "vds": self.vds, "strip": self.strip, "pitch": self.pitch}
+
+    def strip_at(self, length):
+        """Source/drain strip between two gates of this length at the layout's least pitch, in um."""
+        return round(max(self.strip, self.pitch - length), 6)
 
 
 def _steps(device, name, value):
@@ -86,7 +92,7 @@ def grids(path=None):
         text = Path(path).read_text()
     try:
         data = tomllib.loads(text)
-        strip = float(data["strip_um"])
+        strip, pitch = float(data["strip_um"]), float(data["pitch_um"])
         devices = data["device"]
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise TableError(f"{path}: not a grid file ({error})") from None
@@ -102,7 +108,9 @@ def grids(path=None):
             raise TableError(f"{path}: device {device} has polarity {polarity!r}, not n or p")
         found[device] = Grid(device, polarity, width, _axis(device, "lengths_um", lengths),
                              _axis(device, "vsb_v", vsb), _steps(device, "vgs_v", vgs),
-                             _steps(device, "vds_v", vds), strip)
+                             _steps(device, "vds_v", vds), strip, pitch)
+        if len(found[device].vsb) < 4:
+            raise TableError(f"grid of {device}: vsb_v needs at least four values for cubic interpolation")
     return found
 
 
@@ -183,15 +191,20 @@ def length_range(kit, process, device, width):
     subckt = re.compile(rf"^\.subckt\s+sky130_fd_pr__{re.escape(device)}\s", re.I | re.M)
     for path in model_files(kit, process):
         text = path.read_text(errors="replace")
-        found = subckt.search(text)
-        if found:
-            break
-    else:
-        raise TableError(f"the {kit} models define no device {device}")
+        if subckt.search(text):
+            return bin_lengths(text, device, width, path)
+    raise TableError(f"the {kit} models define no device {device}")
+
+
+def bin_lengths(text, device, width, source="models"):
+    """Least and greatest L of the bins that cover this width, from the text that defines the device."""
+    found = re.search(rf"^\.subckt\s+sky130_fd_pr__{re.escape(device)}\s", text, re.I | re.M)
+    if not found:
+        raise TableError(f"{source}: no subcircuit for {device}")
     body = text[found.end():text.lower().find(".ends", found.end())]
-    instance = re.search(rf"^M\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)", body, re.M)
+    instance = re.search(r"^M\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)", body, re.M)
     if not instance:
-        raise TableError(f"{path}: cannot find the model that {device} uses")
+        raise TableError(f"{source}: cannot find the model that {device} uses")
     model = instance.group(1)
     bins = []
     for block in re.finditer(rf"^\.model\s+{re.escape(model)}\.\d+\s+[np]mos(.*?)(?=^\.model|^\.ends|\Z)",
@@ -200,25 +213,27 @@ def length_range(kit, process, device, width):
         for key in ("lmin", "lmax", "wmin", "wmax"):
             value = re.search(rf"\b{key}\s*=\s*([-+\d.eE]+)", block.group(1))
             if not value:
-                raise TableError(f"{path}: a bin of {model} has no {key}")
+                raise TableError(f"{source}: a bin of {model} has no {key}")
             limits[key] = float(value.group(1)) * 1e6
         if limits["wmin"] - TOLERANCE <= width <= limits["wmax"] + TOLERANCE:
             bins.append((limits["lmin"], limits["lmax"]))
     if not bins:
-        raise TableError(f"{path}: no bin of {device} covers W = {width} um")
+        raise TableError(f"{source}: no bin of {device} covers W = {width} um")
     bins.sort()
-    for (_, upper), (lower, _) in zip(bins, bins[1:]):
-        if lower > upper + TOLERANCE:
-            raise TableError(f"{path}: the bins of {device} at W = {width} um leave a gap from {upper:.4g} "
+    reach = bins[0][1]
+    for lower, upper in bins[1:]:
+        if lower > reach + TOLERANCE:
+            raise TableError(f"{source}: the bins of {device} at W = {width} um leave a gap from {reach:.4g} "
                              f"to {lower:.4g} um")
-    return round(bins[0][0], 6), round(max(upper for _, upper in bins), 6)
+        reach = max(reach, upper)
+    return round(bins[0][0], 6), round(reach, 6)
 
 
 def check_lengths(kit, process, grid, lengths=None):
     least, greatest = length_range(kit, process, grid.device, grid.width)
     for length in grid.lengths if lengths is None else lengths:
         if not least - TOLERANCE <= length <= greatest + TOLERANCE:
-            raise TableError(f"{grid.device} at W = {grid.width} um has models for L from {least:g} to "
+            raise TableError(f"{grid.device} at W = {grid.width:g} um has models for L from {least:g} to "
                              f"{greatest:g} um only, not {length:g} um")
 
 
@@ -231,8 +246,6 @@ def instance(grid, index, step):
 def sweep_deck(kit, grid, corner, process, temp):
     """One deck for one device and corner: every length and VSB of the grid as its own finger."""
     sign = 1 if grid.polarity == "n" else -1
-    area = grid.width * grid.strip / 2
-    perimeter = grid.width + grid.strip
     try:
         library = spice.model_library(kit, process)
     except spice.SpiceError as error:
@@ -243,6 +256,7 @@ def sweep_deck(kit, grid, corner, process, temp):
         lines.append(f"vb{step} b{step} 0 {-sign * vsb:g}")
         for index, length in enumerate(grid.lengths):
             name = instance(grid, index, step)
+            area, perimeter = grid.width * grid.strip_at(length) / 2, grid.width + grid.strip_at(length)
             lines.append(f"{name} d g 0 b{step} sky130_fd_pr__{grid.device} w={grid.width:g} l={length:g} "
                          f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}")
             saves += [f"@m.{name}.msky130_fd_pr__{grid.device}[{figure}]" for figure in SAVED]
@@ -256,15 +270,16 @@ def sweep_deck(kit, grid, corner, process, temp):
 
 
 def _totals(column, grid):
-    """The per-finger totals that a node sees: intrinsic, overlap and junction parts together."""
-    sign = 1 if grid.polarity == "n" else -1
+    """The per-finger totals that a node sees: intrinsic, overlap and junction parts together.
+
+    ngspice gives id, vth and vdsat of a PMOS as magnitudes already; a native device's vth may be negative."""
     return {
-        "id": sign * column("id"),
+        "id": np.abs(column("id")),
         "gm": column("gm"),
         "gds": column("gds"),
         "gmb": column("gmbs"),
-        "vth": sign * column("vth"),
-        "vdsat": sign * column("vdsat"),
+        "vth": column("vth"),
+        "vdsat": np.abs(column("vdsat")),
         "cgg": column("cgg") + column("cgso") + column("cgdo") + column("cgbo"),
         "cgs": -column("cgs") + column("cgso"),
         "cgd": -column("cgd") + column("cgdo"),
@@ -331,7 +346,7 @@ def read(path, expected):
             meta = json.loads(str(stored["meta"]))
             arrays = {name: np.array(stored[name], dtype=float) for name in STORED}
             axes = {name: tuple(float(v) for v in stored[f"axis_{name}"]) for name in ("lengths", "vsb", "vds", "vgs")}
-    except (OSError, ValueError, KeyError, EOFError, json.JSONDecodeError) as error:
+    except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile) as error:
         raise TableError(f"{path}: garbled table ({type(error).__name__}: {error})") from None
     if not isinstance(meta, dict):
         raise TableError(f"{path}: garbled table (no description)")
@@ -339,7 +354,8 @@ def read(path, expected):
         raise TableError(f"{path}: made for kit {meta.get('kit')!r}, not {expected['kit']!r}")
     for field in ("format", "device", "corner", "process", "temp", "models", "grid"):
         if meta.get(field) != expected[field]:
-            reason = {"models": "the model files changed", "grid": "the sweep grid changed"}.get(
+            reason = {"models": "the model files changed", "grid": "the sweep grid changed",
+                      "format": f"written in format {meta.get('format')}, this tool reads {FORMAT}"}.get(
                 field, f"{field} {meta.get(field)!r} where {expected[field]!r} is needed")
             raise TableError(f"{path}: stale table ({reason})")
     shape = tuple(len(axes[name]) for name in ("lengths", "vsb", "vds", "vgs"))
@@ -383,8 +399,12 @@ def workers_allowed(requested=None):
     return max(1, min(cores, requested or cores))
 
 
+def _print(line):
+    print(line, flush=True)
+
+
 def build(limits=LIMITS, devices=None, corner_names=None, folder=FOLDER, workers=None, rebuild=False,
-          grid_file=None, log=print):
+          grid_file=None, log=_print):
     """Sweep every table that is missing, stale or garbled; a fresh one is kept. Returns the paths."""
     kit, conditions = corners(limits)
     grid = grids(grid_file)

@@ -1,0 +1,48 @@
+import math
+
+from . import spice, tables
+
+AC_FREQUENCY = 1e8  # Hz, where the capacitive currents of one finger are read
+
+
+def _finger(kit, device, conditions, width, length, vgs, vds, vsb, title):
+    """A deck of one finger at a bias point, with the source at VSB above the body (magnitudes for a PMOS)."""
+    grid = tables.grids()[device]
+    sign = 1 if grid.polarity == "n" else -1
+    strip = grid.strip_at(length)
+    area, perimeter = width * strip / 2, width + strip
+    return f"""* {title}: {device} W={width:g} L={length:g} at {conditions['process']}, {conditions['temp']:g} C
+{spice.model_library(kit, conditions['process'])}
+.temp {conditions['temp']:g}
+vs s 0 {sign * vsb:.6g}
+vg g 0 dc {sign * (vgs + vsb):.6g} ac {{gate_ac}}
+vd d 0 dc {sign * (vds + vsb):.6g} ac {{drain_ac}}
+x1 d g s 0 sky130_fd_pr__{device} w={width:g} l={length:g} ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}
+"""
+
+
+def operating_point(kit, device, conditions, width, length, vgs, vds, vsb, folder):
+    """ID, gm, vth and the total gate capacitance of one finger from a direct .op."""
+    name = f"@m.x1.msky130_fd_pr__{device}"
+    figures = ("id", "gm", "vth", "cgg", "cgso", "cgdo", "cgbo")
+    lines = "\n".join(f'echo "{figure} = $&{name}[{figure}]"' for figure in figures)
+    deck = _finger(kit, device, conditions, width, length, vgs, vds, vsb, "one finger at its bias point")
+    deck += f".param gate_ac=0 drain_ac=0\n.control\nop\n{lines}\n.endc\n.end\n"
+    found = spice.values(spice.run(deck, folder, "finger_op"), figures, "finger_op")
+    return {"id": abs(found["id"]), "gm": found["gm"], "vth": abs(found["vth"]),
+            "cgg": found["cgg"] + found["cgso"] + found["cgdo"] + found["cgbo"]}
+
+
+def capacitances(kit, device, conditions, width, length, vgs, vds, vsb, folder):
+    """Total gate and drain capacitance of one finger from the imaginary part of an .ac current."""
+    found = {}
+    for node, source in (("gate", "vg"), ("drain", "vd")):
+        deck = _finger(kit, device, conditions, width, length, vgs, vds, vsb, f"{node} capacitance")
+        deck += (f".param gate_ac={1 if node == 'gate' else 0} drain_ac={1 if node == 'drain' else 0}\n"
+                 f".control\nac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}\n"
+                 f"let susceptance = imag({source}#branch)\n"
+                 'echo "susceptance = $&susceptance"\n.endc\n.end\n')
+        text = spice.run(deck, folder, f"finger_ac_{node}")
+        # A source's branch current flows into its positive node, so the current into the finger is its negative
+        found[node] = -spice.values(text, ["susceptance"], f"finger_ac_{node}")["susceptance"] / (2 * math.pi * AC_FREQUENCY)
+    return found

@@ -1,0 +1,318 @@
+import json
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nanoquad import tables
+from nanoquad.tables import Table, TableError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+LIMITS = ROOT / "signoff/vco.limits.toml"
+SMALL = CASES / "tables_small.toml"
+
+# SYNTHETIC TABLE
+# An EKV-like finger on a small grid, so that the lookup can be tried without a sweep.
+LENGTHS = (0.5, 1.0, 2.0)
+VSB = (0.0, 0.1, 0.2, 0.3)
+VDS = tuple(np.round(np.arange(0.05, 1.2001, 0.05), 6))
+VGS = tuple(np.round(np.arange(0.0, 1.2001, 0.01), 6))
+
+
+def ekv(length, vsb, vds, vgs, threshold=0.45):
+    slope, thermal = 1.3, 0.0259
+    overdrive = vgs - threshold - 0.25 * vsb
+    return 2e-6 / length * np.log1p(np.exp(overdrive / (2 * slope * thermal))) ** 2 * (1 + 0.05 * vds) \
+        * (1 - np.exp(-vds / thermal))
+
+
+def synthetic(**changes):
+    grid = np.meshgrid(LENGTHS, VSB, VDS, VGS, indexing="ij")
+    current = ekv(*grid, **changes)
+    step = 1e-4
+    arrays = {
+        "id": current,
+        "gm": (ekv(*grid[:3], grid[3] + step, **changes) - ekv(*grid[:3], grid[3] - step, **changes)) / (2 * step),
+        "gds": (ekv(grid[0], grid[1], grid[2] + step, grid[3], **changes)
+                - ekv(grid[0], grid[1], grid[2] - step, grid[3], **changes)) / (2 * step),
+        "gmb": 0.25 * current / 0.07,
+        "vth": 0.45 + 0.25 * grid[1] + 0 * current,
+        "vdsat": 0.1 + 0 * current,
+    }
+    for name in ("cgg", "cgs", "cgd", "cdd", "csb"):
+        arrays[name] = 1e-15 * (1 + grid[3]) * grid[0]
+    meta = {"device": "nfet_01v8_lvt", "corner": "tt"}
+    axes = {"lengths": LENGTHS, "vsb": VSB, "vds": VDS, "vgs": VGS}
+    table = Table(meta, axes, arrays, Path("synthetic.npz"))
+    table.width = 0.5
+    table.models = (0.15, 20.2)
+    return table
+
+
+@pytest.fixture(scope="module")
+def table():
+    return synthetic()
+
+
+def test_lookup_between_grid_points_follows_the_curve(table):
+    value = table.lookup("id", 1.0, 0.52, 0.13, vgs=0.537)
+    assert value == pytest.approx(ekv(1.0, 0.13, 0.52, 0.537), rel=2e-3)
+    ratio = table.lookup("gm_id", 1.0, 0.52, 0.13, vgs=0.537)
+    assert 15 < ratio < 30
+
+
+def test_length_between_grid_lengths_follows_one_over_l(table):
+    assert table.lookup("id", 1.4, 0.5, 0.1, vgs=0.6) == pytest.approx(ekv(1.4, 0.1, 0.5, 0.6), rel=2e-3)
+
+
+def test_vgs_entry_points_invert_the_lookup(table):
+    density = table.lookup("id_w", 1.0, 0.5, 0.1, vgs=0.55)
+    assert table.vgs(1.0, 0.5, 0.1, id_w=density) == pytest.approx(0.55, abs=1e-5)
+    ratio = table.lookup("gm_id", 1.0, 0.5, 0.1, vgs=0.55)
+    assert table.vgs(1.0, 0.5, 0.1, gm_id=ratio) == pytest.approx(0.55, abs=1e-4)
+    assert table.lookup("gm", 1.0, 0.5, 0.1, gm_id=ratio) == pytest.approx(
+        table.lookup("gm", 1.0, 0.5, 0.1, vgs=0.55), rel=1e-4)
+
+
+@pytest.mark.parametrize("point, axis", [
+    (dict(length=1.0, vds=0.5, vsb=0.1, vgs=1.2001), "VGS 1.2"),
+    (dict(length=1.0, vds=0.5, vsb=0.1, vgs=-0.0001), "VGS -0.0001"),
+    (dict(length=1.0, vds=1.2001, vsb=0.1, vgs=0.5), "VDS 1.2"),
+    (dict(length=1.0, vds=0.0499, vsb=0.1, vgs=0.5), "VDS 0.0499"),
+    (dict(length=1.0, vds=0.5, vsb=0.3001, vgs=0.5), "VSB 0.3"),
+    (dict(length=1.0, vds=0.5, vsb=-0.0001, vgs=0.5), "VSB -0.0001"),
+    (dict(length=2.001, vds=0.5, vsb=0.1, vgs=0.5), "L 2.001"),
+    (dict(length=0.499, vds=0.5, vsb=0.1, vgs=0.5), "L 0.499"),
+])
+def test_a_point_just_outside_the_grid_fails(table, point, axis):
+    with pytest.raises(TableError, match=f"{axis}.* outside the grid"):
+        table.lookup("id", point["length"], point["vds"], point["vsb"], vgs=point["vgs"])
+
+
+def test_grid_edges_themselves_are_inside(table):
+    assert table.lookup("id", 2.0, 1.2, 0.3, vgs=1.2) > 0
+    assert table.lookup("id", 0.5, 0.05, 0.0, vgs=0.0) > 0
+
+
+def test_a_length_outside_the_models_names_their_range(table):
+    table = synthetic()
+    table.models = (0.5, 0.908)
+    with pytest.raises(TableError, match="L from 0.5 to 0.908 um only, not 0.91 um"):
+        table.lookup("id", 0.91, 0.5, 0.1, vgs=0.5)
+
+
+def test_a_finger_width_other_than_the_tables_is_refused(table):
+    with pytest.raises(TableError, match="tabled at a 0.5 um finger, not 1 um"):
+        table.lookup("id", 1.0, 0.5, 0.1, vgs=0.5, width=1.0)
+    with pytest.raises(TableError, match="not 0.42 um"):
+        table.vgs(1.0, 0.5, 0.1, id_w=0.5, width=0.42)
+
+
+def test_a_density_or_gm_id_out_of_reach_fails(table):
+    with pytest.raises(TableError, match="ID/W 1e\\+06 uA/um is outside"):
+        table.vgs(1.0, 0.5, 0.1, id_w=1e6)
+    with pytest.raises(TableError, match="gm/ID 80 /V is outside"):
+        table.vgs(1.0, 0.5, 0.1, gm_id=80)
+
+
+def test_one_entry_point_only(table):
+    with pytest.raises(TableError, match="exactly one"):
+        table.lookup("id", 1.0, 0.5, 0.1)
+    with pytest.raises(TableError, match="exactly one"):
+        table.lookup("id", 1.0, 0.5, 0.1, vgs=0.5, id_w=1.0)
+    with pytest.raises(TableError, match="no quantity 'beta'"):
+        table.lookup("beta", 1.0, 0.5, 0.1, vgs=0.5)
+
+
+def test_gm_id_takes_the_crossing_nearest_strong_inversion():
+    table = synthetic()
+    # A hump in weak inversion gives the curve a second crossing at low VGS
+    hump = 1 + 0.6 * np.exp(-((np.array(VGS) - 0.1) / 0.05) ** 2)
+    table.arrays["gm"] = table.arrays["gm"] * hump
+    curve = table.lookup("gm_id", 1.0, 0.5, 0.1, vgs=np.array(VGS))
+    target = 0.5 * (curve.max() + curve[0])
+    crossings = np.nonzero(np.diff(np.sign(curve - target)))[0]
+    assert len(crossings) >= 2
+    assert table.vgs(1.0, 0.5, 0.1, gm_id=target) == pytest.approx(VGS[crossings[-1]], abs=0.011)
+
+
+# MODEL BINS
+BINS = """.subckt sky130_fd_pr__nfet_nokit d g s b
+Mmain d g s b nokit_model l = {{l}} w = {{w}}
+.model nokit_model.1 nmos
++ lmin = {first_lmin} lmax = {first_lmax} wmin = 4.2E-7 wmax = 1E-6
+.model nokit_model.2 nmos
++ lmin = {second_lmin} lmax = {second_lmax} wmin = 4.2E-7 wmax = 1E-6
+.model nokit_model.3 nmos
++ lmin = 1E-7 lmax = 9E-5 wmin = 1E-6 wmax = 1E-5
+.ends
+"""
+
+
+@pytest.mark.parametrize("first, second", [((5e-7, 6e-7), (6e-7, 9.08e-7)), ((6e-7, 9.08e-7), (5e-7, 6e-7))])
+def test_bin_lengths_in_either_order(first, second):
+    text = BINS.format(first_lmin=first[0], first_lmax=first[1], second_lmin=second[0], second_lmax=second[1])
+    assert tables.bin_lengths(text, "nfet_nokit", 0.5) == (0.5, 0.908)
+
+
+def test_bins_with_a_gap_are_refused():
+    text = BINS.format(first_lmin=5e-7, first_lmax=6e-7, second_lmin=7e-7, second_lmax=9e-7)
+    with pytest.raises(TableError, match="gap from 0.6 to 0.7 um"):
+        tables.bin_lengths(text, "nfet_nokit", 0.5)
+
+
+def test_the_kits_native_device_covers_half_a_micron_to_0_908():
+    assert tables.length_range("sky130", "tt", "nfet_03v3_nvt", 2.0) == (0.5, 0.908)
+
+
+def test_a_grid_length_outside_the_native_models_is_refused_before_any_sweep(tmp_path):
+    with pytest.raises(TableError, match="nfet_03v3_nvt at W = 2 um has models for L from 0.5 to 0.908 um only, "
+                                         "not 1 um"):
+        tables.build(LIMITS, folder=tmp_path, grid_file=CASES / "tables_nvt_long.toml", log=lambda line: None)
+    assert not (tmp_path / "runs").exists()
+
+
+def test_packaged_grid_lies_inside_the_models():
+    for grid in tables.grids().values():
+        tables.check_lengths("sky130", "tt", grid)
+
+
+def test_packaged_strip_is_the_layouts_least_pitch_strip():
+    from layout import primitives
+    grid = tables.grids()
+    for device in ("nfet_01v8_lvt", "pfet_01v8_lvt"):
+        for length in grid[device].lengths:
+            drawn = primitives.nm(length)
+            assert primitives.least_pitch(drawn) - drawn == round(grid[device].strip_at(length) * 1000)
+
+
+# LIMITS, KIT AND GRID FILES
+
+def test_corners_come_from_the_limits_file():
+    kit, corners = tables.corners(LIMITS)
+    assert kit == "sky130"
+    assert corners["ss_hot_low"] == {"process": "ss", "temp": 125.0, "cap": "high"}
+    assert corners["tt"]["cap"] == "nominal"
+
+
+def test_the_made_up_kit_nokit_is_refused(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS.read_text().replace('kit = "sky130"', 'kit = "nokit"'))
+    with pytest.raises(TableError, match="unknown kit 'nokit'"):
+        tables.build(limits, folder=tmp_path, grid_file=SMALL, log=lambda line: None)
+
+
+def test_missing_and_garbled_inputs_fail(tmp_path):
+    with pytest.raises(TableError, match="no such limits file"):
+        tables.corners(tmp_path / "absent.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("kit = \n")
+    with pytest.raises(TableError, match="garbled.toml: cannot read"):
+        tables.corners(garbled)
+    with pytest.raises(TableError, match="garbled.toml: not a grid file"):
+        tables.grids(garbled)
+    uneven = tmp_path / "uneven.toml"
+    uneven.write_text(SMALL.read_text().replace("step = 0.1 }\nvds", "step = 0.07 }\nvds"))
+    with pytest.raises(TableError, match="is not a whole sweep"):
+        tables.grids(uneven)
+
+
+# CACHE
+# These sweep the small grid for real, about four seconds each.
+
+@pytest.fixture(scope="module")
+def cached(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tables")
+    tables.build(LIMITS, corner_names=["tt"], folder=folder, grid_file=SMALL, log=lambda line: None)
+    return folder
+
+
+def copy_of(cached, tmp_path):
+    shutil.copytree(cached, tmp_path / "tables")
+    return tmp_path / "tables", tables.path_of(tmp_path / "tables", "sky130", "nfet_01v8_lvt", "tt")
+
+
+def rewrite_meta(path, **changes):
+    with np.load(path) as stored:
+        contents = {name: stored[name] for name in stored.files}
+    meta = json.loads(str(contents["meta"]))
+    meta.update(changes)
+    contents["meta"] = np.array(json.dumps(meta))
+    np.savez(path, **contents)
+
+
+def test_a_fresh_table_is_kept_and_loads(cached):
+    lines = []
+    tables.build(LIMITS, corner_names=["tt"], folder=cached, grid_file=SMALL, log=lines.append)
+    assert lines == ["table nfet_01v8_lvt tt: up to date"]
+    table = tables.load("nfet_01v8_lvt", "tt", LIMITS, cached, SMALL)
+    assert table.lookup("id_w", 1.0, 0.6, 0.0, vgs=0.6) > 0
+
+
+@pytest.mark.parametrize("field, reason", [("models", "the model files changed"),
+                                           ("grid", "the sweep grid changed")])
+def test_a_stale_table_is_refused_then_swept_again(cached, tmp_path, field, reason):
+    folder, path = copy_of(cached, tmp_path)
+    rewrite_meta(path, **{field: "0" * 64})
+    with pytest.raises(TableError, match=f"stale table \\({reason}\\); run `nanoquad tables`"):
+        tables.load("nfet_01v8_lvt", "tt", LIMITS, folder, SMALL)
+
+    lines = []
+    tables.build(LIMITS, corner_names=["tt"], folder=folder, grid_file=SMALL, log=lines.append)
+    assert any(reason in line and "sweeping again" in line for line in lines)
+    assert any(line.startswith("table nfet_01v8_lvt tt:") and line.endswith(" s") for line in lines)
+    tables.load("nfet_01v8_lvt", "tt", LIMITS, folder, SMALL)
+
+
+def test_a_changed_grid_makes_the_table_stale(cached, tmp_path):
+    finer = tmp_path / "finer.toml"
+    finer.write_text(SMALL.read_text().replace("vsb_v = [0.0, 0.1, 0.2, 0.3]", "vsb_v = [0.0, 0.1, 0.2, 0.3, 0.4]"))
+    with pytest.raises(TableError, match="sweep grid changed"):
+        tables.load("nfet_01v8_lvt", "tt", LIMITS, cached, finer)
+
+
+def test_a_table_from_another_kit_is_refused(cached, tmp_path):
+    folder, path = copy_of(cached, tmp_path)
+    rewrite_meta(path, kit="nokit")
+    with pytest.raises(TableError, match="made for kit 'nokit', not 'sky130'"):
+        tables.load("nfet_01v8_lvt", "tt", LIMITS, folder, SMALL)
+
+
+@pytest.mark.parametrize("damage", ["garbage", "truncated"])
+def test_a_garbled_table_names_its_file(cached, tmp_path, damage):
+    folder, path = copy_of(cached, tmp_path)
+    data = path.read_bytes()
+    path.write_bytes(b"not a table" if damage == "garbage" else data[:len(data) // 2])
+    with pytest.raises(TableError, match=f"{path.name}: garbled table"):
+        tables.load("nfet_01v8_lvt", "tt", LIMITS, folder, SMALL)
+
+
+def test_a_missing_table_is_refused(tmp_path):
+    with pytest.raises(TableError, match="no table; run `nanoquad tables`"):
+        tables.load("nfet_01v8_lvt", "tt", LIMITS, tmp_path, SMALL)
+
+
+def test_a_deck_that_ngspice_rejects_names_the_deck(tmp_path, monkeypatch):
+    real = tables.sweep_deck
+    monkeypatch.setattr(tables, "sweep_deck",
+                        lambda *arguments: real(*arguments).replace("sky130_fd_pr__nfet_01v8_lvt w=",
+                                                                    "sky130_fd_pr__nfet_nokit w=", 1))
+    with pytest.raises(TableError, match=r"sweep\.sp: ngspice failed"):
+        tables.build(LIMITS, corner_names=["tt"], folder=tmp_path, grid_file=SMALL, log=lambda line: None)
+    assert not tables.path_of(tmp_path, "sky130", "nfet_01v8_lvt", "tt").exists()
+
+
+def test_a_garbled_rawfile_names_the_file(tmp_path):
+    raw = tmp_path / "sweep.raw"
+    raw.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 3\nVariables:\n\t0\tv(g)\tvoltage\n"
+                    b"\t1\tv(d)\tvoltage\nBinary:\n" + b"\0" * 40)
+    with pytest.raises(Exception, match="sweep.raw: 5 numbers where 2 vectors of 3 points"):
+        tables.parse_sweep(raw, tables.grids(SMALL)["nfet_01v8_lvt"])
+
+
+def test_workers_never_exceed_the_cores():
+    cores = tables.workers_allowed()
+    assert tables.workers_allowed(cores + 5) == cores
+    assert tables.workers_allowed(1) == 1
