@@ -7,20 +7,10 @@ DRIVE = 0.16  # V peak differential
 
 
 def main():
-    folder = signoff_folder()
-    curve = table(folder / "gm_unit_dc.txt", 2)
-    voltage, current = curve[:, 0], curve[:, 1]
-
-    gm = measure.balance_gm(voltage, current)
-    if gm == 0:
-        raise SpiceError("the transfer curve is flat at balance")
-    ratio = measure.describing_gm(voltage, current, DRIVE) / gm
-    distortion = measure.hd3(voltage, current, DRIVE)
-
-    # The sign of the output current is the bench's convention, so gm is printed as a magnitude.
-    print(f"gm_us = {abs(gm) * 1e6:.6g}")
-    print(f"gm_ratio = {ratio:.6g}")
-    print(f"hd3_pct = {distortion * 100:.6g}")
+    curve = table(signoff_folder() / "gm_unit_dc.txt", 2)
+    # The sign of the output current is the bench's convention, so gm is printed as a magnitude
+    for name, value in measure.transfer_figures(curve[:, 0], curve[:, 1], DRIVE).items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

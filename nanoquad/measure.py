@@ -101,6 +101,16 @@ def hd3(voltage, current, amplitude):
     return abs(harmonics[3]) / abs(harmonics[1])
 
 
+def transfer_figures(voltage, current, amplitude):
+    """gm at balance (uS, as a magnitude), Gm(A)/gm and HD3 (%) of a differential DC transfer curve."""
+    gm = balance_gm(voltage, current)
+    if gm == 0:
+        raise MeasureError("the curve is flat at balance")
+    return {"gm_us": abs(gm) * 1e6,
+            "gm_ratio": describing_gm(voltage, current, amplitude) / gm,
+            "hd3_pct": hd3(voltage, current, amplitude) * 100}
+
+
 # OPERATING-POINT LISTING
 
 def read_listing(path):

@@ -22,14 +22,14 @@ x1 d g s 0 sky130_fd_pr__{device} w={width:g} l={length:g} ad={area:.6g} as={are
 
 
 def operating_point(kit, device, conditions, width, length, vgs, vds, vsb, folder):
-    """ID, gm, vth and the total gate capacitance of one finger from a direct .op."""
+    """ID, gm, vth and the total gate capacitance of one finger from a direct .op; vth as ngspice gives it."""
     name = f"@m.x1.msky130_fd_pr__{device}"
     figures = ("id", "gm", "vth", "cgg", "cgso", "cgdo", "cgbo")
     lines = "\n".join(f'echo "{figure} = $&{name}[{figure}]"' for figure in figures)
     deck = _finger(kit, device, conditions, width, length, vgs, vds, vsb, "one finger at its bias point")
     deck += f".param gate_ac=0 drain_ac=0\n.control\nop\n{lines}\n.endc\n.end\n"
     found = spice.values(spice.run(deck, folder, "finger_op"), figures, "finger_op")
-    return {"id": abs(found["id"]), "gm": found["gm"], "vth": abs(found["vth"]),
+    return {"id": abs(found["id"]), "gm": found["gm"], "vth": found["vth"],
             "cgg": found["cgg"] + found["cgso"] + found["cgdo"] + found["cgbo"]}
 
 
@@ -45,4 +45,26 @@ def capacitances(kit, device, conditions, width, length, vgs, vds, vsb, folder):
         text = spice.run(deck, folder, f"finger_ac_{node}")
         # A source's branch current flows into its positive node, so the current into the finger is its negative
         found[node] = -spice.values(text, ["susceptance"], f"finger_ac_{node}")["susceptance"] / (2 * math.pi * AC_FREQUENCY)
+    return found
+
+
+# Bias points of the table checks: each device near where the cells use it, off every grid point
+POINTS = {
+    "nfet_01v8_lvt": {"length": 1.0, "vgs": 0.557, "vds": 0.563, "vsb": 0.183},
+    "pfet_01v8_lvt": {"length": 2.0, "vgs": 0.553, "vds": 0.412, "vsb": 0.0},
+    "nfet_03v3_nvt": {"length": 0.55, "vgs": 0.203, "vds": 0.512, "vsb": 0.105},
+}
+
+
+def against_table(table, kit, conditions, folder, point=None):
+    """Each figure of one finger from the table and from direct .op and .ac runs, as (table, direct) pairs."""
+    point = point or POINTS[table.device]
+    bias = (point["length"], point["vds"], point["vsb"])
+    direct = operating_point(kit, table.device, conditions, table.width, point["length"], point["vgs"],
+                             point["vds"], point["vsb"], folder)
+    measured = capacitances(kit, table.device, conditions, table.width, point["length"], point["vgs"],
+                            point["vds"], point["vsb"], folder)
+    found = {name: (table.lookup(name, *bias, vgs=point["vgs"]), direct[name]) for name in ("id", "gm", "cgg", "vth")}
+    found["cgg_ac"] = (table.lookup("cgg", *bias, vgs=point["vgs"]), measured["gate"])
+    found["cdd_ac"] = (table.lookup("cdd", *bias, vgs=point["vgs"]), measured["drain"])
     return found

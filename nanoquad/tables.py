@@ -115,7 +115,7 @@ def grids(path=None):
 
 
 def corners(limits=LIMITS):
-    """The kit and each corner's process, temperature and capacitor corner, as the specification gives them."""
+    """The kit and each corner's process, temperature, supply and capacitor corner, as the specification gives them."""
     limits = Path(limits)
     if not limits.is_file():
         raise TableError(f"{limits}: no such limits file")
@@ -123,7 +123,7 @@ def corners(limits=LIMITS):
         data = tomllib.loads(limits.read_text())
         kit = data["kit"]
         found = {entry["name"]: {"process": entry["process"], "temp": float(entry["temp"]),
-                                 "cap": entry.get("cap", "nominal")}
+                                 "vdd": float(entry["vdd"]), "cap": entry.get("cap", "nominal")}
                  for entry in data["corner"]}
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise TableError(f"{limits}: cannot read the kit and corners ({error})") from None

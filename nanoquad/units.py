@@ -100,11 +100,7 @@ class GmUnit:
         return abs(measure.balance_gm(voltage, current))
 
     def figures(self, current_ua):
-        voltage, current = self.transfer(current_ua)
-        gm = measure.balance_gm(voltage, current)
-        return {"gm_us": abs(gm) * 1e6,
-                "gm_ratio": measure.describing_gm(voltage, current, DRIVE_V) / gm,
-                "hd3_pct": measure.hd3(voltage, current, DRIVE_V) * 100}
+        return measure.transfer_figures(*self.transfer(current_ua), DRIVE_V)
 
     def current_for(self, gm, low_ua, high_ua):
         """The pair's tail current that gives this gm at balance."""

@@ -193,7 +193,7 @@ def test_packaged_strip_is_the_layouts_least_pitch_strip():
 def test_corners_come_from_the_limits_file():
     kit, corners = tables.corners(LIMITS)
     assert kit == "sky130"
-    assert corners["ss_hot_low"] == {"process": "ss", "temp": 125.0, "cap": "high"}
+    assert corners["ss_hot_low"] == {"process": "ss", "temp": 125.0, "vdd": 1.08, "cap": "high"}
     assert corners["tt"]["cap"] == "nominal"
 
 
