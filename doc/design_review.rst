@@ -56,7 +56,7 @@ Findings of the first review
      - A mirror diode at 0.55 V against tails at 0.12 V gives 8 to 12% less current, and ratioed devices of other widths straddle model bins.
      - medium
      - The reference drain is held at the tails' VDS, every device is read at its own bias, ratioed devices are identical 0.5 um fingers, and the tables are swept at that width.
-     - The gm_unit benches bias the tails from one tail finger whose drain is servoed to the tails' target, *present*. The .op of the bias cell and the table check at two widths, *to be built*.
+     - The gm_unit benches bias the tails from one tail finger whose drain is servoed to the tails' target, *present*. Table against a direct .op of 0.42, 0.5 and 1 um fingers (doc/tables.md), and a lookup at another finger width refused (tests/test_tables.py), *present*. The .op of the bias cell, *to be built*.
    * - DR9
      - G was fixed by IREF while gm3 - gm4 scales with IABC, so amplitude and loss angle moved over the tuning range unseen.
      - medium
@@ -148,3 +148,28 @@ Findings of the integrator work
      - medium
      - Part or shield the s1 and s2 tracks in the gm_unit layout, and carry the unit's extracted excess phase into the quadrature budget (DR17, DR22).
      - int_ac phase_40mhz_deg on the extracted cell, *present* and missed, on signoff/pending.
+
+Findings of the device-table work
+---------------------------------
+
+The mismatch figures come from benches/sweeps/gm_unit_mismatch.py, 20 samples of the gm_dc deck on the schematic with the kit's tt_mm models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, status
+   * - I7.1
+     - The benches' tail replica is one 0.5 um by 0.5 um finger, and under mismatch the unit's gm has a sigma of 6.8 uS on 48 uS (14%). By hand, that finger alone has a vth sigma of about 11 mV (5.46 mV um over 0.5 um), which moves its current by about 15% at a gm/ID near 14, so most of the spread is likely the replica's. A bias cell that mirrors IABC from one finger would move every gm by as much.
+     - medium
+     - The bias cell builds its IABC reference from enough tail fingers that its mismatch fits the net-excess budget's mismatch line, and the tool counts it there.
+     - The bias cell's .op against the tool (DR8) and the quad Monte Carlo rows, *to be built*.
+   * - I7.2
+     - Under mismatch the gm_unit's input-referred offset has a sigma of 8.2 mV, and its second-harmonic current at 160 mV is 0.43% on average and reached 1.05% in 20 samples. Through the loop impedance at twice the frequency (2/3 of that at the fundamental), that can exceed the 0.4% share of THD given to the gm_units at each node. A tail length of 0.15 um passes every gm_unit row, and neither figure parts it from 0.5 um in so short a run.
+     - medium
+     - The sizing tool carries the units' mismatch into the THD and amplitude estimates, and a cell row on the unit's matching gets a limit from that budget.
+     - build:row:gm_unit_tail_length on signoff/pending. The osc and quad benches, *to be built*.

@@ -65,6 +65,8 @@ def against_table(table, kit, conditions, folder, point=None):
     measured = capacitances(kit, table.device, conditions, table.width, point["length"], point["vgs"],
                             point["vds"], point["vsb"], folder)
     found = {name: (table.lookup(name, *bias, vgs=point["vgs"]), direct[name]) for name in ("id", "gm", "cgg", "vth")}
+    found["id_w"] = (table.lookup("id_w", *bias, vgs=point["vgs"]), direct["id"] / table.width * 1e6)
+    found["ft"] = (table.lookup("ft", *bias, vgs=point["vgs"]), direct["gm"] / (2 * math.pi * direct["cgg"]))
     found["cgg_ac"] = (table.lookup("cgg", *bias, vgs=point["vgs"]), measured["gate"])
     found["cdd_ac"] = (table.lookup("cdd", *bias, vgs=point["vgs"]), measured["drain"])
     return found

@@ -6,7 +6,8 @@ from test_gm_unit_bench import ROOT, bench
 
 LIMITS = ROOT / "signoff/vco.limits.toml"
 KIT, CORNERS = tables.corners(LIMITS)
-TOLERANCE = {"id": 0.01, "gm": 0.01, "cgg": 0.02, "vth": 0.01, "cgg_ac": 0.02, "cdd_ac": 0.02}
+TOLERANCE = {"id": 0.01, "gm": 0.01, "cgg": 0.02, "vth": 0.01, "id_w": 0.01, "ft": 0.02, "cgg_ac": 0.02,
+             "cdd_ac": 0.02}
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot_low"])

@@ -4,14 +4,16 @@ nanoquad-sizer is a gm/ID and equation sizing tool for OTA-C circuits on the SKY
 
 Three cells are built so far. gm_unit is the transconductor from which every gm of the loop is made: a multi-tanh doublet (two cross-connected nfet_01v8_lvt pairs of width ratio 8, built from identical 0.5 um fingers) and its two NMOS tails, with no load. node_load holds the PMOS loads of one differential node and its common-mode feedback amplifier. The integrator is two gm_units on one node with its node_load and a floating MIM capacitor. Their sizes are in design/vco.sizing.toml, their netlists are rendered from cells/*.spice.j2, and their layouts are drawn by layout/*.py with the project's own klayout.db primitives. doc/gm_unit.md and doc/integrator.md describe them with their results.
 
+The tool's first step is its device tables: gm/ID, ID/W, fT and the small-signal figures of one finger of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt, swept in ngspice at the five corners of the specification. `nanoquad tables` sweeps those that are missing or stale into build/tables, and `nanoquad predict` solves the gm_unit's DC transfer from them at every corner. doc/tables.md describes the tables, their lookup and their checks.
+
 ## Commands
 
 On a fresh machine, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make run` | sets up a Python venv, renders the netlists, draws the layouts and runs `signoff run signoff/vco.toml` on the packaged default sizing |
-| `make test` | sets up the venv, renders the netlists and runs the tests |
+| `make run` | sets up a Python venv, renders the netlists, sweeps the device tables, prints the gm_unit predicted from them, draws the layouts and runs `signoff run signoff/vco.toml` on the packaged default sizing |
+| `make test` | sets up the venv, renders the netlists, sweeps the device tables and runs the tests |
 
 `.ci/run` does both on a clean tree and prints signoff/pending, the list of every row, cell, fault and view that is not met or not built yet.
 
@@ -25,7 +27,7 @@ On a fresh machine, from the repository's root:
 
 | path | contents |
 |---|---|
-| nanoquad/ | the tool: rendering, ngspice runs and measurements |
+| nanoquad/ | the tool: rendering, ngspice runs, device tables, the gm_unit prediction and measurements |
 | design/ | sizing files |
 | cells/ | netlist templates and the netlists rendered from them |
 | layout/ | primitives and cell generators in klayout.db |

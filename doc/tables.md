@@ -1,0 +1,139 @@
+# Device tables
+
+The sizing tool reads every device from tables of one finger, swept in ngspice with the kit's models at each corner of the specification. `nanoquad tables` (or `make tables`) builds them, and `nanoquad.tables.load(device, corner)` returns one for lookup. The process and temperature of each corner are read from signoff/vco.limits.toml.
+
+## Devices and grid
+
+Each device is swept at the finger width that its cells draw, because the models are binned in W and a device built from other fingers sits in another bin (DR8). The grid is packaged with the tool in nanoquad/data/tables.toml.
+
+| device | finger W (um) | lengths (um) | VGS (V) | VDS (V) | VSB (V) |
+|---|---|---|---|---|---|
+| nfet_01v8_lvt | 0.5 | 0.15, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 | 0 to 1.4 in 10 mV | 0.025 to 1.4 in 25 mV | 0 to 0.5 in 0.1 V |
+| pfet_01v8_lvt | 0.5 | 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 | 0 to 1.4 in 10 mV | 0.025 to 1.4 in 25 mV | 0 to 0.5 in 0.1 V |
+| nfet_03v3_nvt | 2 | 0.5, 0.55, 0.65, 0.75, 0.85, 0.9 | -0.8 to 1.4 in 10 mV | 0.025 to 1.4 in 25 mV | 0 to 0.5 in 0.1 V |
+
+Voltages are magnitudes, so a PMOS is swept with its gate, drain and body voltages negated. The native device conducts well below a zero gate-source voltage (about 2 uA/um at -0.3 V at ff_hot_low), so its sweep starts at -0.8 V. Its finger of 2 um lies inside one width bin (1 to 4 um) and is the width at which the bias cell will draw it.
+
+The kit's models limit the lengths. The tool reads the bins of each device from the model file and refuses a grid length, or a lookup, outside the lengths that they cover at the finger width. nfet_03v3_nvt has models from 0.5 to 0.908 um only, so a 1 um native device is an error that names that range. The lvt devices are covered from 0.15 um (NMOS) and 0.35 um (PMOS) to 20.2 um.
+
+Each finger is given the junction areas and perimeters that the layout draws. A finger shares a source/drain strip with each neighbour, and the strip between two gates at the least pitch is 0.28 um (twice licon-to-gate plus a licon), or what the 0.5 um least gate pitch leaves beside a gate shorter than 0.22 um. Each finger gets AD = AS = W x strip / 2 and PD = PS = W + strip, which is what Magic extracts for the gm_unit's input fingers (0.07 um2 and 0.78 um). A test holds the strip against `layout.primitives.least_pitch`.
+
+## What a table holds
+
+Every figure is per finger and is the total that a node sees, because ngspice reports the intrinsic, overlap and junction parts of a BSIM4 device apart.
+
+| figure | from the model |
+|---|---|
+| id, gm, gds, gmb | id, gm, gds, gmbs |
+| vth, vdsat | vth, vdsat as ngspice gives them (magnitudes for a PMOS; a native vth can be negative) |
+| cgg | cgg + cgso + cgdo + cgbo |
+| cgs, cgd | -cgs + cgso, -cgd + cgdo |
+| cdd | cdd + cgdo + capbd |
+| csb | -csb + capbs |
+
+The lookup derives ID/W (uA/um), gm/ID, gm/gds, gmb/gm and fT = gm/(2 pi cgg) from them.
+
+## Sweep and cache
+
+One deck is written for each device and corner. It holds every length and VSB of the grid as its own finger, with a common gate and drain and one body source for each VSB, and a nested DC sweep of VGS inside VDS runs them all, so the model library is loaded once. The figures are saved from the instances (`@m.<instance>.msky130_fd_pr__<device>[cgg]`) and written as a binary rawfile, which the tool reads and checks against the grid. The nfet_01v8_lvt deck holds 60 fingers over 7896 bias points.
+
+The fifteen runs go through a thread pool of at most as many workers as there are cores, one ngspice process with one thread each, in its own folder under build/tables/runs. A progress line with the wall time is printed as each table is finished.
+
+A table is cached as build/tables/sky130/DEVICE__CORNER.npz and is never committed. It carries a description of what it was made from: the table format, the kit, the device, the corner's process and temperature, a SHA-256 hash of every model file that the kit's library section reads (119 files at tt), and a hash of the grid. `nanoquad tables` keeps a table whose description matches and sweeps again one that is missing, stale or garbled, saying why. `load` refuses such a table, and one made for another kit, with a message that names the file, and never sweeps.
+
+## Lookup
+
+Within one tabled length, each figure is interpolated by a cubic spline in VSB, VDS and VGS (scipy's `RegularGridInterpolator`). Currents and conductances are interpolated as logarithms, because they are exponential in weak inversion. Between two tabled lengths the figure is interpolated linearly in log L, which the 1/L law follows. A point outside the grid in any of the four is an error, never an extrapolation.
+
+| entry point | gives |
+|---|---|
+| `table.lookup(quantity, L, VDS, VSB, vgs=...)` | any figure at a gate voltage (arrays broadcast) |
+| `table.lookup(quantity, L, VDS, VSB, gm_id=...)` | any figure at a gm/ID |
+| `table.lookup(quantity, L, VDS, VSB, id_w=...)` | any figure at a current density in uA/um |
+| `table.vgs(L, VDS, VSB, gm_id=... or id_w=...)` | the gate voltage |
+
+gm/ID falls from weak to strong inversion, and where a curve crosses a target more than once the crossing nearest strong inversion is taken. A `width=` argument other than the table's finger is an error, so wider devices are built from the tabled finger.
+
+## Curves
+
+The plots are written by doc/tables/plot_tables.py from the tables, which also prints the corner table below. The lengths and biases are given in each title.
+
+![nfet_01v8_lvt](tables/nfet_01v8_lvt.png)
+
+![pfet_01v8_lvt](tables/pfet_01v8_lvt.png)
+
+![nfet_03v3_nvt](tables/nfet_03v3_nvt.png)
+
+The gm_unit's input fingers at each corner's 40 MHz density (L = 1 um, VDS = 0.55 V, VSB at the corner's tail target):
+
+| corner | ID/W (uA/um) | VGS (V) | gm/ID (1/V) | fT (MHz) | gm/gds | vth (V) | vdsat (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.733 | 0.561 | 17.5 | 430 | 78 | 0.520 | 88 |
+| ss_cold_low | 0.700 | 0.633 | 19.8 | 447 | 79 | 0.599 | 72 |
+| ss_hot_low | 1.044 | 0.568 | 13.2 | 467 | 83 | 0.468 | 132 |
+| ff_cold_high | 0.544 | 0.558 | 21.8 | 391 | 71 | 0.547 | 61 |
+| ff_hot_low | 0.778 | 0.480 | 15.1 | 410 | 78 | 0.414 | 110 |
+
+## The gm_unit from the tables
+
+`nanoquad predict` solves the gm_unit's DC transfer from the tables. The unit is biased as the gm_unit benches bias it. The input common-mode level is that of a diode-connected input finger at the pair's density with its source at the tails' target, and the tail gate gives one tail finger the tail's density at that target. At each differential input from -250 to +250 mV in 2 mV steps, each doublet pair's common source is solved so that the 16 big and 2 small fingers carry what the 32 tail fingers conduct at that source voltage, with the drains held at the input level as in gm_dc. gm at balance, Gm(160 mV)/gm and HD3 at 160 mV come from the curve through the same routines as the gm_dc bench.
+
+The 40 MHz tail current of each corner is recomputed by the rule of design/vco.sizing.toml: tt's gm at its current sets the target, and each other corner takes the current that gives the target times its capacitance factor (1.08 at the high capacitor corner, 0.92 at the low).
+
+| corner | gm (uS) | Gm(160 mV)/gm | HD3 at 160 mV (%) | 40 MHz tail current, sizing file (uA) | recomputed (uA) |
+|---|---|---|---|---|---|
+| tt | 47.19 | 1.0163 | 0.305 | 6.60 | 6.60 |
+| ss_cold_low | 51.16 | 1.0182 | 0.134 | 6.30 | 6.27 |
+| ss_hot_low | 51.09 | 0.9855 | 0.361 | 9.40 | 9.37 |
+| ff_cold_high | 43.59 | 1.0476 | 0.147 | 4.90 | 4.88 |
+| ff_hot_low | 43.35 | 1.0155 | 0.361 | 7.00 | 7.01 |
+
+These figures were printed by `nanoquad predict` on the tables of this commit. The recomputed currents lie within 0.5% of those in the sizing file, which were found from simulations of the gm_unit bench (benches/sweeps/gm_unit_sweep.md). The figures of doc/gm_unit.md, measured on the extracted cell, are within 0.1 uS and 0.05 points of these.
+
+## Checks against a second method
+
+The figures below were printed by doc/tables/checks.py, and tests/test_tables_checks.py holds the same comparisons to their tolerances.
+
+A lookup at one bias point of each device, off every grid point, against a direct `.op` of one finger and an `.ac` run at 100 MHz that reads the total gate and drain capacitance from the imaginary part of the source current. Each cell gives the table's value and then the direct value. The tolerances are 1% on ID and gm and 2% on the capacitances.
+
+| device | corner | ID (nA) | gm (uS) | cgg .op (fF) | cgg .ac (fF) | cdd .ac (fF) |
+|---|---|---|---|---|---|---|
+| nfet_01v8_lvt | tt | 337.3 / 337.3 | 5.999 / 5.999 | 2.356 / 2.356 | 2.356 / 2.354 | 0.2402 / 0.2402 |
+| nfet_01v8_lvt | ss_hot_low | 472.1 / 472.1 | 6.401 / 6.401 | 2.337 / 2.337 | 2.337 / 2.335 | 0.2583 / 0.2583 |
+| pfet_01v8_lvt | tt | 123.4 / 123.4 | 1.289 / 1.289 | 4.002 / 4.002 | 4.002 / 3.999 | 0.1773 / 0.1773 |
+| pfet_01v8_lvt | ss_hot_low | 204.2 / 204.2 | 1.578 / 1.578 | 4.487 / 4.487 | 4.487 / 4.483 | 0.1968 / 0.1968 |
+| nfet_03v3_nvt | tt | 5.217e+04 / 5.217e+04 | 242.9 / 242.9 | 2.923 / 2.923 | 2.923 / 2.909 | 0.8323 / 0.8314 |
+| nfet_03v3_nvt | ss_hot_low | 4.543e+04 / 4.543e+04 | 177.7 / 177.7 | 2.834 / 2.834 | 2.834 / 2.824 | 0.8639 / 0.863 |
+
+DR8: the same nfet_01v8_lvt bias point (L = 1 um, VGS = 0.557 V, VDS = 0.563 V, VSB = 0.183 V, tt) at three finger widths. The 0.42 um finger carries 7% more current per micron than the 0.5 um finger, and the 1 um finger 20% less, so a lookup at a width other than the table's is refused.
+
+| finger W (um) | ID/W (uA/um) | vth (mV) |
+|---|---|---|
+| 0.5, table | 0.6745 | 520.3 |
+| 0.42, .op | 0.7242 | 516.2 |
+| 0.5, .op | 0.6746 | 520.3 |
+| 1, .op | 0.5394 | 529.8 |
+
+The gm_unit predicted from the tables against the gm_dc bench on the schematic netlist (`signoff sim signoff/vco.toml gm_dc --schematic`). Each cell gives the prediction and then the bench. The tolerances are 10% on gm, 0.02 on Gm(160 mV)/gm and 0.2 points on HD3.
+
+| corner | gm (uS) | Gm(160 mV)/gm | HD3 at 160 mV (%) |
+|---|---|---|---|
+| tt | 47.19 / 47.15 | 1.016 / 1.016 | 0.3054 / 0.3057 |
+| ss_cold_low | 51.16 / 51.09 | 1.018 / 1.018 | 0.1336 / 0.1355 |
+| ss_hot_low | 51.09 / 51.05 | 0.9855 / 0.9855 | 0.3608 / 0.3606 |
+
+## Benchmark
+
+benches/tables_benchmark.py sweeps the nfet_01v8_lvt table at tt in one deck and then the same grid with one ngspice process for each of its 60 (L, VSB) points, one after another, and compares the two. It then builds all fifteen tables with two workers. One run, pinned to two cores of this machine while other work ran on the remaining cores, printed:
+
+| measure | result |
+|---|---|
+| one deck, one ngspice run | 9.4 s |
+| 60 decks, one ngspice run each | 201.9 s |
+| ratio | 21.4 |
+| largest difference between the two, any figure | 1.2e-7 relative (one float32 step) |
+| fifteen tables, two workers | 53.5 s |
+| peak RSS of one ngspice run | 252 MiB |
+| peak RSS of the Python process | 285 MiB |
+
+A per-point run takes about 3.4 s, nearly all of it the loading of the model library (a lone .op of one finger takes 3.7 s on this machine), which the one-deck sweep pays once. The ngspice peak was sampled from /proc every 50 ms, because a child's `ru_maxrss` starts from its parent's peak.
