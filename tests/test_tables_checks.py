@@ -41,15 +41,19 @@ def test_probe_reads_a_plain_capacitor(tmp_path):
 
 
 # GM_UNIT FROM THE TABLES AGAINST GM_DC ON THE SCHEMATIC
-def simulated_gm_unit(corner, folder):
+def bench_curve(unit, corner, folder):
+    """The gm_dc deck on the schematic netlist, with the corner's models, temperature and supply."""
     conditions = CORNERS[corner]
-    sizing = render.load(ROOT / "design/vco.sizing.toml")
     header = folder / "header.spice"
     header.write_text(f"{spice.model_library(KIT, conditions['process'])}\n.temp {conditions['temp']:g}\n"
                       f".param vdd={conditions['vdd']:g}\n")
     paths = {"header": header, "netlist": ROOT / "cells/gm_unit.spice"}
-    spice.run(bench.deck_dc(sizing["gm_unit"], corner, paths), folder, "gm_unit_dc")
-    curve = spice.table(folder / "gm_unit_dc.txt", 2)
+    spice.run(bench.deck_dc(unit, corner, paths), folder, "gm_unit_dc")
+    return spice.table(folder / "gm_unit_dc.txt", 2)
+
+
+def simulated_gm_unit(corner, folder):
+    curve = bench_curve(render.load(ROOT / "design/vco.sizing.toml")["gm_unit"], corner, folder)
     return measure.transfer_figures(curve[:, 0], curve[:, 1], units.DRIVE_V)
 
 
@@ -69,3 +73,53 @@ def test_predicted_gm_unit_agrees_with_gm_dc(tmp_path, predicted, corner):
 def test_recomputed_40mhz_currents_agree_with_the_sizing_file(predicted):
     for corner, figures in predicted.items():
         assert figures["tail_ua_40mhz"] == pytest.approx(figures["tail_ua_given"], rel=0.05), corner
+
+
+def gm_unit_at(unit, corner):
+    return units.GmUnit(unit, corner, tables.load(unit["device"], corner, LIMITS),
+                        tables.load(unit["tail_device"], corner, LIMITS))
+
+
+def test_predicted_curve_follows_the_bench_in_sign_and_shape(tmp_path):
+    unit = render.load(ROOT / "design/vco.sizing.toml")["gm_unit"]
+    curve = bench_curve(unit, "tt", tmp_path)
+    model = gm_unit_at(unit, "tt")
+    voltage, current = model.transfer(unit["tail_ua_40mhz"]["tt"])
+    assert voltage == pytest.approx(curve[:, 0], abs=1e-9)
+    assert current == pytest.approx(curve[:, 1], abs=0.01 * abs(curve[:, 1]).max())
+
+
+def test_a_native_length_just_past_its_models_names_the_range():
+    table = tables.load("nfet_03v3_nvt", "tt", LIMITS)
+    with pytest.raises(tables.TableError, match="L from 0.5 to 0.908 um only, not 0.91 um"):
+        table.lookup("id", 0.91, 0.5, 0.0, vgs=0.3)
+    assert table.lookup("id", 0.9, 0.5, 0.0, vgs=0.3) > 0
+
+
+def test_prediction_without_the_capacitance_rule_fails():
+    sizing = render.load(ROOT / "design/vco.sizing.toml")
+    del sizing["gm_unit"]["capacitance_factor"]
+    with pytest.raises(units.PredictionError, match="capacitance_factor"):
+        units.predict_gm_unit(sizing, LIMITS, corner_names=["ss_cold_low"])
+
+
+def test_prediction_with_a_missing_table_fails(tmp_path):
+    with pytest.raises(tables.TableError, match="no table; run `nanoquad tables`"):
+        units.predict_gm_unit(render.load(ROOT / "design/vco.sizing.toml"), LIMITS, folder=tmp_path)
+
+
+def test_a_gm_out_of_reach_of_the_current_range_fails():
+    unit = render.load(ROOT / "design/vco.sizing.toml")["gm_unit"]
+    model = gm_unit_at(unit, "tt")
+    with pytest.raises(units.PredictionError, match="needs a tail current outside 3 to 9 uA"):
+        model.current_for(1e-3, 3, 9)
+
+
+def test_predicted_gm_rises_with_the_tail_current():
+    unit = render.load(ROOT / "design/vco.sizing.toml")["gm_unit"]
+    model = gm_unit_at(unit, "tt")
+    low, high = model.gm(5.0), model.gm(8.0)
+    assert low < high
+    # Between weak inversion (gm in proportion to I) and square law (gm in proportion to its root)
+    assert (8.0 / 5.0) ** 0.5 < high / low < 8.0 / 5.0
+    assert model.current_for(high, 3, 12) == pytest.approx(8.0, abs=0.01)
