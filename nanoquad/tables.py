@@ -239,7 +239,7 @@ def check_lengths(kit, process, grid, lengths=None):
 
 # SWEEP
 
-def instance(grid, index, step):
+def instance(index, step):
     return f"x{index}_{step}"
 
 
@@ -255,7 +255,7 @@ def sweep_deck(kit, grid, corner, process, temp):
     for step, vsb in enumerate(grid.vsb):
         lines.append(f"vb{step} b{step} 0 {-sign * vsb:g}")
         for index, length in enumerate(grid.lengths):
-            name = instance(grid, index, step)
+            name = instance(index, step)
             area, perimeter = grid.width * grid.strip_at(length) / 2, grid.width + grid.strip_at(length)
             lines.append(f"{name} d g 0 b{step} sky130_fd_pr__{grid.device} w={grid.width:g} l={length:g} "
                          f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}")
@@ -269,7 +269,7 @@ def sweep_deck(kit, grid, corner, process, temp):
     return "\n".join(lines) + "\n"
 
 
-def _totals(column, grid):
+def _totals(column):
     """The per-finger totals that a node sees: intrinsic, overlap and junction parts together.
 
     ngspice gives id, vth and vdsat of a PMOS as magnitudes already; a native device's vth may be negative."""
@@ -305,7 +305,7 @@ def parse_sweep(path, grid):
     arrays = {name: np.empty((len(grid.lengths), len(grid.vsb)) + shape) for name in STORED}
     for index in range(len(grid.lengths)):
         for step in range(len(grid.vsb)):
-            prefix = f"@m.{instance(grid, index, step)}.msky130_fd_pr__{grid.device}"
+            prefix = f"@m.{instance(index, step)}.msky130_fd_pr__{grid.device}"
 
             def column(figure):
                 key = f"{prefix}[{figure}]".lower()
@@ -313,7 +313,7 @@ def parse_sweep(path, grid):
                     raise TableError(f"{path}: no vector {prefix}[{figure}]")
                 return data[:, position[key]].reshape(shape)
 
-            for name, values in _totals(column, grid).items():
+            for name, values in _totals(column).items():
                 arrays[name][index, step] = values
     for name, values in arrays.items():
         if not np.all(np.isfinite(values)):

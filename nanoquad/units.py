@@ -50,7 +50,10 @@ class GmUnit:
         """Input common-mode level and tail gate: the replica finger and the servoed tail finger."""
         replica, tail_finger = bench.bias_currents(self.unit, current_ua)
         axis = self.inputs.axes["vgs"]
-        diode = lambda vgs: float(self._input(vgs, vgs, self.target)) - replica  # noqa: E731
+
+        def diode(vgs):
+            return float(self._input(vgs, vgs, self.target)) - replica
+
         low, high = max(axis[0], self.inputs.axes["vds"][0]), axis[-1]
         if diode(low) > 0 or diode(high) < 0:
             raise PredictionError(f"{self.corner}: no replica level carries {replica * 1e9:.1f} nA in the grid")
@@ -104,7 +107,9 @@ class GmUnit:
 
     def current_for(self, gm, low_ua, high_ua):
         """The pair's tail current that gives this gm at balance."""
-        error = lambda current: self.gm(current) - gm  # noqa: E731
+        def error(current):
+            return self.gm(current) - gm
+
         if error(low_ua) > 0 or error(high_ua) < 0:
             raise PredictionError(f"{self.corner}: {gm * 1e6:.1f} uS needs a tail current outside "
                                   f"{low_ua:g} to {high_ua:g} uA")

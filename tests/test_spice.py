@@ -58,3 +58,31 @@ def test_model_library_refuses_an_unknown_kit_or_corner():
     with pytest.raises(spice.SpiceError, match="unknown process corner"):
         spice.model_library("sky130", "typical")
     assert spice.model_library("sky130", "ss").endswith("sky130.lib.spice ss")
+
+
+def test_rawfile_written_by_ngspice_reads_back(tmp_path):
+    deck = DIVIDER.replace("op\nprint v(b)\necho \"half = $&v(b)\"", "dc v1 0 1.2 0.4\nwrite divider.raw v(b)")
+    spice.run(deck, tmp_path, "divider_dc")
+    names, data = spice.read_raw(tmp_path / "divider.raw")
+    assert names[-1] == "b"
+    assert data[:, -1] == pytest.approx([0.0, 0.2, 0.4, 0.6])
+
+
+@pytest.mark.parametrize("content, reason", [
+    (b"Title: x\nNo. Points: 3\n", "not a binary rawfile"),
+    (b"Title: x\nVariables:\n\t0\tv(a)\tvoltage\nBinary:\n", "gives no vector or point count"),
+    (b"Title: x\nFlags: complex\nNo. Variables: 1\nNo. Points: 1\nVariables:\n\t0\tv(a)\tvoltage\nBinary:\n"
+     + b"\0" * 16, "complex data"),
+    (b"Title: x\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\tv(a)\tvoltage\nBinary:\n" + b"\0" * 16,
+     "names 1 vectors, not 2"),
+])
+def test_garbled_rawfiles_fail(tmp_path, content, reason):
+    path = tmp_path / "bad.raw"
+    path.write_bytes(content)
+    with pytest.raises(spice.SpiceError, match=f"bad.raw: .*{reason}"):
+        spice.read_raw(path)
+
+
+def test_missing_rawfile_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="absent.raw: the simulation wrote no rawfile"):
+        spice.read_raw(tmp_path / "absent.raw")

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nanoquad import tables
+from nanoquad import spice, tables
 from nanoquad.tables import Table, TableError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -308,7 +308,7 @@ def test_a_garbled_rawfile_names_the_file(tmp_path):
     raw = tmp_path / "sweep.raw"
     raw.write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 3\nVariables:\n\t0\tv(g)\tvoltage\n"
                     b"\t1\tv(d)\tvoltage\nBinary:\n" + b"\0" * 40)
-    with pytest.raises(Exception, match="sweep.raw: 5 numbers where 2 vectors of 3 points"):
+    with pytest.raises(spice.SpiceError, match="sweep.raw: 5 numbers where 2 vectors of 3 points"):
         tables.parse_sweep(raw, tables.grids(SMALL)["nfet_01v8_lvt"])
 
 
