@@ -9,8 +9,7 @@ def _finger(kit, device, conditions, width, length, vgs, vds, vsb, title):
     """A deck of one finger at a bias point, with the source at VSB above the body (magnitudes for a PMOS)."""
     grid = tables.grids()[device]
     sign = 1 if grid.polarity == "n" else -1
-    strip = grid.strip_at(length)
-    area, perimeter = width * strip / 2, width + strip
+    area, perimeter = grid.junctions(length, width)
     return f"""* {title}: {device} W={width:g} L={length:g} at {conditions['process']}, {conditions['temp']:g} C
 {spice.model_library(kit, conditions['process'])}
 .temp {conditions['temp']:g}

@@ -28,9 +28,6 @@ SAVED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", 
 STORED = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "csb")
 DERIVED = ("id_w", "gm_id", "gm_gds", "gmb_gm", "ft")
 LOGARITHMIC = ("id", "gm", "gds", "gmb")
-UNITS = {"id": "A", "gm": "S", "gds": "S", "gmb": "S", "vth": "V", "vdsat": "V", "cgg": "F", "cgs": "F",
-         "cgd": "F", "cdd": "F", "csb": "F", "id_w": "uA/um", "gm_id": "1/V", "gm_gds": "", "gmb_gm": "",
-         "ft": "Hz"}
 TOLERANCE = 1e-9
 
 
@@ -59,6 +56,11 @@ class Grid:
     def strip_at(self, length):
         """Source/drain strip between two gates of this length at the layout's least pitch, in um."""
         return round(max(self.strip, self.pitch - length), 6)
+
+    def junctions(self, length, width=None):
+        """AD (= AS) in um2 and PD (= PS) in um of one finger, half of the strip on either side."""
+        width = self.width if width is None else width
+        return width * self.strip_at(length) / 2, width + self.strip_at(length)
 
 
 def _steps(device, name, value):
@@ -256,7 +258,7 @@ def sweep_deck(kit, grid, corner, process, temp):
         lines.append(f"vb{step} b{step} 0 {-sign * vsb:g}")
         for index, length in enumerate(grid.lengths):
             name = instance(index, step)
-            area, perimeter = grid.width * grid.strip_at(length) / 2, grid.width + grid.strip_at(length)
+            area, perimeter = grid.junctions(length)
             lines.append(f"{name} d g 0 b{step} sky130_fd_pr__{grid.device} w={grid.width:g} l={length:g} "
                          f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}")
             saves += [f"@m.{name}.msky130_fd_pr__{grid.device}[{figure}]" for figure in SAVED]

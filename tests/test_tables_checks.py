@@ -3,6 +3,7 @@ import pytest
 from nanoquad import measure, probe, render, spice, tables, units
 
 from test_gm_unit_bench import ROOT, bench
+from test_integrator_bench import header
 
 LIMITS = ROOT / "signoff/vco.limits.toml"
 KIT, CORNERS = tables.corners(LIMITS)
@@ -44,10 +45,8 @@ def test_probe_reads_a_plain_capacitor(tmp_path):
 def bench_curve(unit, corner, folder):
     """The gm_dc deck on the schematic netlist, with the corner's models, temperature and supply."""
     conditions = CORNERS[corner]
-    header = folder / "header.spice"
-    header.write_text(f"{spice.model_library(KIT, conditions['process'])}\n.temp {conditions['temp']:g}\n"
-                      f".param vdd={conditions['vdd']:g}\n")
-    paths = {"header": header, "netlist": ROOT / "cells/gm_unit.spice"}
+    paths = {"header": header(folder, conditions["process"], f"{conditions['temp']:g}", f"{conditions['vdd']:g}"),
+             "netlist": ROOT / "cells/gm_unit.spice"}
     spice.run(bench.deck_dc(unit, corner, paths), folder, "gm_unit_dc")
     return spice.table(folder / "gm_unit_dc.txt", 2)
 
