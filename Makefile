@@ -7,10 +7,10 @@ SIZING := design/vco.sizing.toml
 CELLS := gm_unit node_load integrator
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: run test setup netlists tables predict layout signoff pending clean
+.PHONY: run test setup netlists tables size layout signoff wiring pending clean
 
 # MAIN COMMANDS
-run: setup netlists tables predict layout signoff
+run: setup tables size netlists layout signoff wiring
 
 test: setup netlists tables
 	python3 -m pytest -q
@@ -33,8 +33,9 @@ netlists: setup
 tables: setup
 	python3 -m nanoquad.cli tables
 
-predict: tables
-	python3 -m nanoquad.cli predict --sizing $(SIZING)
+# Writes $(SIZING) from the packaged specification (specs/vco.toml) and build/predictions/vco.json
+size: tables
+	python3 -m nanoquad.cli size --sizing $(SIZING)
 
 layout: setup $(LAYOUTS)
 
@@ -47,6 +48,10 @@ build/gds/%.gds: layout/%.py layout/primitives.py $(SIZING)
 # SIGN-OFF
 signoff: netlists layout
 	signoff run signoff/vco.toml
+
+# The fresh extraction's wiring against the figure that the sizing assumed
+wiring:
+	python3 -m nanoquad.cli wiring build/signoff/vco/netlists/integrator.spice --check
 
 pending:
 	@cat signoff/pending

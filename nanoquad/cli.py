@@ -1,16 +1,10 @@
 import argparse
 import sys
+from pathlib import Path
 
-from . import render, tables, units
+from . import render, spec, spice, tables, units, vco
 
-
-def report(predictions):
-    lines = ["corner         gm (uS)  Gm(160 mV)/gm  HD3 (%)  tail at 40 MHz (uA): sizing  tables",
-             "-------------  -------  -------------  -------  ---------------------------------"]
-    for corner, figures in predictions.items():
-        lines.append(f"{corner:<13}  {figures['gm_us']:7.2f}  {figures['gm_ratio']:13.4f}  {figures['hd3_pct']:7.3f}"
-                     f"  {figures['tail_ua_given']:28.2f}  {figures['tail_ua_40mhz']:6.2f}")
-    return "\n".join(lines)
+WIRING_TOLERANCE = 0.15
 
 
 def main(argv=None):
@@ -26,10 +20,20 @@ def main(argv=None):
     sweeping.add_argument("--device", action="append", help="one device only (may be repeated)")
     sweeping.add_argument("--corner", action="append", help="one corner only (may be repeated)")
     sweeping.add_argument("--rebuild", action="store_true", help="sweep again even when a table is fresh")
-    predicting = commands.add_parser("predict", help="the gm_unit's figures at every corner from the tables")
-    predicting.add_argument("--sizing", default="design/vco.sizing.toml")
-    predicting.add_argument("--limits", default=str(tables.LIMITS))
-    predicting.add_argument("--folder", default=str(tables.FOLDER))
+    sizing = commands.add_parser("size", help="size the integrators from a specification and predict them")
+    sizing.add_argument("--spec", default=None, help="a specification file; the packaged VCO specification if not given")
+    sizing.add_argument("--limits", default=None, help="corners are read from this limits file, not the specification's")
+    sizing.add_argument("--folder", default=str(tables.FOLDER))
+    sizing.add_argument("--sizing", default="design/vco.sizing.toml", help="the sizing file to write")
+    sizing.add_argument("--predictions", default="build/predictions/vco.json")
+    sizing.add_argument("--runs", default="build/size", help="run folder of the excess-phase simulations")
+    sizing.add_argument("--workers", type=int, default=None, help="parallel ngspice runs, at most the cores")
+    reading = commands.add_parser("wiring", help="a node's differential wiring capacitance in an extracted netlist")
+    reading.add_argument("netlist")
+    reading.add_argument("--nodes", default="OUTP,OUTN", help="the node's two wires")
+    reading.add_argument("--check", action="store_true",
+                         help="fail when it differs from the specification's wiring figure by more than 15%%")
+    reading.add_argument("--spec", default=None)
     arguments = parser.parse_args(argv)
 
     try:
@@ -39,10 +43,35 @@ def main(argv=None):
         elif arguments.command == "tables":
             tables.build(arguments.limits, arguments.device, arguments.corner, arguments.folder,
                          arguments.workers, arguments.rebuild)
-        elif arguments.command == "predict":
-            sizing = render.load(arguments.sizing)
-            print(report(units.predict_gm_unit(sizing, arguments.limits, arguments.folder)))
-    except (render.SizingError, tables.TableError, units.PredictionError) as error:
+        elif arguments.command == "size":
+            specification = spec.load(arguments.spec)
+            sized, predictions, text = vco.size(specification, arguments.limits, arguments.folder, arguments.runs,
+                                                arguments.workers)
+            render.check(sized, arguments.sizing)
+            vco.write(sized, predictions, specification, arguments.sizing, arguments.predictions)
+            print(text)
+            print(f"wrote {arguments.sizing} and {arguments.predictions}")
+        elif arguments.command == "wiring":
+            path = Path(arguments.netlist)
+            if not path.is_file():
+                raise units.PredictionError(f"{path}: no such netlist")
+            plus, minus = arguments.nodes.split(",")
+            found = vco.wiring(path.read_text(), plus, minus, str(path)) * 1e15
+            print(f"wiring of {plus}/{minus} in {path}: {found:.2f} fF")
+            if arguments.check:
+                specification = spec.load(arguments.spec)
+                assumed = specification["wiring"]["node_ff"]
+                change = found / assumed - 1
+                print(f"the sizing assumed {assumed:g} fF ({specification['wiring']['source']}); "
+                      f"the fresh extraction differs by {change:+.1%}")
+                if abs(change) > WIRING_TOLERANCE:
+                    print(f"nanoquad: the wiring differs by more than {WIRING_TOLERANCE:.0%}; "
+                          f"set [wiring] node_ff in {specification['path']} and size again", file=sys.stderr)
+                    return 1
+    except units.SizingRefused as error:
+        print(f"nanoquad size: {error}; no sizing written", file=sys.stderr)
+        return 1
+    except (render.SizingError, tables.TableError, units.PredictionError, spec.SpecError, spice.SpiceError) as error:
         print(f"nanoquad: {error}", file=sys.stderr)
         return 1
     return 0

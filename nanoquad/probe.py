@@ -59,9 +59,9 @@ def against_table(table, kit, conditions, folder, point=None):
     """Each figure of one finger from the table and from direct .op and .ac runs, as (table, direct) pairs."""
     point = point or POINTS[table.device]
     bias = (point["length"], point["vds"], point["vsb"])
-    direct = operating_point(kit, table.device, conditions, table.width, point["length"], point["vgs"],
+    direct = operating_point(kit, table.model, conditions, table.width, point["length"], point["vgs"],
                              point["vds"], point["vsb"], folder)
-    measured = capacitances(kit, table.device, conditions, table.width, point["length"], point["vgs"],
+    measured = capacitances(kit, table.model, conditions, table.width, point["length"], point["vgs"],
                             point["vds"], point["vsb"], folder)
     found = {name: (table.lookup(name, *bias, vgs=point["vgs"]), direct[name]) for name in ("id", "gm", "cgg", "vth")}
     found["id_w"] = (table.lookup("id_w", *bias, vgs=point["vgs"]), direct["id"] / table.width * 1e6)

@@ -48,9 +48,14 @@ class Grid:
     vds: tuple
     strip: float
     pitch: float
+    model: str = ""
+
+    def __post_init__(self):
+        if not self.model:
+            object.__setattr__(self, "model", self.device)
 
     def describe(self):
-        return {"device": self.device, "polarity": self.polarity, "width": self.width, "lengths": self.lengths,
+        return {"device": self.device, "model": self.model, "polarity": self.polarity, "width": self.width, "lengths": self.lengths,
                 "vsb": self.vsb, "vgs": self.vgs, "vds": self.vds, "strip": self.strip, "pitch": self.pitch}
 
     def strip_at(self, length):
@@ -102,6 +107,7 @@ def grids(path=None):
     for device, entry in devices.items():
         try:
             polarity, width = entry["polarity"], float(entry["finger_w_um"])
+            model = entry.get("model", device)
             lengths, vsb = entry["lengths_um"], entry["vsb_v"]
             vgs, vds = entry["vgs_v"], entry["vds_v"]
         except (KeyError, TypeError, ValueError) as error:
@@ -110,7 +116,7 @@ def grids(path=None):
             raise TableError(f"{path}: device {device} has polarity {polarity!r}, not n or p")
         found[device] = Grid(device, polarity, width, _axis(device, "lengths_um", lengths),
                              _axis(device, "vsb_v", vsb), _steps(device, "vgs_v", vgs),
-                             _steps(device, "vds_v", vds), strip, pitch)
+                             _steps(device, "vds_v", vds), strip, pitch, model)
         if len(found[device].vsb) < 4:
             raise TableError(f"grid of {device}: vsb_v needs at least four values for cubic interpolation")
     return found
@@ -232,10 +238,10 @@ def bin_lengths(text, device, width, source="models"):
 
 
 def check_lengths(kit, process, grid, lengths=None):
-    least, greatest = length_range(kit, process, grid.device, grid.width)
+    least, greatest = length_range(kit, process, grid.model, grid.width)
     for length in grid.lengths if lengths is None else lengths:
         if not least - TOLERANCE <= length <= greatest + TOLERANCE:
-            raise TableError(f"{grid.device} at W = {grid.width:g} um has models for L from {least:g} to "
+            raise TableError(f"{grid.model} at W = {grid.width:g} um has models for L from {least:g} to "
                              f"{greatest:g} um only, not {length:g} um")
 
 
@@ -259,9 +265,9 @@ def sweep_deck(kit, grid, corner, process, temp):
         for index, length in enumerate(grid.lengths):
             name = instance(index, step)
             area, perimeter = grid.junctions(length)
-            lines.append(f"{name} d g 0 b{step} sky130_fd_pr__{grid.device} w={grid.width:g} l={length:g} "
+            lines.append(f"{name} d g 0 b{step} sky130_fd_pr__{grid.model} w={grid.width:g} l={length:g} "
                          f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}")
-            saves += [f"@m.{name}.msky130_fd_pr__{grid.device}[{figure}]" for figure in SAVED]
+            saves += [f"@m.{name}.msky130_fd_pr__{grid.model}[{figure}]" for figure in SAVED]
     gate = (sign * grid.vgs[0], sign * grid.vgs[-1], sign * (grid.vgs[1] - grid.vgs[0]))
     drain = (sign * grid.vds[0], sign * grid.vds[-1], sign * (grid.vds[1] - grid.vds[0]))
     lines.append(".control")
@@ -307,7 +313,7 @@ def parse_sweep(path, grid):
     arrays = {name: np.empty((len(grid.lengths), len(grid.vsb)) + shape) for name in STORED}
     for index in range(len(grid.lengths)):
         for step in range(len(grid.vsb)):
-            prefix = f"@m.{instance(index, step)}.msky130_fd_pr__{grid.device}"
+            prefix = f"@m.{instance(index, step)}.msky130_fd_pr__{grid.model}"
 
             def column(figure):
                 key = f"{prefix}[{figure}]".lower()
@@ -473,9 +479,18 @@ def load(device, corner, limits=LIMITS, folder=FOLDER, grid_file=None):
         table = read(path, key(kit, grid[device], corner, conditions[corner]))
     except TableError as error:
         raise TableError(f"{error}; run `nanoquad tables` to sweep it") from None
-    table.models = length_range(kit, conditions[corner]["process"], device, grid[device].width)
+    table.models = length_range(kit, conditions[corner]["process"], grid[device].model, grid[device].width)
     table.width = grid[device].width
+    table.model = grid[device].model
     return table
+
+
+def find(model, width, grid_file=None):
+    """The name of the table that holds this model at this finger width."""
+    for name, grid in grids(grid_file).items():
+        if grid.model == model and abs(grid.width - width) < TOLERANCE:
+            return name
+    raise TableError(f"no table holds {model} at a {width:g} um finger; add one to the grid file")
 
 
 # LOOKUP
@@ -493,6 +508,7 @@ class Table:
         self.arrays = arrays
         self.models = None
         self.width = None
+        self.model = meta["device"]
         self._slices = {}
 
     def __repr__(self):

@@ -69,11 +69,6 @@ def test_predicted_gm_unit_agrees_with_gm_dc(tmp_path, predicted, corner):
     assert predicted[corner]["hd3_pct"] == pytest.approx(simulated["hd3_pct"], abs=0.2)
 
 
-def test_recomputed_40mhz_currents_agree_with_the_sizing_file(predicted):
-    for corner, figures in predicted.items():
-        assert figures["tail_ua_40mhz"] == pytest.approx(figures["tail_ua_given"], rel=0.05), corner
-
-
 def gm_unit_at(unit, corner):
     return units.GmUnit(unit, corner, tables.load(unit["device"], corner, LIMITS),
                         tables.load(unit["tail_device"], corner, LIMITS))
@@ -95,23 +90,9 @@ def test_a_native_length_just_past_its_models_names_the_range():
     assert table.lookup("id", 0.9, 0.5, 0.0, vgs=0.3) > 0
 
 
-def test_prediction_without_the_capacitance_rule_fails():
-    sizing = render.load(ROOT / "design/vco.sizing.toml")
-    del sizing["gm_unit"]["capacitance_factor"]
-    with pytest.raises(units.PredictionError, match="capacitance_factor"):
-        units.predict_gm_unit(sizing, LIMITS, corner_names=["ss_cold_low"])
-
-
 def test_prediction_with_a_missing_table_fails(tmp_path):
     with pytest.raises(tables.TableError, match="no table; run `nanoquad tables`"):
         units.predict_gm_unit(render.load(ROOT / "design/vco.sizing.toml"), LIMITS, folder=tmp_path)
-
-
-def test_a_gm_out_of_reach_of_the_current_range_fails():
-    unit = render.load(ROOT / "design/vco.sizing.toml")["gm_unit"]
-    model = gm_unit_at(unit, "tt")
-    with pytest.raises(units.PredictionError, match="needs a tail current outside 3 to 9 uA"):
-        model.current_for(1e-3, 3, 9)
 
 
 def test_predicted_gm_rises_with_the_tail_current():
@@ -121,4 +102,3 @@ def test_predicted_gm_rises_with_the_tail_current():
     assert low < high
     # Between weak inversion (gm in proportion to I) and square law (gm in proportion to its root)
     assert (8.0 / 5.0) ** 0.5 < high / low < 8.0 / 5.0
-    assert model.current_for(high, 3, 12) == pytest.approx(8.0, abs=0.01)

@@ -1,0 +1,563 @@
+import json
+import math
+import re
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+from scipy.optimize import brentq
+
+from . import bench, render, spice, tables, units
+from .units import PredictionError, SizingRefused, worst
+
+LAW_POINTS = 9        # IABC points at which h_c is characterised, spaced evenly in log IABC
+MOST_UNITS = 4
+EXPONENT_STEP = 0.02  # relative IABC step of the local exponent
+PHASE_FREQUENCY = 1e3  # Hz, the reference of the excess phase
+SIDE_GRID_UM = 0.01
+CURRENT_GRID_UA = 0.01
+
+
+# SEED EQUATIONS
+
+def frequency(transconductance_1, transconductance_2, capacitance_1, capacitance_2):
+    """Oscillation frequency in Hz of two integrators in a loop, omega = sqrt(gm1*gm2/(C1*C2)) (seed equation 5)."""
+    omega = math.sqrt(transconductance_1 * transconductance_2 / (capacitance_1 * capacitance_2))
+    return omega / (2 * math.pi)
+
+
+def integrator_gm(units_count, gm):
+    """Transconductance that N gm_units put on a floating capacitor, which carries half of i(OUTP) - i(OUTN) (DR23)."""
+    return units_count * gm / 2
+
+
+class TuningLaw:
+    """gm = h_c(IABC)*sqrt(IABC) of one gm_unit at one corner (seed equation 1), with h_c characterised from the
+    tables at points across the IABC range; every gm and frequency the tool predicts is taken from it."""
+
+    def __init__(self, node, iabc_range_ua, tail_per_iabc, points=LAW_POINTS):
+        self.node = node
+        self.tail_per_iabc = tail_per_iabc
+        self.range = (iabc_range_ua[0] * 1e-6, iabc_range_ua[1] * 1e-6)
+        self.iabc = np.geomspace(*self.range, points)
+        found = {"hc": [], "schematic": [], "extracted": [], "loss": []}
+        for iabc in self.iabc:
+            tail = self.tail_ua(iabc)
+            devices = node.operating_point(tail)[0]
+            found["hc"].append(node.cell.gm(tail) / math.sqrt(iabc))
+            found["schematic"].append(node.capacitance(tail, devices=devices)[0])
+            found["extracted"].append(node.capacitance(tail, extracted=True, devices=devices)[0])
+            found["loss"].append(node.loss(tail, devices=devices))
+        axis = np.log(self.iabc)
+        self.hc_values = np.array(found["hc"])
+        self._splines = {name: CubicSpline(axis, np.array(values)) for name, values in found.items()}
+
+    def tail_ua(self, iabc):
+        return iabc * 1e6 * self.tail_per_iabc
+
+    def _at(self, name, iabc):
+        if not self.range[0] * (1 - 1e-9) <= iabc <= self.range[1] * (1 + 1e-9):
+            raise PredictionError(f"{self.node.corner}: IABC {iabc * 1e6:.3g} uA is outside the tuning range "
+                                  f"{self.range[0] * 1e6:g} to {self.range[1] * 1e6:g} uA")
+        return float(self._splines[name](math.log(iabc)))
+
+    def hc(self, iabc):
+        return self._at("hc", iabc)
+
+    def gm(self, iabc):
+        return self.hc(iabc) * math.sqrt(iabc)
+
+    def exponent(self, iabc):
+        """Local exponent d(ln gm)/d(ln IABC), one-sided at the ends of the range."""
+        low = max(iabc * (1 - EXPONENT_STEP), self.range[0])
+        high = min(iabc * (1 + EXPONENT_STEP), self.range[1])
+        return math.log(self.gm(high) / self.gm(low)) / math.log(high / low)
+
+    def capacitance(self, iabc, extracted=True):
+        return self._at("extracted" if extracted else "schematic", iabc)
+
+    def loss(self, iabc):
+        return self._at("loss", iabc)
+
+    def frequency(self, iabc, extracted=True):
+        transconductance = integrator_gm(self.node.units, self.gm(iabc))
+        capacitance = self.capacitance(iabc, extracted)
+        return frequency(transconductance, transconductance, capacitance, capacitance)
+
+    def iabc_for(self, target_hz, extracted=True):
+        """The IABC that gives this frequency, or a refusal of the tuning budget when the range cannot reach it."""
+        low, high = self.frequency(self.range[0], extracted), self.frequency(self.range[1], extracted)
+        if not low <= target_hz <= high:
+            raise SizingRefused("tuning", f"{self.node.corner}: {target_hz / 1e6:g} MHz lies outside "
+                                          f"{low / 1e6:.1f} to {high / 1e6:.1f} MHz over the IABC range")
+        return brentq(lambda iabc: self.frequency(iabc, extracted) - target_hz, *self.range, xtol=1e-12)
+
+
+# SIZING
+
+def _grid(value, step, up=True):
+    count = value / step
+    return round((math.ceil(count - 1e-9) if up else round(count)) * step, 6)
+
+
+def tuning_ratio_row(limits):
+    """Least tuning ratio that the limits file's tuning_ratio row asks for, or None."""
+    data = tomllib.loads(Path(limits).read_text())
+    for row in data.get("spec", []):
+        if row.get("name") == "tuning_ratio" and "min" in row:
+            return float(row["min"])
+    return None
+
+
+class Sizer:
+    """Sizes the gm_unit, node_load and integrators of a specification and predicts them at every corner."""
+
+    def __init__(self, spec, limits=None, folder=tables.FOLDER):
+        self.spec = spec
+        self.limits = Path(limits or spec["limits"])
+        self.kit, self.conditions = tables.corners(self.limits)
+        if self.kit != spec["kit"]:
+            raise PredictionError(f"{spec['path']} is for kit {spec['kit']!r} but {self.limits} is for {self.kit!r}")
+        for corner in units.LINEARITY_CORNERS:
+            if corner not in self.conditions:
+                raise PredictionError(f"{self.limits}: the sizing needs corner {corner}")
+        self.found = {corner: units.Tables(corner, self.limits, folder) for corner in self.conditions}
+        self.frequency = spec["oscillator"]["frequency_mhz"] * 1e6
+        self.iabc_range = spec["oscillator"]["iabc_ua"]
+        self.tail_per_iabc = spec["gm_unit"]["tail_per_iabc"]
+        self.tail_max = self.iabc_range[1] * self.tail_per_iabc
+        self.wiring = spec["wiring"]["node_ff"]
+        self.notes = []
+
+    def node(self, sizing, corner):
+        return units.Node(sizing, corner, self.conditions[corner], self.kit, self.found[corner], self.wiring,
+                          self.spec["oscillator"]["load_ff"])
+
+    def law(self, sizing, corner):
+        return TuningLaw(self.node(sizing, corner), self.iabc_range, self.tail_per_iabc)
+
+    def _draft(self, units_count, ratio):
+        """A sizing with this unit count and ratio, the 40 MHz point still at the tt current of the least MIM."""
+        spec = self.spec
+        unit = {key: value for key, value in spec["gm_unit"].items() if key not in ("ratios", "tail_finger_step",
+                                                                                   "tail_per_iabc")}
+        unit["ratio"] = ratio
+        draft_unit = dict(unit, tail_finger_step=spec["gm_unit"]["tail_finger_step"])
+        unit["tail_fingers"], _ = units.size_tail_fingers(draft_unit, spec, self.found, self.tail_max)
+        unit["tail_vds_v"], _ = units.size_tail_targets(unit, spec, self.found, self.tail_max)
+        density, top = units.size_density(unit, spec, self.found, self.tail_max)
+        if density is None:
+            return None, top
+        least = spec["integrator"]["least_mim_um"]
+        load = {key: value for key, value in spec["node_load"].items() if key != "load_finger_step"}
+        sizing = {"kit": self.kit, "gm_unit": unit, "node_load": load,
+                  "integrator": {"units": units_count, "mim_w_um": least, "mim_l_um": least}}
+        load["load_fingers"] = units.size_load_fingers(
+            dict(sizing, node_load=dict(load, load_finger_step=spec["node_load"]["load_finger_step"])),
+            spec, self.found, self.conditions, self.tail_max)
+        law = self.law(sizing, "tt")
+        floor = law.tail_ua(law.iabc_for(self.frequency)) / units.pair_width(unit)
+        return {"sizing": sizing, "linear": density, "floor": floor, "top": top}, top
+
+    def _choose(self, units_count):
+        drafts, tops = [], {}
+        for ratio in self.spec["gm_unit"]["ratios"]:
+            draft, top = self._draft(units_count, ratio)
+            tops[ratio] = top
+            if draft:
+                width = units.pair_width(draft["sizing"]["gm_unit"])
+                draft["current"] = max(draft["linear"], draft["floor"]) * width
+                drafts.append(draft)
+        if not drafts:
+            ratio, (corner, margin) = max(tops.items(), key=lambda item: item[1][1])
+            held = self.spec["budget"]["linearity"]["held_back"]
+            raise SizingRefused("linearity", f"no ratio keeps {held:.0%} of the budget at the IABC-max current; "
+                                             f"the best, ratio {ratio}, keeps {margin:.0%} at {corner}")
+        return min(drafts, key=lambda draft: draft["current"])
+
+    def _capacitor(self, draft):
+        """Grows the floating MIM when linearity, not the node's own capacitance, sets the tt current."""
+        sizing = draft["sizing"]
+        if draft["linear"] <= draft["floor"]:
+            return sizing
+        node = self.node(sizing, "tt")
+        current = draft["current"]
+        needed = integrator_gm(node.units, node.cell.gm(current)) / (2 * math.pi * self.frequency)
+        total, parts = node.capacitance(current, extracted=True)
+        floating = needed - (total - parts["floating"])
+        side = _grid(units.mim_side(self.kit, self.conditions["tt"]["cap"], floating / 2), SIDE_GRID_UM)
+        sizing["integrator"]["mim_w_um"] = sizing["integrator"]["mim_l_um"] = side
+        return sizing
+
+    def size(self):
+        """The sizing and the laws at every corner; a budget that cannot be met raises SizingRefused."""
+        refusal = None
+        for units_count in range(1, MOST_UNITS + 1):
+            try:
+                draft = self._choose(units_count)
+                sizing = self._capacitor(draft)
+                laws = {corner: self.law(sizing, corner) for corner in self.conditions}
+                points = {corner: law.iabc_for(self.frequency) for corner, law in laws.items()}
+                self._check_tuning(laws)
+            except SizingRefused as error:
+                if error.budget != "tuning":
+                    raise
+                refusal = error
+                self.notes.append(f"{units_count} unit(s) per integrator: {error}")
+                continue
+            break
+        else:
+            raise refusal
+        unit = sizing["gm_unit"]
+        width = units.pair_width(unit)
+        unit["tail_ua_40mhz"] = {corner: _grid(laws[corner].tail_ua(iabc), CURRENT_GRID_UA, up=False)
+                                 for corner, iabc in points.items()}
+        unit["tail_ua_max"] = {corner: self.tail_max for corner in self.conditions}
+        unit["density_40mhz_ua_per_um"] = round(unit["tail_ua_40mhz"]["tt"] / width, 4)
+        unit["density_max_ua_per_um"] = round(self.tail_max / width, 4)
+        sizing["tuning"] = {"iabc_ua_min": self.iabc_range[0], "iabc_ua_max": self.iabc_range[1],
+                            "tail_per_iabc": self.tail_per_iabc,
+                            "iabc_ua_40mhz": {corner: round(iabc * 1e6, 3) for corner, iabc in points.items()}}
+        sizing["wiring"] = {"node_ff": self.wiring, "source": self.spec["wiring"]["source"]}
+        return sizing, laws, draft
+
+    def _check_tuning(self, laws):
+        margin = 1 + self.spec["budget"]["tuning"]["margin_pct"] / 100
+        least_ratio = tuning_ratio_row(self.limits)
+        for corner, law in laws.items():
+            low, high = law.frequency(law.range[0]), law.frequency(law.range[1])
+            if high < self.frequency * margin or low > self.frequency / margin:
+                raise SizingRefused("tuning", f"{corner}: the IABC range reaches {low / 1e6:.1f} to {high / 1e6:.1f} "
+                                              f"MHz, which does not hold {self.frequency / 1e6:g} MHz with "
+                                              f"{margin - 1:.0%} to spare at each end")
+            if least_ratio and high / low < least_ratio * margin:
+                raise SizingRefused("tuning", f"{corner}: tuning ratio {high / low:.2f} against at least "
+                                              f"{least_ratio * margin:.2f}; {least_ratio * margin - high / low:.2f} short")
+
+    # PREDICTIONS
+
+    def window(self, sizing, corner, node, tail_ua):
+        """Common-mode window in V at one current: from the replica level (input VGS over the tail target)
+        up to the supply less the loads' vdsat and a wire's swing."""
+        load = sizing["node_load"]
+        level = node.cell.bias(tail_ua)[0]
+        _, wire_swing = units.swing(self.spec)
+        vsd = self.conditions[corner]["vdd"] - level - wire_swing
+        loads = self.found[corner](load["load_device"], load["load_w_um"])
+        current = node.units * tail_ua / load["load_fingers"] / load["load_w_um"]
+        gate = loads.vgs(load["load_l_um"], vsd, 0.0, id_w=current)
+        vdsat = loads.lookup("vdsat", load["load_l_um"], vsd, 0.0, vgs=gate)
+        return {"window_mv": (vsd - vdsat) * 1e3, "level_v": level, "load_vdsat_mv": vdsat * 1e3,
+                "load_headroom_mv": (vsd - vdsat) * 1e3}
+
+    def predict(self, sizing, laws):
+        """Every predicted figure at each corner, at the sizing's 40 MHz currents and at both ends of the range."""
+        found = {}
+        for corner, law in laws.items():
+            node = law.node
+            tail = sizing["gm_unit"]["tail_ua_40mhz"][corner]
+            iabc = tail / self.tail_per_iabc * 1e-6
+            devices, voltages = node.operating_point(tail)
+            schematic, parts = node.capacitance(tail, devices=devices)
+            extracted = schematic + node.wiring
+            parts["wiring"] = node.wiring
+            loss = node.loss(tail, devices=devices)
+            transconductance = integrator_gm(node.units, law.gm(iabc))
+            angle = {name: math.degrees(math.atan(loss / (2 * math.pi * self.frequency * capacitance)))
+                     for name, capacitance in (("schematic", schematic), ("extracted", extracted))}
+            ends = {}
+            for end, point in (("min", law.range[0]), ("max", law.range[1])):
+                ends[end] = {"iabc_ua": point * 1e6, "tail_ua": law.tail_ua(point), "hc_us_per_sqrt_ua": law.hc(point) * 1e3,
+                             "exponent": law.exponent(point), "gm_us": law.gm(point) * 1e6,
+                             "f_mhz": law.frequency(point) / 1e6, "f_schematic_mhz": law.frequency(point, False) / 1e6}
+            windows = {"min": self.window(sizing, corner, node, ends["min"]["tail_ua"]),
+                       "40mhz": self.window(sizing, corner, node, tail),
+                       "max": self.window(sizing, corner, node, ends["max"]["tail_ua"])}
+            figures = node.cell.figures(tail)
+            top = node.cell.figures(self.tail_max)
+            peak, _ = units.swing(self.spec)
+            unit = sizing["gm_unit"]
+            target = unit["tail_vds_v"][corner] - node.cell.source_drop(self.tail_max, peak)
+            tails = self.found[corner](unit["tail_device"], unit["finger_w_um"])
+            tail_headroom = target - units.tail_vdsat(tails, unit, unit["tail_fingers"], self.tail_max, target)
+            supply = node.supply(tail, devices=devices)
+            found[corner] = {
+                "iabc_40mhz_ua": sizing["tuning"]["iabc_ua_40mhz"][corner],
+                "tail_ua_40mhz": tail,
+                "hc_us_per_sqrt_ua": law.hc(iabc) * 1e3,
+                "exponent": law.exponent(iabc),
+                "gm_us": law.gm(iabc) * 1e6,
+                "ends": ends,
+                "tuning_ratio": ends["max"]["f_mhz"] / ends["min"]["f_mhz"],
+                "law": {"iabc_ua": [float(v * 1e6) for v in law.iabc],
+                        "hc_us_per_sqrt_ua": [float(v * 1e3) for v in law.hc_values]},
+                "capacitance_ff": {**{name: value * 1e15 for name, value in parts.items()},
+                                   "schematic": schematic * 1e15, "extracted": extracted * 1e15},
+                "f_int_mhz": {"schematic": frequency(transconductance, transconductance, schematic, schematic) / 1e6,
+                              "extracted": frequency(transconductance, transconductance, extracted, extracted) / 1e6},
+                "loss_us": loss * 1e6,
+                "dc_gain_db": 20 * math.log10(transconductance / loss),
+                "loss_angle_deg": angle,
+                "window": windows,
+                "tail_headroom_max_mv": tail_headroom * 1e3,
+                "gm_unit": {"gm_ratio": figures["gm_ratio"], "hd3_pct": figures["hd3_pct"],
+                            "margin": units.linearity_margin(figures, self.spec),
+                            "max": {"gm_ratio": top["gm_ratio"], "hd3_pct": top["hd3_pct"],
+                                    "margin": units.linearity_margin(top, self.spec)}},
+                "supply_ua": {"integrator": supply * 1e6, "integrators": 2 * supply * 1e6},
+                "devices": {name: {"model": device["model"], "fingers": device["fingers"], "w_um": device["width"],
+                                   "l_um": device["length"], "id_ua": device["id"] * 1e6, "gm_us": device["gm"] * 1e6,
+                                   "gds_us": device["gds"] * 1e6, "vgs_v": device["vgs"], "vds_v": device["vds"],
+                                   "vsb_v": device["vsb"], "vdsat_v": device["vdsat"]}
+                            for name, device in devices.items()},
+                "voltages_v": voltages,
+            }
+            allowance = sum(self.spec["budget"]["current"]["allowance_ua"].values())
+            found[corner]["supply_ua"]["vco"] = found[corner]["supply_ua"]["integrators"] + allowance
+        return found
+
+    def check_budgets(self, predictions):
+        """Refuses the sizing when a headroom window or the supply current misses its budget."""
+        least = self.spec["budget"]["headroom"]["window_min_mv"]
+        windows = {(corner, point): figures["window"][point]["window_mv"]
+                   for corner, figures in predictions.items() for point in ("min", "40mhz", "max")}
+        (corner, point), value = worst(windows)
+        if value < least:
+            raise SizingRefused("headroom", f"the common-mode window at {corner} ({point}) is {value:.1f} mV "
+                                            f"against at least {least:g} mV; {least - value:.1f} mV short")
+        limit = self.spec["budget"]["current"]["limit_ua"]
+        corner, value = worst({corner: figures["supply_ua"]["vco"] for corner, figures in predictions.items()}, max)
+        if value > limit:
+            raise SizingRefused("current", f"the supply current at {corner} is {value:.1f} uA against at most "
+                                           f"{limit:g} uA; {value - limit:.1f} uA over")
+
+
+# EXCESS PHASE
+
+def phase_deck(sizing, corner, conditions, kit, folder):
+    """The integrator with its outputs held at the common-mode level, so that its output current is the
+    units' own transconductance; the deck prints it at 1 kHz and at the frequency of interest."""
+    unit = sizing["gm_unit"]
+    for template in ("gm_unit", "node_load", "integrator"):
+        text = render.render(Path("cells") / f"{template}.spice.j2", sizing)
+        (Path(folder) / f"{template}.spice").write_text(text)
+    return f"""* integrator excess phase, corner {corner}
+{spice.model_library(kit, conditions['process'])}
+.temp {conditions['temp']:g}
+.include gm_unit.spice
+.include node_load.spice
+.include integrator.spice
+vdd vdd 0 {conditions['vdd']:g}
+{bench.bias(unit, corner, unit['tail_ua_40mhz'][corner])}
+* DRIVE AND HELD OUTPUTS
+vd vd 0 dc 0 ac 1
+ebuffer level 0 cm 0 1
+einp inp level vd 0 0.5
+einn inn level vd 0 -0.5
+vop outp held 0
+von outn held 0
+ehold held 0 cm 0 1
+xdut inp inn outp outn cm vbn vdd 0 integrator
+.control
+"""
+
+
+def excess_phase(sizing, corner, conditions, kit, folder, frequency_hz):
+    """Lag in degrees of the integrator's output current behind its input at this frequency, against 1 kHz."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = phase_deck(sizing, corner, conditions, kit, folder)
+    for name, point in (("low", PHASE_FREQUENCY), ("high", frequency_hz)):
+        deck += (f"ac lin 1 {point:g} {point:g}\nlet current_{name} = i(vop) - i(von)\n"
+                 f'let real_{name} = real(current_{name})\nlet imag_{name} = imag(current_{name})\n'
+                 f'echo "real_{name} = $&real_{name}"\necho "imag_{name} = $&imag_{name}"\n')
+    deck += ".endc\n.end\n"
+    text = spice.run(deck, folder, "excess_phase")
+    found = spice.values(text, ["real_low", "imag_low", "real_high", "imag_high"], f"{folder}/excess_phase.sp")
+    low = complex(found["real_low"], found["imag_low"])
+    high = complex(found["real_high"], found["imag_high"])
+    if abs(low) == 0:
+        raise PredictionError(f"{corner}: the integrator carries no output current at {PHASE_FREQUENCY:g} Hz")
+    return math.degrees(math.remainder(np.angle(low) - np.angle(high), 2 * math.pi))
+
+
+def excess_phases(sizing, conditions, kit, folder, frequency_hz, workers=None):
+    """The excess phase at every corner, one ngspice run per corner in its own folder."""
+    corners = list(conditions)
+    with ThreadPoolExecutor(max_workers=tables.workers_allowed(workers)) as pool:
+        phases = pool.map(lambda corner: excess_phase(sizing, corner, conditions[corner], kit,
+                                                      Path(folder) / corner, frequency_hz), corners)
+        return dict(zip(corners, phases))
+
+
+# FILES AND REPORT
+
+SIZING_ORDER = ("kit", "source", "gm_unit", "node_load", "integrator", "tuning", "wiring")
+
+
+def _toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return json.dumps(value)
+    if isinstance(value, float):
+        return repr(round(value, 6))
+    return str(value)
+
+
+def sizing_text(sizing, spec_name):
+    """The sizing file, its first lines naming the command and specification that wrote it."""
+    lines = [f"# Generated by `nanoquad size` from {spec_name}; do not edit.",
+             "# `make size` writes it again, and CI fails when the committed copy differs.", ""]
+    for name in SIZING_ORDER:
+        value = sizing[name]
+        if not isinstance(value, dict):
+            lines.append(f"{name} = {_toml_value(value)}")
+    for name in SIZING_ORDER:
+        table = sizing[name]
+        if not isinstance(table, dict):
+            continue
+        lines += ["", f"[{name}]"]
+        lines += [f"{key} = {_toml_value(value)}" for key, value in table.items() if not isinstance(value, dict)]
+        for key, value in table.items():
+            if isinstance(value, dict):
+                lines += ["", f"[{name}.{key}]"] + [f"{corner} = {_toml_value(v)}" for corner, v in value.items()]
+    return "\n".join(lines) + "\n"
+
+
+def _rounded(value):
+    if isinstance(value, float):
+        return float(f"{value:.6g}")
+    if isinstance(value, dict):
+        return {key: _rounded(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [_rounded(item) for item in value]
+    if isinstance(value, np.generic):
+        return _rounded(value.item())
+    return value
+
+
+def report(spec, sizing, predictions, notes=()):
+    budget = spec["budget"]
+    unit, integrator = sizing["gm_unit"], sizing["integrator"]
+    lines = [f"gm_unit: ratio {unit['ratio']}, {unit['small_fingers']} small fingers, {unit['tail_fingers']} tail "
+             f"fingers, {unit['density_40mhz_ua_per_um']:.3f} uA/um at 40 MHz (tt)",
+             f"node_load: {sizing['node_load']['load_fingers']} load fingers of "
+             f"{sizing['node_load']['load_w_um']:g} x {sizing['node_load']['load_l_um']:g} um",
+             f"integrator: {integrator['units']} units, floating MIM 2 x {integrator['mim_w_um']:g} x "
+             f"{integrator['mim_l_um']:g} um, wiring {sizing['wiring']['node_ff']:g} fF"]
+    lines += list(notes)
+    lines += ["",
+              "corner        IABC 40MHz  tail   h_c       exp    f(IABC min/max)  f_int sch/ext  C sch/ext    "
+              "loss  gain  theta  phi    phase sch/ext  load hr  supply",
+              "              (uA)        (uA)   (uS/uA^.5)       (MHz)            (MHz)          (fF)         "
+              "(uS)  (dB)  (deg)  (deg)  (deg)          (mV)     (uA)"]
+    for corner, p in predictions.items():
+        lines.append(
+            f"{corner:<13} {p['iabc_40mhz_ua']:10.2f}  {p['tail_ua_40mhz']:5.2f}  {p['hc_us_per_sqrt_ua']:8.3f}  "
+            f"{p['exponent']:5.3f}  {p['ends']['min']['f_mhz']:6.1f} / {p['ends']['max']['f_mhz']:5.1f}   "
+            f"{p['f_int_mhz']['schematic']:5.1f} / {p['f_int_mhz']['extracted']:4.1f}  "
+            f"{p['capacitance_ff']['schematic']:5.1f} / {p['capacitance_ff']['extracted']:5.1f}  "
+            f"{p['loss_us']:4.2f}  {p['dc_gain_db']:4.1f}  {p['loss_angle_deg']['extracted']:5.2f}  "
+            f"{p['excess_phase_deg']:5.2f}  {p['phase_40mhz_deg']['schematic']:+5.2f} / "
+            f"{p['phase_40mhz_deg']['extracted']:+5.2f}  {p['window']['max']['load_headroom_mv']:7.1f}  "
+            f"{p['supply_ua']['vco']:6.1f}")
+    lines += ["", "budget       figure                                          worst                 margin"]
+
+    def row(name, figure, where, value, limit, unit_name, larger=True):
+        margin = value - limit if larger else limit - value
+        lines.append(f"{name:<12} {figure:<47} {where:<21} {margin:+.2f} {unit_name} ({value:.2f} against "
+                     f"{'at least' if larger else 'at most'} {limit:g})")
+
+    headroom = budget["headroom"]
+    kept = headroom["margin_mv"] + headroom["guard_mv"]
+    windows = {f"{corner} {point}": p["window"][point]["window_mv"] for corner, p in predictions.items()
+               for point in ("min", "40mhz", "max")}
+    where, value = worst(windows)
+    row("headroom", "common-mode window over the replica level (mV)", where, value, headroom["window_min_mv"], "mV")
+    where, value = worst({corner: p["window"]["max"]["load_headroom_mv"] for corner, p in predictions.items()})
+    row("headroom", "loads' vds - vdsat, IABC max, swing (mV)", where, value, kept, "mV")
+    where, value = worst({corner: p["tail_headroom_max_mv"] for corner, p in predictions.items()})
+    row("headroom", "tails' vds - vdsat, IABC max, swing (mV)", where, value, kept, "mV")
+    margins = {f"{corner} {point}": figures["margin"] for corner in units.LINEARITY_CORNERS
+               for point, figures in (("40mhz", predictions[corner]["gm_unit"]),
+                                      ("max", predictions[corner]["gm_unit"]["max"]))}
+    where, value = worst(margins)
+    row("linearity", "share of HD3 and Gm/gm budgets left", where, value, budget["linearity"]["held_back"], "")
+    margin = 1 + budget["tuning"]["margin_pct"] / 100
+    where, value = worst({corner: p["ends"]["max"]["f_mhz"] for corner, p in predictions.items()})
+    row("tuning", "f at IABC max (MHz)", where, value, spec["oscillator"]["frequency_mhz"] * margin, "MHz")
+    where, value = worst({corner: p["ends"]["min"]["f_mhz"] for corner, p in predictions.items()}, max)
+    row("tuning", "f at IABC min (MHz)", where, value, spec["oscillator"]["frequency_mhz"] / margin, "MHz", False)
+    where, value = worst({corner: p["supply_ua"]["vco"] for corner, p in predictions.items()}, max)
+    row("current", "integrators and allowances (uA)", where, value, budget["current"]["limit_ua"], "uA", False)
+    lines.append("net_excess   waits for gm3, gm4 and loss_trim, which this sizing does not hold yet")
+    return "\n".join(lines)
+
+
+def size(spec, limits=None, folder=tables.FOLDER, run_folder=Path("build/size"), workers=None):
+    """Sizes a specification and predicts it; returns the sizing, the predictions and the report."""
+    sizer = Sizer(spec, limits, folder)
+    sizing, laws, _ = sizer.size()
+    predictions = sizer.predict(sizing, laws)
+    sizer.check_budgets(predictions)
+    try:
+        phases = excess_phases(sizing, sizer.conditions, sizer.kit, run_folder, sizer.frequency, workers)
+    except spice.SpiceError as error:
+        raise PredictionError(f"excess phase: {error}") from None
+    for corner, phase in phases.items():
+        figures = predictions[corner]
+        figures["excess_phase_deg"] = phase
+        figures["phase_40mhz_deg"] = {name: angle - phase for name, angle in figures["loss_angle_deg"].items()}
+    predictions = _rounded(predictions)
+    sizing["source"] = spec["path"]
+    return sizing, predictions, report(spec, sizing, predictions, sizer.notes)
+
+
+def write(sizing, predictions, spec, sizing_path, predictions_path):
+    Path(predictions_path).parent.mkdir(parents=True, exist_ok=True)
+    Path(predictions_path).write_text(json.dumps({"specification": spec["path"], "corners": predictions},
+                                                 indent=1) + "\n")
+    Path(sizing_path).write_text(sizing_text(sizing, spec["path"]))
+
+
+# WIRING
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?[a-zA-Z]*", text.strip().lower())
+    if not match:
+        raise PredictionError(f"{text!r} is not a number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def wiring(text, plus="OUTP", minus="OUTN", source="netlist"):
+    """Differential capacitance in F that an extraction's capacitors put on a node: the coupling between its
+    wires counts whole, and a wire's capacitance to anything else counts a quarter, as half of a grounded
+    capacitance on each wire."""
+    coupling, grounded, seen = 0.0, 0.0, set()
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or not fields[0][0] in "cC":
+            continue
+        if len(fields) < 4:
+            raise PredictionError(f"{source}:{number}: a capacitor line needs two nodes and a value")
+        first, second = fields[1], fields[2]
+        try:
+            value = spice_number(fields[3])
+        except PredictionError as error:
+            raise PredictionError(f"{source}:{number}: {error}") from None
+        ends = {first, second}
+        seen |= ends & {plus, minus}
+        if ends == {plus, minus}:
+            coupling += value
+        elif ends & {plus, minus} and len(ends) == 2:
+            grounded += value
+    missing = {plus, minus} - seen
+    if missing:
+        raise PredictionError(f"{source}: no capacitor touches {', '.join(sorted(missing))}")
+    return coupling + grounded / 4
