@@ -59,6 +59,7 @@ def deck_ac(sizing, corner, paths):
 {body(sizing, corner, current, paths)}
 .control
 op
+show m : vgs vds vdsat id gm > integrator_devices.txt
 alter vd acmag = 1
 let output_p = v(outp)
 let output_n = v(outn)

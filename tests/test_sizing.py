@@ -1,0 +1,288 @@
+import copy
+import math
+from pathlib import Path
+
+import pytest
+
+from nanoquad import render, spec as specs, spice, tables, units, vco
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff/vco.limits.toml"
+SIZING = ROOT / "design/vco.sizing.toml"
+
+
+@pytest.fixture(scope="module")
+def default():
+    return specs.load()
+
+
+@pytest.fixture(scope="module")
+def sized(default):
+    sizer = vco.Sizer(default, LIMITS)
+    sizing, laws, draft = sizer.size()
+    return sizer, sizing, laws, draft, sizer.predict(sizing, laws)
+
+
+def with_budget(sizer, section, key, value):
+    changed = copy.deepcopy(sizer.spec)
+    changed["budget"][section][key] = value
+    other = copy.copy(sizer)
+    other.spec = changed
+    return other
+
+
+# SPECIFICATION
+
+def test_the_packaged_specification_is_the_one_in_specs():
+    assert (ROOT / "specs/vco.toml").read_text() == (ROOT / "nanoquad/data/vco.spec.toml").read_text()
+    assert specs.load(ROOT / "specs/vco.toml")["oscillator"] == specs.load()["oscillator"]
+
+
+def test_a_missing_specification_fails(tmp_path):
+    with pytest.raises(specs.SpecError, match="no such specification"):
+        specs.load(tmp_path / "absent.toml")
+
+
+def test_a_garbled_specification_fails(tmp_path):
+    path = tmp_path / "garbled.toml"
+    path.write_text((ROOT / "specs/vco.toml").read_text().replace("[oscillator]", "[oscillator"))
+    with pytest.raises(specs.SpecError, match="not valid TOML"):
+        specs.load(path)
+
+
+def test_a_specification_for_another_kit_fails(tmp_path):
+    path = tmp_path / "nokit.toml"
+    path.write_text((ROOT / "specs/vco.toml").read_text().replace('kit = "sky130"', 'kit = "nokit"'))
+    with pytest.raises(specs.SpecError, match="kit 'nokit' is not one this tool sizes for"):
+        specs.load(path)
+
+
+def test_a_specification_without_a_budget_fails(tmp_path):
+    text = (ROOT / "specs/vco.toml").read_text()
+    path = tmp_path / "short.toml"
+    path.write_text(text.replace("limit_ua = 300.0\n", ""))
+    with pytest.raises(specs.SpecError, match=r"\[budget.current\] is missing limit_ua"):
+        specs.load(path)
+
+
+def test_a_reversed_range_fails(tmp_path):
+    text = (ROOT / "specs/vco.toml").read_text()
+    path = tmp_path / "reversed.toml"
+    path.write_text(text.replace("iabc_ua = [10.0, 48.0]", "iabc_ua = [48.0, 10.0]"))
+    with pytest.raises(specs.SpecError, match="iabc_ua must be a rising pair"):
+        specs.load(path)
+
+
+def test_limits_of_another_kit_are_refused(tmp_path, default):
+    limits = tmp_path / "nokit.limits.toml"
+    limits.write_text(LIMITS.read_text().replace('kit = "sky130"', 'kit = "nokit"'))
+    with pytest.raises(units.PredictionError, match="is for kit 'sky130' but .* is for 'nokit'"):
+        vco.Sizer(default, limits)
+
+
+# SEED EQUATIONS
+
+def test_frequency_of_an_ideal_gm_c_loop_against_a_hand_calculation():
+    # Two units of 47.15 uS on 188 fF floating: omega = 2 * 47.15 uS / (2 * 188 fF), f = 39.91 MHz
+    transconductance = vco.integrator_gm(2, 47.15e-6)
+    assert transconductance == pytest.approx(47.15e-6)
+    assert vco.frequency(transconductance, transconductance, 188e-15, 188e-15) == pytest.approx(39.91e6, rel=1e-3)
+    # Unequal integrators: sqrt(30 uS * 60 uS / (100 fF * 200 fF)) / (2 pi) = 47.75 MHz
+    assert vco.frequency(30e-6, 60e-6, 100e-15, 200e-15) == pytest.approx(47.75e6, rel=1e-3)
+
+
+def test_the_tuning_law_against_the_tables_at_both_ends(sized):
+    sizer, sizing, laws, _, _ = sized
+    law = laws["tt"]
+    for iabc in law.range:
+        tail = iabc * 1e6 * sizer.tail_per_iabc
+        by_hand = (law.node.cell.gm(tail) / math.sqrt(iabc)) * iabc ** 0.5
+        assert law.gm(iabc) == pytest.approx(by_hand, rel=1e-3), iabc
+        capacitance = law.node.capacitance(tail, extracted=True)[0]
+        assert law.frequency(iabc) == pytest.approx(2 * by_hand / (4 * math.pi * capacitance), rel=2e-3), iabc
+
+
+def test_the_local_exponent_lies_between_the_square_law_and_weak_inversion(sized):
+    _, _, laws, _, _ = sized
+    for corner, law in laws.items():
+        for iabc in law.range:
+            assert 0.5 < law.exponent(iabc) < 1.0, corner
+
+
+def test_the_law_refuses_a_current_outside_the_range(sized):
+    _, _, laws, _, _ = sized
+    with pytest.raises(units.PredictionError, match="outside the tuning range 10 to 48 uA"):
+        laws["tt"].gm(60e-6)
+
+
+# SIZING
+
+def test_the_committed_sizing_is_what_the_tool_sizes(sized):
+    _, sizing, _, _, _ = sized
+    committed = render.load(SIZING)
+    for section in ("gm_unit", "node_load", "integrator", "tuning"):
+        for key, value in sizing[section].items():
+            assert committed[section][key] == pytest.approx(value), f"[{section}] {key}"
+
+
+def test_the_40mhz_point_of_every_corner_gives_40mhz(sized):
+    sizer, sizing, laws, _, _ = sized
+    for corner, law in laws.items():
+        iabc = sizing["gm_unit"]["tail_ua_40mhz"][corner] / sizer.tail_per_iabc * 1e-6
+        assert law.frequency(iabc) == pytest.approx(40e6, rel=0.005), corner
+
+
+def test_one_unit_per_integrator_cannot_reach_40mhz_at_every_corner(sized):
+    sizer, sizing, _, _, _ = sized
+    assert sizing["integrator"]["units"] == 2
+    assert any(note.startswith("1 unit(s) per integrator: budget tuning") for note in sizer.notes)
+
+
+def test_the_mim_sits_at_its_least_side_when_the_node_sets_the_current(sized):
+    sizer, sizing, _, draft, _ = sized
+    assert draft["floor"] > draft["linear"]
+    assert sizing["integrator"]["mim_w_um"] == sizer.spec["integrator"]["least_mim_um"]
+
+
+# BUDGETS
+
+def test_a_current_budget_just_past_the_worst_corner_is_refused(sized):
+    sizer, _, _, _, predictions = sized
+    worst = max(figures["supply_ua"]["vco"] for figures in predictions.values())
+    with_budget(sizer, "current", "limit_ua", worst + 0.5).check_budgets(predictions)
+    with pytest.raises(units.SizingRefused, match=r"budget current: the supply current at ss_hot_low"):
+        with_budget(sizer, "current", "limit_ua", worst - 0.5).check_budgets(predictions)
+
+
+def test_a_headroom_window_just_past_the_least_is_refused(sized):
+    sizer, _, _, _, predictions = sized
+    least = min(figures["window"][point]["window_mv"] for figures in predictions.values()
+                for point in ("min", "40mhz", "max"))
+    with_budget(sizer, "headroom", "window_min_mv", least - 0.5).check_budgets(predictions)
+    with pytest.raises(units.SizingRefused, match=r"budget headroom: the common-mode window .* 0.5 mV short"):
+        with_budget(sizer, "headroom", "window_min_mv", least + 0.5).check_budgets(predictions)
+
+
+def test_a_linearity_budget_just_past_every_ratio_is_refused(sized):
+    sizer, _, _, _, _ = sized
+    best = max(units.size_density(dict(sizer_unit(sizer), ratio=ratio), sizer.spec, sizer.found,
+                                  sizer.tail_max)[1][1] for ratio in sizer.spec["gm_unit"]["ratios"])
+    with pytest.raises(units.SizingRefused, match="budget linearity: no ratio keeps"):
+        with_budget(sizer, "linearity", "held_back", best + 0.005)._choose(2)
+
+
+def test_a_tuning_margin_just_past_the_tightest_end_is_refused(sized):
+    sizer, _, laws, _, _ = sized
+    least_ratio = vco.tuning_ratio_row(LIMITS)
+    room = {}
+    for corner, law in laws.items():
+        low, high = law.frequency(law.range[0]), law.frequency(law.range[1])
+        room[corner] = min(high / 40e6, 40e6 / low, high / low / least_ratio) - 1
+    tightest = min(room.values()) * 100
+    with_budget(sizer, "tuning", "margin_pct", tightest - 0.1)._check_tuning(laws)
+    with pytest.raises(units.SizingRefused, match="budget tuning: "):
+        with_budget(sizer, "tuning", "margin_pct", tightest + 0.1)._check_tuning(laws)
+
+
+def sizer_unit(sizer):
+    unit = render.load(SIZING)["gm_unit"]
+    return dict(unit, **{key: value for key, value in sizer.spec["gm_unit"].items() if key != "ratios"})
+
+
+def fake(windows, supplies):
+    return {corner: {"window": {point: {"window_mv": windows[corner]} for point in ("min", "40mhz", "max")},
+                     "supply_ua": {"vco": supplies[corner]}} for corner in windows}
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot_low"), ("ss_hot_low", "tt")])
+def test_the_worst_corner_is_named_whichever_comes_first(default, order):
+    sizer = vco.Sizer(default, LIMITS)
+    windows = {order[0]: 40.0, order[1]: 45.0}
+    supplies = {order[0]: 310.0, order[1]: 320.0}
+    with pytest.raises(units.SizingRefused, match=rf"window at {order[0]} \(min\) is 40.0 mV"):
+        sizer.check_budgets(fake(windows, {corner: 0.0 for corner in order}))
+    with pytest.raises(units.SizingRefused, match=rf"supply current at {order[1]} is 320.0 uA"):
+        sizer.check_budgets(fake({corner: 100.0 for corner in order}, supplies))
+
+
+@pytest.mark.parametrize("pick, expected", [(min, ("a", 1.0)), (max, ("b", 2.0))])
+def test_worst_takes_either_order(pick, expected):
+    assert units.worst({"a": 1.0, "b": 2.0}, pick) == expected
+    assert units.worst({"b": 2.0, "a": 1.0}, pick) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(units.PredictionError, match="no values"):
+        units.worst({})
+
+
+# CAPACITORS AND WIRING
+
+def test_mim_capacitance_against_the_model_formula():
+    # cap_mim_m3_1: 2 fF/um2 on the drawn sides grown by 0.15 um at the nominal corner
+    assert units.mim("sky130", "nominal", 2.0, 2.0) == pytest.approx(2e-15 * 2.15 * 2.15, rel=1e-9)
+    assert units.mim_side("sky130", "nominal", units.mim("sky130", "nominal", 6.8, 6.8)) == pytest.approx(6.8)
+
+
+def test_mim_capacitance_at_the_high_corner_against_ngspice(tmp_path):
+    deck = f"""* MIM at the high capacitor corner
+.lib {spice.library_path('sky130')} hh
+vp p 0 dc 0 ac 1
+x1 p 0 sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8
+.control
+ac lin 1 1e6 1e6
+let susceptance = -imag(vp#branch)
+echo "susceptance = $&susceptance"
+.endc
+.end
+"""
+    text = spice.run(deck, tmp_path, "mim")
+    measured = spice.values(text, ["susceptance"])["susceptance"] / (2 * math.pi * 1e6)
+    assert units.mim("sky130", "high", 6.8, 6.8) == pytest.approx(measured, rel=0.005)
+
+
+def test_an_unknown_capacitor_corner_fails():
+    with pytest.raises(units.PredictionError, match="no MIM parameters for the 'typical' capacitor corner"):
+        units.mim("sky130", "typical", 2.0, 2.0)
+
+
+WIRES = """* two wires and their neighbours
+.subckt integrator INP INN OUTP OUTN VSS
+C1 OUTP OUTN 10f
+C2 OUTP VSS 8e-15
+C3 VDD OUTN 0.012p
+C4 INP VSS 5f
+.ends
+"""
+
+
+def test_wiring_counts_coupling_whole_and_each_wire_a_quarter():
+    # 10 fF between the wires, and (8 + 12) / 4 fF from them to other nets
+    assert vco.wiring(WIRES) == pytest.approx(15e-15)
+
+
+def test_wiring_of_a_node_that_no_capacitor_touches_fails():
+    with pytest.raises(units.PredictionError, match="no capacitor touches QN, QP"):
+        vco.wiring(WIRES, "QP", "QN")
+
+
+def test_a_garbled_capacitor_line_fails():
+    with pytest.raises(units.PredictionError, match=r"netlist:3: 'ten' is not a number"):
+        vco.wiring(WIRES.replace("10f", "ten"))
+    with pytest.raises(units.PredictionError, match="needs two nodes and a value"):
+        vco.wiring(WIRES.replace("C1 OUTP OUTN 10f", "C1 OUTP OUTN"))
+
+
+def test_the_wiring_check_fails_on_a_missing_netlist(tmp_path, capsys):
+    from nanoquad import cli
+    assert cli.main(["wiring", str(tmp_path / "absent.spice"), "--check"]) == 1
+    assert "no such netlist" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("scale, code", [(1.14, 0), (1.16, 1), (0.86, 0), (0.84, 1)])
+def test_the_wiring_check_holds_the_figure_within_15_percent(tmp_path, capsys, scale, code):
+    from nanoquad import cli
+    assumed = specs.load()["wiring"]["node_ff"]
+    netlist = tmp_path / "integrator.spice"
+    netlist.write_text(f"C1 OUTP OUTN {assumed * scale}f\n")
+    assert cli.main(["wiring", str(netlist), "--check"]) == code
