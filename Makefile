@@ -12,7 +12,8 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 # MAIN COMMANDS
 run: setup tables size netlists layout signoff wiring
 
-test: setup netlists tables
+# The acceptance tests simulate the rendered and the drawn integrator against build/predictions
+test: setup tables size netlists layout
 	python3 -m pytest -q
 
 # SET-UP

@@ -162,6 +162,12 @@ def _row_value(source, name, rows, row):
     return value
 
 
+def listing_values(text, rows, source="listing"):
+    """Each device of an ngspice 'show' listing with the named rows as numbers; a missing row is an error."""
+    return {name: {row: _row_value(source, name, found, row) for row in rows}
+            for name, found in show_listing(text, source)}
+
+
 def shorted(source, name, rows):
     """A device whose gate, drain and source sit at one voltage, as a dummy tied to one net does."""
     if "vgs" not in rows:

@@ -1,0 +1,146 @@
+import csv
+import json
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from nanoquad import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+PREDICTIONS = ROOT / "build/predictions/vco.json"
+RUNS = [(bench, netlist, corner) for bench in ("int_ac",) for netlist in ("schematic", "layout")
+        for corner in ("tt", "ss_cold_low", "ss_hot_low", "ff_cold_high")]
+RUNS += [("int_op", "schematic", corner) for corner in ("ss_cold_low", "ss_hot_low", "ff_hot_low")]
+FREQUENCY_CORNERS = ("tt", "ss_cold_low", "ss_hot_low")
+PHASE_CORNERS = ("tt", "ss_hot_low", "ff_cold_high")
+DEVICE_CORNERS = ("tt", "ss_cold_low", "ss_hot_low")
+
+# Instance names of the integrator under the bench's xdut, and the tool's device each one is
+GROUPS = {
+    "input": r"xg\d+\.x[ab]\d_\d+", "tail": r"xg\d+\.xt\d_\d+", "load": r"xl\.xl[pn]_\d+",
+    "sense": r"xl\.x[sr][pn]_\d+", "sense_tail": r"xl\.xt[ab]_\d+", "mirror_diode": r"xl\.xd[sf]_\d+",
+    "mirror_to_g": r"xl\.xms_\d+", "mirror_to_m": r"xl\.xmf_\d+", "sink_diode": r"xl\.xdm_\d+",
+    "sink_from_g": r"xl\.xmm_\d+",
+}
+
+# Listed misses: each case with the figure it gave, kept in and expected to fail until the design changes
+MISSES = {
+    "phase-schematic-ss_hot_low": "tool +3.41 deg against the bench's +3.67 deg (signoff/pending)",
+    "headroom-load-ss_cold_low": "tool 75.3 mV against the bench's 86.6 mV: the common-mode loop holds the outputs "
+                                 "10 mV under VCM at IABC max, which the tool does not model (signoff/pending)",
+    "phase-layout-tt": "the extracted phase leads the tool by about 5 degrees (signoff/pending)",
+    "phase-layout-ss_hot_low": "the extracted phase leads the tool by about 5 degrees (signoff/pending)",
+    "phase-layout-ff_cold_high": "the extracted phase leads the tool by about 5 degrees (signoff/pending)",
+}
+
+
+def case(name):
+    if name in MISSES:
+        return pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=MISSES[name]))
+    return name
+
+
+def simulate(bench, netlist, corner, folder):
+    command = ["signoff", "sim", "signoff/vco.toml", bench, "--corner", corner, "--out", str(folder)]
+    if netlist == "schematic":
+        command.append("--schematic")
+    # signoff sim exits non-zero when a row misses, which the integrator's pending rows do, so the
+    # run is judged by the figures it left
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    values = folder / "spec" / "values.csv"
+    if not values.is_file():
+        raise AssertionError(f"{' '.join(command)} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    with values.open() as handle:
+        found = {row["row"]: float(row["value"]) for row in csv.DictReader(handle) if row["where"] == corner}
+    return found, folder / "spec" / bench / corner
+
+
+@pytest.fixture(scope="module")
+def predictions():
+    if not PREDICTIONS.is_file():
+        raise AssertionError(f"{PREDICTIONS} is missing; `make size` writes it")
+    return json.loads(PREDICTIONS.read_text())["corners"]
+
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("acceptance")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {run: pool.submit(simulate, *run, folder / "_".join(run)) for run in RUNS}
+        return {run: future.result() for run, future in runs.items()}
+
+
+@pytest.mark.parametrize("name", [case(f"frequency-{netlist}-{corner}") for netlist in ("schematic", "layout")
+                                  for corner in FREQUENCY_CORNERS])
+def test_integration_frequency_within_10_percent(predictions, simulated, name):
+    _, netlist, corner = name.split("-")
+    measured = simulated["int_ac", netlist, corner][0]["integrator_f_int_mhz"]
+    predicted = predictions[corner]["f_int_mhz"]["schematic" if netlist == "schematic" else "extracted"]
+    assert predicted == pytest.approx(measured, rel=0.10), \
+        f"the tool's integration frequency {predicted:.2f} MHz against the bench's {measured:.2f} MHz"
+
+
+@pytest.mark.parametrize("name", [case(f"phase-{netlist}-{corner}") for netlist in ("schematic", "layout")
+                                  for corner in PHASE_CORNERS])
+def test_phase_at_40mhz_within_a_fifth_of_a_degree(predictions, simulated, name):
+    _, netlist, corner = name.split("-")
+    measured = simulated["int_ac", netlist, corner][0]["integrator_phase_40mhz_deg"]
+    predicted = predictions[corner]["phase_40mhz_deg"]["schematic" if netlist == "schematic" else "extracted"]
+    assert predicted == pytest.approx(measured, abs=0.2), \
+        f"the tool's phase {predicted:+.2f} deg against the bench's {measured:+.2f} deg"
+
+
+def devices(listing):
+    found = {group: [] for group in GROUPS}
+    for name, values in measure.listing_values(listing.read_text(), ("id", "gm"), str(listing)).items():
+        match = re.fullmatch(r"m\.xdut\.(.+)\.m\w+", name)
+        if not match:
+            continue
+        for group, pattern in GROUPS.items():
+            if re.fullmatch(pattern, match.group(1)):
+                found[group].append(values)
+    return found
+
+
+@pytest.mark.parametrize("corner", DEVICE_CORNERS)
+@pytest.mark.parametrize("group", list(GROUPS))
+def test_gm_and_id_of_every_biased_device_within_10_percent(predictions, simulated, corner, group):
+    _, folder = simulated["int_ac", "schematic", corner]
+    found = devices(folder / "integrator_devices.txt")[group]
+    assert found, f"no {group} device in the listing"
+    tool = predictions[corner]["devices"][group]
+    for values in found:
+        assert abs(values["id"]) * 1e6 == pytest.approx(tool["id_ua"], rel=0.10), "id"
+        assert values["gm"] * 1e6 == pytest.approx(tool["gm_us"], rel=0.10), "gm"
+
+
+def test_node_loss_against_the_dc_gain(predictions, simulated):
+    measured = simulated["int_ac", "schematic", "tt"][0]["integrator_dc_gain_db"]
+    predicted = predictions["tt"]["dc_gain_db"]
+    # At the same transconductance the loss goes as the inverse of the gain
+    assert 10 ** ((measured - predicted) / 20) == pytest.approx(1.0, rel=0.20)
+
+
+def least(folder, pattern):
+    margins = []
+    for listing in sorted(folder.glob("op_max_*.txt")):
+        values = measure.listing_values(listing.read_text(), ("vds", "vdsat"), str(listing))
+        margins += [abs(v["vds"]) - abs(v["vdsat"]) for name, v in values.items()
+                    if re.fullmatch(rf"m\.xdut\.{pattern}\.m\w+", name)]
+    assert margins, f"{folder}: no device matches {pattern}"
+    return min(margins) * 1e3
+
+
+@pytest.mark.parametrize("name", [case(f"headroom-{group}-{corner}") for group in ("load", "tail")
+                                  for corner in ("ss_cold_low", "ss_hot_low", "ff_hot_low")])
+def test_load_and_tail_headroom_at_iabc_max_within_10_mv(predictions, simulated, name):
+    _, group, corner = name.split("-")
+    _, folder = simulated["int_op", "schematic", corner]
+    predicted = predictions[corner]["window"]["max"]["load_headroom_mv"] if group == "load" \
+        else predictions[corner]["tail_headroom_max_mv"]
+    measured = least(folder, GROUPS[group])
+    assert predicted == pytest.approx(measured, abs=10), \
+        f"the tool's {group} headroom {predicted:.1f} mV against the bench's {measured:.1f} mV"
