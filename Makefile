@@ -7,7 +7,7 @@ SIZING := design/vco.sizing.toml
 CELLS := gm_unit node_load integrator
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: run test setup netlists tables size layout signoff wiring pending clean
+.PHONY: run test setup netlists tables size layout signoff wiring cases pending clean
 
 # MAIN COMMANDS
 run: setup tables size netlists layout signoff wiring
@@ -34,9 +34,13 @@ netlists: setup
 tables: setup
 	python3 -m nanoquad.cli tables
 
-# Writes $(SIZING) from the packaged specification (specs/vco.toml) and build/predictions/vco.json
-size: tables
-	python3 -m nanoquad.cli size --sizing $(SIZING)
+# Writes $(SIZING) and the predictions from the packaged specification (specs/vco.toml)
+PREDICTIONS := build/predictions/vco.json
+
+size: $(PREDICTIONS)
+
+$(PREDICTIONS): nanoquad/*.py nanoquad/data/*.toml signoff/vco.limits.toml cells/*.spice.j2 | tables
+	python3 -m nanoquad.cli size --sizing $(SIZING) --predictions $@
 
 layout: setup $(LAYOUTS)
 
@@ -53,6 +57,10 @@ signoff: netlists layout
 # The fresh extraction's wiring against the figure that the sizing assumed
 wiring:
 	python3 -m nanoquad.cli wiring build/signoff/vco/netlists/integrator.spice --check
+
+# Records the integrator benches that the fast acceptance test and the tool faults compare with
+cases: size layout
+	python3 tests/cases/make_acceptance_cases.py
 
 pending:
 	@cat signoff/pending
