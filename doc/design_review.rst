@@ -25,7 +25,7 @@ Findings of the first review
    * - DR2
      - A ratio-4 doublet has 4 to 7% third-harmonic current at 300 mVpp and its describing-function gm is 10% low, which breaks THD and the frequency prediction.
      - high
-     - The doublet ratio is chosen from simulated DC transfer curves. The sweep chose ratio 8 at 0.73 uA/um at tt, which keeps HD3 below 0.4% over the corners' 40 MHz densities of 0.54 to 1.04 uA/um, and the tool will solve amplitude and frequency together from Gm(A) and N(A).
+     - The doublet ratio is chosen from simulated DC transfer curves. ``nanoquad size`` chooses it with the least 40 MHz density from the table-predicted transfer at tt and ss_cold_low (doc/sizing.md), and takes ratio 8 at 0.71 uA/um at tt, which keeps HD3 below 0.4% over the corners' 40 MHz densities of 0.53 to 1.0 uA/um. The tool will solve amplitude and frequency together from Gm(A) and N(A).
      - gm_dc bench: HD3 at 160 mV peak at most 1% and Gm(0.16 V)/gm at least 0.97 at the five corners, *present*. Sine-drive transient against the describing function, acceptance test, osc thd_pct, *to be built*.
    * - DR3
      - A fixed IREF makes E follow the xhrpoly sheet resistance, a 2:1 spread, and the amplitude spread reaches 3:1.
@@ -66,7 +66,7 @@ Findings of the first review
      - The sizing subtracted an extracted wiring figure that a build from source cannot have yet.
      - low
      - The wiring figure is a sizing input that names its extraction, and CI fails when the fresh extraction differs by more than 15%.
-     - CI comparison for IP, IN, QP and QN, *to be built*.
+     - The wiring figure is ``[wiring] node_ff`` of specs/vco.toml with the extraction it came from. ``make wiring`` in CI compares the integrator's fresh extraction with it, *present*. The same for IP, IN, QP and QN, *to be built*.
    * - DR11
      - A quarter-width switch planted in the template leaves the drawn switch full width.
      - medium
@@ -142,7 +142,7 @@ Findings of the integrator work
      - The extracted integrator carries about 96 fF of wiring and device capacitance a wire, so integrating capacitors sized on the schematic ran it at 30.2 MHz at tt. The node is mostly parasitic capacitance, against the 25 to 40% of the capacitance budget.
      - medium
      - The integrating MIMs are sized against the extracted node (2 um halves). The tool must take the wiring figure from the extraction (DR10) and count node_load's share.
-     - int_ac f_int at every corner on the extracted cell, *present*. The CI wiring check, *to be built* (build:check:wiring).
+     - int_ac f_int at every corner on the extracted cell, *present*. ``nanoquad size`` counts node_load's devices and Miller capacitors in the node, and the CI wiring check holds the integrator's extraction to the specification's figure, *present*.
    * - I3.2
      - Capacitance on the gm_units' common-source nodes, 9 fF of it between each unit's s1 and s2 tracks, leads the extracted integrator's phase at 40 MHz by about 4 degrees.
      - medium
@@ -173,3 +173,33 @@ The mismatch figures come from benches/sweeps/gm_unit_mismatch.py, 20 samples of
      - medium
      - The sizing tool carries the units' mismatch into the THD and amplitude estimates, and a cell row on the unit's matching gets a limit from that budget.
      - build:row:gm_unit_tail_length on signoff/pending. The osc and quad benches, *to be built*.
+
+Findings of the review of the sizing chain
+------------------------------------------
+
+The rows below are those of the second review that the sizing of the integrators answers. The figures come from ``nanoquad size`` and tests/test_acceptance.py on the sizing of this commit (doc/sizing.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, status
+   * - DR17
+     - A lag of phi in each integrator adds about gm*(phi1 + phi2) to the net excess, 1.75% of gm at 0.5 degree each, which lifts a sized 2 to 4% to 3.75 to 5.75% and the amplitude past 400 mVpp.
+     - high
+     - The tool takes each integrator's excess phase from a short .ac run of the rendered integrator with its outputs held, so that its output current is the units' own transconductance. It finds 0.84 to 1.30 degrees over the corners. The predicted phase at 40 MHz is the node's loss angle less that lag.
+     - tests/test_acceptance.py holds the predicted phase within 0.2 degree of int_ac at tt, ss_hot_low and ff_cold_high, *present*. On the schematic tt and ff_cold_high pass and ss_hot_low misses by 0.26 degree. On the extracted cell all three miss by about 5 degrees, because the schematic run cannot see the capacitance on the units' common-source tracks (I3.2). The misses are listed on signoff/pending. The net excess that uses phi, *to be built*.
+   * - DR20
+     - If the tool reads Gm from the tables at every current, the exponent 0.5 appears only in a printed h_c column, and changing it to 1 leaves every prediction unchanged.
+     - low
+     - ``nanoquad.vco.TuningLaw`` characterises h_c(IABC) = Gm/sqrt(IABC) at nine currents across the IABC range at each corner, and every gm and frequency the tool predicts is h_c(IABC)*sqrt(IABC). The local exponent is reported beside h_c.
+     - tests/test_sizing.py holds the law against the tables' gm at both ends of the range, *present*. The tool fault iabc_exponent in signoff/vco.toml changes the exponent to 1 and the fast acceptance test catches it, *present*.
+   * - DR23
+     - The gm_unit's gm is the slope of i(OUTP) - i(OUTN), and a floating capacitor carries half of that difference, so sizing C from omega = gm/C gives twice the capacitance and half the frequency.
+     - high
+     - The tool's integrator transconductance is N*gm/2 on the node's differential capacitance, in which a capacitance from a wire to ground counts half and the floating MIM pair counts whole.
+     - tests/test_sizing.py holds the frequency of an ideal gm-C loop against a hand calculation. tests/test_acceptance.py holds the predicted integration frequency within 10% of int_ac at tt, ss_cold_low and ss_hot_low on the schematic and the extracted cell, *present*. The tool fault two_pi_dropped is caught by the fast acceptance test, *present*.

@@ -2,9 +2,9 @@
 
 nanoquad-sizer is a gm/ID and equation sizing tool for OTA-C circuits on the SKY130 low-threshold devices at 1.2 V. It is proved on a laid-out OTA-C quadrature VCO, a 40 MHz quadrature LO that also serves as the master tuning reference for gm-C filters, and then on a gm-C biquad slaved to the VCO's tuning current. The oscillator is the two-integrator loop of "10 MHz CMOS OTA-C voltage-controlled quadrature oscillator", moved to SKY130 and 40 MHz.
 
-Three cells are built so far. gm_unit is the transconductor from which every gm of the loop is made: a multi-tanh doublet (two cross-connected nfet_01v8_lvt pairs of width ratio 8, built from identical 0.5 um fingers) and its two NMOS tails, with no load. node_load holds the PMOS loads of one differential node and its common-mode feedback amplifier. The integrator is two gm_units on one node with its node_load and a floating MIM capacitor. Their sizes are in design/vco.sizing.toml, their netlists are rendered from cells/*.spice.j2, and their layouts are drawn by layout/*.py with the project's own klayout.db primitives. doc/gm_unit.md and doc/integrator.md describe them with their results.
+Three cells are built so far. gm_unit is the transconductor from which every gm of the loop is made: a multi-tanh doublet (two cross-connected nfet_01v8_lvt pairs of width ratio 8, built from identical 0.5 um fingers) and its two NMOS tails, with no load. node_load holds the PMOS loads of one differential node and its common-mode feedback amplifier. The integrator is two gm_units on one node with its node_load and a floating MIM capacitor. `nanoquad size` sizes them from the specification specs/vco.toml into design/vco.sizing.toml, their netlists are rendered from cells/*.spice.j2, and their layouts are drawn by layout/*.py with the project's own klayout.db primitives. doc/gm_unit.md and doc/integrator.md describe them with their results.
 
-The tool's first step is its device tables: gm/ID, ID/W, fT and the small-signal figures of one finger of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt, swept in ngspice at the five corners of the specification. `nanoquad tables` sweeps those that are missing or stale into build/tables, and `nanoquad predict` solves the gm_unit's DC transfer from them at every corner. doc/tables.md describes the tables, their lookup and their checks.
+The tool's first step is its device tables: gm/ID, ID/W, fT and the small-signal figures of one finger of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt, swept in ngspice at the five corners of the specification. `nanoquad tables` sweeps those that are missing or stale into build/tables. The second step, `nanoquad size`, chooses the doublet's ratio and density, the tails, the loads, the unit count and the integrating capacitor from them, and predicts the integrators at every corner through the tuning law gm = h_c(IABC)*sqrt(IABC) into build/predictions/vco.json. doc/tables.md and doc/sizing.md describe the two steps and their checks against simulation.
 
 ## Commands
 
@@ -12,8 +12,8 @@ On a fresh machine, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make run` | sets up a Python venv, renders the netlists, sweeps the device tables, prints the gm_unit predicted from them, draws the layouts and runs `signoff run signoff/vco.toml` on the packaged default sizing |
-| `make test` | sets up the venv, renders the netlists, sweeps the device tables and runs the tests |
+| `make run` | sets up a Python venv, sweeps the device tables, sizes the packaged default specification (specs/vco.toml) with `nanoquad size`, renders the netlists, draws the layouts, runs `signoff run signoff/vco.toml` and compares the fresh extraction's wiring with the sizing's |
+| `make test` | sets up the venv, sweeps the device tables, sizes the default specification, renders the netlists, draws the layouts and runs the tests |
 
 `.ci/run` does both on a clean tree and prints signoff/pending, the list of every row, cell, fault and view that is not met or not built yet.
 
@@ -27,8 +27,9 @@ On a fresh machine, from the repository's root:
 
 | path | contents |
 |---|---|
-| nanoquad/ | the tool: rendering, ngspice runs, device tables, the gm_unit prediction and measurements |
-| design/ | sizing files |
+| nanoquad/ | the tool: specification, device tables, sizing and predictions, rendering, ngspice runs and measurements |
+| specs/ | sizing specifications; specs/vco.toml is the packaged default |
+| design/ | sizing files written by `nanoquad size` |
 | cells/ | netlist templates and the netlists rendered from them |
 | layout/ | primitives and cell generators in klayout.db |
 | benches/ | sign-off benches and the sizing sweeps |

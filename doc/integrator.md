@@ -16,7 +16,7 @@ Each node has exactly one common-mode loop, the one in its node_load. The gm_uni
 
 ## node_load
 
-The loads are two pfet_01v8_lvt devices of 40 fingers, 4 um by 2 um each, one on each wire, with their gates on the common node G. They are sized so that at the IABC-max current (24 uA a wire) and a 160 mV swing extreme they keep 50 mV over vdsat at ss_cold_low, where the common-mode level is highest against a 1.08 V supply, and at ss_hot_low, where vdsat is highest.
+The loads are two pfet_01v8_lvt devices of 36 fingers, 4 um by 2 um each, one on each wire, with their gates on the common node G. `nanoquad size` sizes them so that at the IABC-max current (24 uA a wire) and a 160 mV swing extreme they keep 50 mV over vdsat and a 10 mV guard at every corner (doc/sizing.md). ss_hot_low, where vdsat is highest against a 1.08 V supply, sets the count.
 
 The common-mode amplifier senses the node at gates only, so it puts no resistive load on the integrator node. Two nfet_01v8_lvt pairs compare OUTP and OUTN with VCM. The sense sides (gates on OUTP and OUTN) feed the PMOS diode S, and the reference sides feed the PMOS diode F. S is mirrored straight into G, and F is folded through the NMOS diode M and mirrored out of G, so a rising output level raises G and turns the loads down. The two-pair arrangement makes the summed reference current independent of the differential swing to first order.
 
@@ -26,7 +26,7 @@ The loop is compensated by a MIM capacitor of 6.8 um by 6.8 um from each output 
 
 | device | gate | drain | source | fingers | W x L (um) |
 |---|---|---|---|---|---|
-| xlp, xln | G | OUTP, OUTN | VDD | 40 each | 4 x 2 |
+| xlp, xln | G | OUTP, OUTN | VDD | 36 each | 4 x 2 |
 | xsp, xsn | OUTP, OUTN | S | TA, TB | 1 each | 0.5 x 4 |
 | xrp, xrn | VCM | F | TA, TB | 1 each | 0.5 x 4 |
 | xta, xtb | VBN | TA, TB | VSS | 1 each | 0.5 x 0.5 |
@@ -54,6 +54,20 @@ Both benches are command benches (benches/integrator.py) that simulate the extra
 The loop-gain method was held against Tian's probe at G on the schematic at tt, ss_hot_low and ff_cold_high during design. The phase margins agreed within 0.6 degree and the crossovers within 3%. tests/test_integrator_bench.py repeats the comparison at tt.
 
 ## Results
+
+### Generated sizing, extracted
+
+`signoff run signoff/vco.toml` on the sizing that `nanoquad size` wrote (36 load fingers, 6.35 uA a pair at tt), at the commit that adds doc/sizing.md. drc, lvs and pex passed for gm_unit, node_load and the integrator. f_int is a row at tt only, and doc/sizing/checks.md gives it at four corners.
+
+| corner | f_int (MHz) | gain at 1 kHz (dB) | phase at 40 MHz (deg) | CM phase margin (deg) | CM error (mV) | headroom 40 MHz / IABC max (mV) |
+|---|---|---|---|---|---|---|
+| tt | 40.0 | 30.3 | +5.93 | 68.2 | 5.1 | 84.7 / 65.1 |
+| ss_cold_low | - | 27.6 | +6.34 | 73.8 | 4.5 | 73.8 / 55.2 |
+| ss_hot_low | - | 25.0 | +7.29 | 72.9 | 3.8 | 74.6 / 64.4 |
+| ff_cold_high | - | 30.9 | +5.77 | 65.3 | 7.4 | 94.9 / 67.0 |
+| ff_hot_low | - | 28.7 | +6.44 | 64.7 | 11.6 | 65.5 / 70.4 |
+
+The least headroom at IABC max fell from 60.3 mV to 55.2 mV at ss_cold_low. It is the tails', whose target there is now the tool's 0.16 V against the hand sizing's 0.165 V. The lowest phase margin is 64.7 degrees at ff_hot_low. The tables below were measured on the hand sizing with 40 load fingers, before the tool existed.
 
 ### Schematic
 

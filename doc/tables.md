@@ -76,9 +76,9 @@ The gm_unit's input fingers at each corner's 40 MHz density (L = 1 um, VDS = 0.5
 
 ## The gm_unit from the tables
 
-`nanoquad predict` solves the gm_unit's DC transfer from the tables. The unit is biased as the gm_unit benches bias it. The input common-mode level is that of a diode-connected input finger at the pair's density with its source at the tails' target, and the tail gate gives one tail finger the tail's density at that target. At each differential input from -250 to +250 mV in 2 mV steps, each doublet pair's common source is solved so that the 16 big and 2 small fingers carry what the 32 tail fingers conduct at that source voltage, with the drains held at the input level as in gm_dc. gm at balance, Gm(160 mV)/gm and HD3 at 160 mV come from the curve through the same routines as the gm_dc bench.
+`nanoquad.units.GmUnit` solves the gm_unit's DC transfer from the tables, and `nanoquad size` takes every gm from it (doc/sizing.md). The unit is biased as the gm_unit benches bias it. The input common-mode level is that of a diode-connected input finger at the pair's density with its source at the tails' target, and the tail gate gives one tail finger the tail's density at that target. At each differential input from -250 to +250 mV in 2 mV steps, each doublet pair's common source is solved so that the 16 big and 2 small fingers carry what the 32 tail fingers conduct at that source voltage, with the drains held at the input level as in gm_dc. gm at balance, Gm(160 mV)/gm and HD3 at 160 mV come from the curve through the same routines as the gm_dc bench.
 
-The 40 MHz tail current of each corner is recomputed by the rule of design/vco.sizing.toml: tt's gm at its current sets the target, and each other corner takes the current that gives the target times its capacitance factor (1.08 at the high capacitor corner, 0.92 at the low).
+The table below was printed by the `nanoquad predict` command of commit 3854b42 on the hand sizing. Its last column recomputed each corner's 40 MHz tail current by the hand sizing's rule: tt's gm at its current set the target, and each other corner took the current that gave the target times a capacitance factor (1.08 at the high capacitor corner, 0.92 at the low). `nanoquad size` has replaced the command and the rule, and finds each corner's current from the node's capacitance at that corner.
 
 | corner | gm (uS) | Gm(160 mV)/gm | HD3 at 160 mV (%) | 40 MHz tail current, sizing file (uA) | recomputed (uA) |
 |---|---|---|---|---|---|
@@ -88,7 +88,7 @@ The 40 MHz tail current of each corner is recomputed by the rule of design/vco.s
 | ff_cold_high | 43.59 | 1.0476 | 0.147 | 4.90 | 4.88 |
 | ff_hot_low | 43.35 | 1.0155 | 0.361 | 7.00 | 7.01 |
 
-These figures were printed by `nanoquad predict` on the tables of this commit. The recomputed currents lie within 0.5% of those in the sizing file, which were found from simulations of the gm_unit bench (benches/sweeps/gm_unit_sweep.md). The figures of doc/gm_unit.md, measured on the extracted cell, are within 0.1 uS and 0.05 points of these.
+The recomputed currents lay within 0.5% of those in the hand sizing file, which were found from simulations of the gm_unit bench (benches/sweeps/gm_unit_sweep.md). The figures of doc/gm_unit.md, measured on the extracted cell, are within 0.1 uS and 0.05 points of these.
 
 ## Checks against a second method
 

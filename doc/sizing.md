@@ -1,0 +1,97 @@
+# Sizing the integrators
+
+`nanoquad size` reads a sizing specification and writes design/vco.sizing.toml, from which the netlists are rendered and the layouts drawn, and build/predictions/vco.json, which holds every predicted figure at each corner. With no argument it sizes the packaged VCO specification (nanoquad/data/vco.spec.toml, linked as specs/vco.toml). The corners are those of signoff/vco.limits.toml. Every device figure comes from the device tables (doc/tables.md), and the only simulation is one short .ac run of the integrator at each corner for its excess phase.
+
+This first part sizes the gm_unit, node_load and the integrator. loss_trim, loss tracking, gm3, gm4, the net excess, the limiter and the amplitude follow, and build:tool:sizing on signoff/pending says what waits.
+
+## The specification
+
+| section | holds |
+|---|---|
+| [oscillator] | 40 MHz, the amplitude design window (230 to 320 mVpp), 20 fF a pin, the supply and the IABC range (10 to 48 uA at the pin) |
+| [budget.headroom] | the least common-mode window (50 mV), the headroom margin that every device keeps at a swing extreme (50 mV, the headroom rows' limit) and its guard (10 mV), and the tails' vdsat at IABC max (100 mV) |
+| [budget.linearity] | HD3 at most 1% and Gm/gm within 3% at the top of the window, and the share of each that the design keeps in hand (a quarter) |
+| [budget.tuning] | 40 MHz inside the IABC range with 10% to spare at each end, and the limits file's tuning ratio with the same 10% |
+| [budget.net_excess] | 2 to 4% of gm, read but not applied until gm3 and gm4 exist |
+| [budget.current] | 300 uA, with the architecture's estimates for the parts not sized yet (104 uA) |
+| [gm_unit], [node_load], [integrator] | device choices: finger widths and lengths, candidate ratios, the finger steps, the mirror ratio from IABC to a pair's tail (0.25), the common-mode amplifier and its Miller capacitors as measured in doc/integrator.md, and the least MIM side |
+| [wiring] | the differential capacitance that the layout adds to an integrator node, and the extraction it came from |
+
+A specification that misses a budget ends with `nanoquad size: budget NAME: ...` and the shortfall, and no sizing file is written.
+
+## Design equations
+
+The integrator is N gm_units on a floating capacitor. The unit's gm is the slope of i(OUTP) - i(OUTN), and the floating capacitor carries half of that difference, so the integrator's transconductance is N*gm/2 (DR23). Two integrators in a loop run at
+
+    f = sqrt(g1*g2/(C1*C2)) / (2*pi),   g = N*gm/2          seed equation (5)
+
+and one integrator crosses unity gain at f_int = N*gm/(4*pi*C).
+
+Every gm that the tool predicts is taken from the tuning law of seed equation (1), gm = h_c(IABC)*sqrt(IABC). At each corner h_c = Gm/sqrt(IABC) is characterised from the tables at nine currents spaced evenly in log IABC over the range, and interpolated between them with a cubic spline in log IABC (DR20). The local exponent d(ln gm)/d(ln IABC) is reported beside h_c, because the input devices span weak to moderate inversion and the square law holds nowhere.
+
+The node's differential capacitance C is the floating MIM pair plus half of each wire's capacitance to everything else.
+
+- The units' drains are counted with cdd, the loads with cdd and the common-mode sense gate with its cgg.
+- The Miller capacitors and the 20 fF pin load are counted whole.
+- The next integrator's gates are counted with cgd and cgb whole but cgs only in part. In a doublet the common source follows the big device's gate, so the big device's cgs sees a share 1 - k(R-1)/(R+1) of its gate swing and the small device's 1 + k(R-1)/(R+1), where R is the ratio and k = gm/(gm + gmb). Counting cgg whole would overstate the gates by about three quarters (85 fF a wire against 48 fF at tt).
+- The MIM values come from the kit's cap_mim_m3_1 parameters at the corner's capacitor corner.
+- The extracted node adds the wiring figure of the specification. `nanoquad wiring NETLIST` reads it from an extraction as the coupling between OUTP and OUTN plus a quarter of their capacitance to every other net.
+
+The node's loss is half of each wire's conductance. The loads count their gds whole. A unit's drain conductance is mostly cancelled by its own pair, because the big and small drains of a pair swing apart and move the common source, so each wire sees N*s*((R+1) - k'(R-1)^2/(R+1)) fingers' gds, where s is the small device's finger count and k' is the share of the common source's current that the pair's own fingers take from the tail. For ratio 8 that is 7.1 fingers' worth of the 18 on the wire. The DC gain is g/G.
+
+The excess phase phi of an integrator is the lag of its output current behind its input at 40 MHz, against 1 kHz, with its outputs held at the common-mode level by voltage sources. The tool renders the integrator from the sizing into build/size and runs that .ac once at each corner. The predicted phase of the integrator at 40 MHz is atan(G/(2*pi*40 MHz*C)) - phi, a lead positive.
+
+## How the tool sizes
+
+1. **Tails.** The tail is the least count of rows of 8 fingers whose vdsat at the IABC-max current stays within 100 mV at every corner, which gives 32 fingers. Each corner's drain-source target is that vdsat, plus the fall of a pair's common source at a 160 mV input extreme (found from the predicted transfer), plus the margin and guard, rounded up to 5 mV.
+2. **Ratio and density.** For each candidate ratio the tool checks the IABC-max point first and then scans the 40 MHz density upward, refined by bisection. At tt and ss_cold_low the unit must keep a quarter of both linearity budgets at the 40 MHz density and at the IABC-max density. The least such density is the linear floor of that ratio.
+3. **Loads.** The loads are the least count, in steps of 4 fingers, that keeps the margin and guard over vdsat at the IABC-max current with the wire at the top of its swing, at every corner.
+4. **The node floor.** With the floating MIM at its least side, the tt current that gives 40 MHz on the extracted node is the node's floor. The 40 MHz density is the larger of the two floors. The ratio with the least tt current is chosen, and the MIM grows only when linearity, not the node, sets the current.
+5. **Unit count.** N starts at 1 and rises while 40 MHz is out of the IABC range at some corner.
+6. **40 MHz point.** At each corner the law gives the IABC for 40 MHz, rounded to 0.01 uA of tail current.
+7. **Budgets.** The common-mode window, the tuning range and the supply current are checked at every corner, at both ends of the range and at the 40 MHz point.
+8. **Excess phase.** The .ac runs give phi, and the files are written.
+
+The common-mode window is counted from the replica level (the input VGS over the tail target) up to the supply less the loads' vdsat and a wire's 80 mV swing. Because the replica level is where the common-mode loop puts the node, the window is also the loads' headroom at the top of the swing. The supply current is the units' tails and the common-mode amplifier's four branches of both integrators, plus the estimates of the specification for the parts not sized yet.
+
+## The sized integrators
+
+`nanoquad size` on the packaged specification, at the commit that adds this note, chose ratio 8 with 2 small fingers, 32 tail fingers, 36 load fingers of 4 um by 2 um, 2 units per integrator and the floating MIM at its least side of 2 um. One unit per integrator cannot reach 40 MHz at tt within the IABC range (10.7 to 37.0 MHz). The 40 MHz density at tt is 0.71 uA/um, set by the node's floor. Linearity alone would allow 0.66 uA/um.
+
+| corner | IABC at 40 MHz (uA) | tail (uA) | h_c (uS/uA^0.5) | exponent | f at IABC min / max (MHz) | C schematic / extracted (fF) | loss (uS) | gain (dB) | phi (deg) | window at IABC max (mV) | supply (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 25.38 | 6.35 | 9.09 | 0.78 | 18.6 / 64.1 | 130.0 / 182.2 | 1.39 | 30.4 | 1.05 | 225.0 | 156.4 |
+| ss_cold_low | 24.15 | 6.04 | 10.07 | 0.80 | 19.2 / 66.8 | 144.8 / 197.0 | 2.12 | 27.4 | 1.00 | 75.3 | 153.8 |
+| ss_hot_low | 36.09 | 9.02 | 8.25 | 0.73 | 14.4 / 48.8 | 145.1 / 197.3 | 2.71 | 25.3 | 0.84 | 65.6 | 178.5 |
+| ff_cold_high | 19.06 | 4.77 | 9.77 | 0.84 | 23.0 / 82.8 | 117.5 / 169.7 | 1.22 | 30.9 | 1.30 | 376.4 | 143.4 |
+| ff_hot_low | 27.73 | 6.93 | 8.18 | 0.80 | 17.0 / 60.3 | 119.1 / 171.3 | 1.53 | 29.0 | 1.08 | 128.7 | 161.3 |
+
+The exponent falls from 0.86 to 0.89 at IABC min to 0.70 to 0.74 at IABC max. The supply column holds the two integrators (39 to 74 uA) and the 104 uA of estimates.
+
+| budget | worst | margin |
+|---|---|---|
+| common-mode window | ss_hot_low at IABC max, 65.6 mV | 15.6 mV over 50 |
+| loads' headroom at IABC max | ss_hot_low, 65.6 mV | 5.6 mV over 60 |
+| tails' headroom at IABC max | ff_hot_low, 62.1 mV | 2.1 mV over 60 |
+| linearity share kept | ss_cold_low at IABC max, 0.28 | 0.03 over 0.25 |
+| f at IABC max | ss_hot_low, 48.8 MHz | 4.8 MHz over 44 |
+| f at IABC min | ff_cold_high, 23.0 MHz | 13.4 MHz under 36.4 |
+| supply current | ss_hot_low, 178.5 uA | 121.5 uA under 300 |
+
+The parasitic share of the node is well above the 25 to 40% of the capacitance budget. The floating MIM pair is about 18 fF of 182 fF at tt. The Miller capacitors are MIM too, and together they make 37% of the extracted node. The node therefore follows the MIM corner less than the budget assumed, which the per-corner currents already carry.
+
+## Against simulation
+
+doc/sizing/checks.md is written by doc/sizing/checks.py from the predictions and `signoff sim` runs of int_ac and int_op, and tests/test_acceptance.py makes the same comparisons in CI.
+
+- The integration frequency is within 10% at tt, ss_cold_low and ss_hot_low on both netlists. On the schematic the tool reads 5 to 6% low (56.1 against 59.6 MHz at tt), which is about 8 fF too much capacitance, and on the extracted cell it is within 1%.
+- The phase at 40 MHz on the schematic is within 0.03 degree at tt and ff_cold_high. At ss_hot_low it misses by 0.26 degree (+3.41 against +3.67). On the extracted cell the tool reads about 5 degrees low at every corner, because the .ac run of the rendered integrator cannot see the capacitance on the units' common-source tracks (doc/integrator.md). Both are listed misses on signoff/pending.
+- The DC gain at tt is 30.4 dB against 30.3 dB, so the loss is within 2%.
+- ID and gm of every biased device are within 0.5% for the units' inputs and tails, the loads and the sense tails, and within 5% for the common-mode amplifier's sense devices and mirrors. The tool takes the sense pairs as balanced, while the bench's few millivolts of common-mode error part their currents by about 4%.
+- The tails' headroom at IABC max is within 10 mV. The loads' headroom is within 10 mV at ss_hot_low and ff_hot_low. At ss_cold_low the bench keeps 86.6 mV where the tool predicts 75.3 mV, because the common-mode loop holds the outputs about 10 mV under VCM there, which the tool does not model. That is a listed miss.
+
+The fast form of the acceptance test (tests/test_acceptance_fast.py) holds the tool's integration frequency against the int_ac runs recorded in tests/cases/integrator_acceptance.json, which `make cases` writes again after a change of sizing or layout. The tool faults two_pi_dropped and iabc_exponent of signoff/vco.toml are patches on nanoquad/vco.py that it must catch.
+
+## Benchmark
+
+benches/size_benchmark.py times `nanoquad size` with warm tables and two workers pinned to two cores. BENCHMARK
