@@ -324,6 +324,7 @@ class Node:
 # GM_UNIT AND NODE_LOAD SIZING
 
 LINEARITY_CORNERS = ("tt", "ss_cold_low")
+AMPLIFIER = ("sense", "sense_tail", "mirror_diode", "mirror_to_g", "mirror_to_m", "sink_diode", "sink_from_g")
 DENSITY_STEP = 0.02   # uA/um, the scan of the 40 MHz density before it is refined
 DENSITY_RANGE = (0.3, 1.5)
 REFINEMENTS = 6

@@ -159,7 +159,7 @@ class Sizer:
             spec, self.found, self.conditions, self.tail_max)
         law = self.law(sizing, "tt")
         floor = law.tail_ua(law.iabc_for(self.frequency)) / units.pair_width(unit)
-        return {"sizing": sizing, "linear": density, "floor": floor, "top": top}, top
+        return {"sizing": sizing, "linear": density, "floor": floor, "top": top, "law": law}, top
 
     def _choose(self, units_count):
         drafts, tops = [], {}
@@ -182,10 +182,11 @@ class Sizer:
         sizing = draft["sizing"]
         if draft["linear"] <= draft["floor"]:
             return sizing
-        node = self.node(sizing, "tt")
-        current = draft["current"]
-        needed = integrator_gm(node.units, node.cell.gm(current)) / (2 * math.pi * self.frequency)
-        total, parts = node.capacitance(current, extracted=True)
+        law, current = draft["law"], draft["current"]
+        transconductance = integrator_gm(law.node.units, law.gm(current / self.tail_per_iabc * 1e-6))
+        # The capacitance at which seed equation (5) gives the target, found through the same function
+        needed = frequency(transconductance, transconductance, 1.0, 1.0) / self.frequency
+        total, parts = law.node.capacitance(current, extracted=True)
         floating = needed - (total - parts["floating"])
         side = _grid(units.mim_side(self.kit, self.conditions["tt"]["cap"], floating / 2), SIDE_GRID_UM)
         sizing["integrator"]["mim_w_um"] = sizing["integrator"]["mim_l_um"] = side
@@ -283,6 +284,13 @@ class Sizer:
             tails = self.found[corner](unit["tail_device"], unit["finger_w_um"])
             tail_headroom = target - units.tail_vdsat(tails, unit, unit["tail_fingers"], self.tail_max, target)
             supply = node.supply(tail, devices=devices)
+            amplifier = {}
+            for point, current in (("40mhz", tail), ("max", self.tail_max)):
+                listed = devices if point == "40mhz" else node.operating_point(current)[0]
+                margins = {name: (device["vds"] - device["vdsat"]) * 1e3 for name, device in listed.items()
+                           if name in units.AMPLIFIER}
+                name, value = worst(margins)
+                amplifier[point] = {"device": name, "headroom_mv": value}
             found[corner] = {
                 "iabc_40mhz_ua": sizing["tuning"]["iabc_ua_40mhz"][corner],
                 "tail_ua_40mhz": tail,
@@ -302,6 +310,7 @@ class Sizer:
                 "loss_angle_deg": angle,
                 "window": windows,
                 "tail_headroom_max_mv": tail_headroom * 1e3,
+                "amplifier_headroom": amplifier,
                 "gm_unit": {"gm_ratio": figures["gm_ratio"], "hd3_pct": figures["hd3_pct"],
                             "margin": units.linearity_margin(figures, self.spec),
                             "max": {"gm_ratio": top["gm_ratio"], "hd3_pct": top["hd3_pct"],
@@ -319,7 +328,8 @@ class Sizer:
         return found
 
     def check_budgets(self, predictions):
-        """Refuses the sizing when a headroom window or the supply current misses its budget."""
+        """Refuses the sizing when the common-mode window, the common-mode amplifier's headroom or the supply
+        current misses its budget."""
         least = self.spec["budget"]["headroom"]["window_min_mv"]
         windows = {(corner, point): figures["window"][point]["window_mv"]
                    for corner, figures in predictions.items() for point in ("min", "40mhz", "max")}
@@ -327,6 +337,14 @@ class Sizer:
         if value < least:
             raise SizingRefused("headroom", f"the common-mode window at {corner} ({point}) is {value:.1f} mV "
                                             f"against at least {least:g} mV; {least - value:.1f} mV short")
+        margin = self.spec["budget"]["headroom"]["margin_mv"]
+        (corner, point), value = worst({(corner, point): figures["amplifier_headroom"][point]["headroom_mv"]
+                                        for corner, figures in predictions.items() for point in ("40mhz", "max")})
+        if value < margin:
+            device = predictions[corner]["amplifier_headroom"][point]["device"]
+            raise SizingRefused("headroom", f"the common-mode amplifier's {device} keeps {value:.1f} mV over vdsat at "
+                                            f"{corner} ({point}) against at least {margin:g} mV; "
+                                            f"{margin - value:.1f} mV short")
         limit = self.spec["budget"]["current"]["limit_ua"]
         corner, value = worst({corner: figures["supply_ua"]["vco"] for corner, figures in predictions.items()}, max)
         if value > limit:
@@ -451,9 +469,9 @@ def report(spec, sizing, predictions, notes=()):
     lines += list(notes)
     lines += ["",
               "corner        IABC 40MHz  tail   h_c       exp    f(IABC min/max)  f_int sch/ext  C sch/ext    "
-              "loss  gain  theta  phi    phase sch/ext  load hr  supply",
+              "loss  gain  theta  phi    phase sch/ext  window min/40/max  supply",
               "              (uA)        (uA)   (uS/uA^.5)       (MHz)            (MHz)          (fF)         "
-              "(uS)  (dB)  (deg)  (deg)  (deg)          (mV)     (uA)"]
+              "(uS)  (dB)  (deg)  (deg)  (deg)          (mV)               (uA)"]
     for corner, p in predictions.items():
         lines.append(
             f"{corner:<13} {p['iabc_40mhz_ua']:10.2f}  {p['tail_ua_40mhz']:5.2f}  {p['hc_us_per_sqrt_ua']:8.3f}  "
@@ -462,7 +480,8 @@ def report(spec, sizing, predictions, notes=()):
             f"{p['capacitance_ff']['schematic']:5.1f} / {p['capacitance_ff']['extracted']:5.1f}  "
             f"{p['loss_us']:4.2f}  {p['dc_gain_db']:4.1f}  {p['loss_angle_deg']['extracted']:5.2f}  "
             f"{p['excess_phase_deg']:5.2f}  {p['phase_40mhz_deg']['schematic']:+5.2f} / "
-            f"{p['phase_40mhz_deg']['extracted']:+5.2f}  {p['window']['max']['load_headroom_mv']:7.1f}  "
+            f"{p['phase_40mhz_deg']['extracted']:+5.2f}  {p['window']['min']['window_mv']:5.0f} {p['window']['40mhz']['window_mv']:5.0f} "
+            f"{p['window']['max']['window_mv']:5.0f}  "
             f"{p['supply_ua']['vco']:6.1f}")
     lines += ["", "budget       figure                                          worst                 margin"]
 
@@ -481,6 +500,9 @@ def report(spec, sizing, predictions, notes=()):
     row("headroom", "loads' vds - vdsat, IABC max, swing (mV)", where, value, kept, "mV")
     where, value = worst({corner: p["tail_headroom_max_mv"] for corner, p in predictions.items()})
     row("headroom", "tails' vds - vdsat, IABC max, swing (mV)", where, value, kept, "mV")
+    where, value = worst({f"{corner} {point}": p["amplifier_headroom"][point]["headroom_mv"]
+                          for corner, p in predictions.items() for point in ("40mhz", "max")})
+    row("headroom", "amplifier's vds - vdsat at balance (mV)", where, value, headroom["margin_mv"], "mV")
     margins = {f"{corner} {point}": figures["margin"] for corner in units.LINEARITY_CORNERS
                for point, figures in (("40mhz", predictions[corner]["gm_unit"]),
                                       ("max", predictions[corner]["gm_unit"]["max"]))}

@@ -163,6 +163,15 @@ def test_a_headroom_window_just_past_the_least_is_refused(sized):
         with_budget(sizer, "headroom", "window_min_mv", least + 0.5).check_budgets(predictions)
 
 
+def test_an_amplifier_margin_just_past_its_least_device_is_refused(sized):
+    sizer, _, _, _, predictions = sized
+    least = min(figures["amplifier_headroom"][point]["headroom_mv"] for figures in predictions.values()
+                for point in ("40mhz", "max"))
+    with_budget(sizer, "headroom", "margin_mv", least - 0.5).check_budgets(predictions)
+    with pytest.raises(units.SizingRefused, match=r"budget headroom: the common-mode amplifier's .* 0.5 mV short"):
+        with_budget(sizer, "headroom", "margin_mv", least + 0.5).check_budgets(predictions)
+
+
 def test_a_linearity_budget_just_past_every_ratio_is_refused(sized):
     sizer, _, _, _, _ = sized
     best = max(units.size_density(dict(sizer_unit(sizer), ratio=ratio), sizer.spec, sizer.found,
@@ -189,8 +198,11 @@ def sizer_unit(sizer):
     return dict(unit, **{key: value for key, value in sizer.spec["gm_unit"].items() if key != "ratios"})
 
 
-def fake(windows, supplies):
+def fake(windows, supplies, amplifiers=None):
+    amplifiers = amplifiers or {corner: 100.0 for corner in windows}
     return {corner: {"window": {point: {"window_mv": windows[corner]} for point in ("min", "40mhz", "max")},
+                     "amplifier_headroom": {point: {"device": "sense", "headroom_mv": amplifiers[corner]}
+                                            for point in ("40mhz", "max")},
                      "supply_ua": {"vco": supplies[corner]}} for corner in windows}
 
 
@@ -203,6 +215,9 @@ def test_the_worst_corner_is_named_whichever_comes_first(default, order):
         sizer.check_budgets(fake(windows, {corner: 0.0 for corner in order}))
     with pytest.raises(units.SizingRefused, match=rf"supply current at {order[1]} is 320.0 uA"):
         sizer.check_budgets(fake({corner: 100.0 for corner in order}, supplies))
+    with pytest.raises(units.SizingRefused, match=rf"sense keeps 30.0 mV over vdsat at {order[0]}"):
+        sizer.check_budgets(fake({corner: 100.0 for corner in order}, {corner: 0.0 for corner in order},
+                                 {order[0]: 30.0, order[1]: 40.0}))
 
 
 @pytest.mark.parametrize("pick, expected", [(min, ("a", 1.0)), (max, ("b", 2.0))])
@@ -286,3 +301,13 @@ def test_the_wiring_check_holds_the_figure_within_15_percent(tmp_path, capsys, s
     netlist = tmp_path / "integrator.spice"
     netlist.write_text(f"C1 OUTP OUTN {assumed * scale}f\n")
     assert cli.main(["wiring", str(netlist), "--check"]) == code
+
+
+def test_a_linear_floor_above_the_node_floor_grows_the_mim_to_keep_40mhz(sized):
+    sizer, _, _, draft, _ = sized
+    grown = dict(draft, sizing=copy.deepcopy(draft["sizing"]), linear=draft["floor"] * 1.2)
+    grown["current"] = grown["linear"] * units.pair_width(grown["sizing"]["gm_unit"])
+    sizing = sizer._capacitor(grown)
+    assert sizing["integrator"]["mim_w_um"] > sizer.spec["integrator"]["least_mim_um"]
+    law = sizer.law(sizing, "tt")
+    assert law.frequency(grown["current"] / sizer.tail_per_iabc * 1e-6) == pytest.approx(40e6, rel=0.01)

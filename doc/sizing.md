@@ -49,7 +49,7 @@ The excess phase phi of an integrator is the lag of its output current behind it
 4. **The node floor.** With the floating MIM at its least side, the tt current that gives 40 MHz on the extracted node is the node's floor. The 40 MHz density is the larger of the two floors. The ratio with the least tt current is chosen, and the MIM grows only when linearity, not the node, sets the current.
 5. **Unit count.** N starts at 1 and rises while 40 MHz is out of the IABC range at some corner.
 6. **40 MHz point.** At each corner the law gives the IABC for 40 MHz, rounded to 0.01 uA of tail current.
-7. **Budgets.** The common-mode window, the tuning range and the supply current are checked at every corner, at both ends of the range and at the 40 MHz point.
+7. **Budgets.** The common-mode window, the common-mode amplifier's headroom at balance, the tuning range and the supply current are checked at every corner, at the 40 MHz point and at the ends of the range.
 8. **Excess phase.** The .ac runs give phi, and the files are written.
 
 The common-mode window is counted from the replica level (the input VGS over the tail target) up to the supply less the loads' vdsat and a wire's 80 mV swing. Because the replica level is where the common-mode loop puts the node, the window is also the loads' headroom at the top of the swing. The supply current is the units' tails and the common-mode amplifier's four branches of both integrators, plus the estimates of the specification for the parts not sized yet.
@@ -73,6 +73,7 @@ The exponent falls from 0.86 to 0.89 at IABC min to 0.70 to 0.74 at IABC max. Th
 | common-mode window | ss_hot_low at IABC max, 65.6 mV | 15.6 mV over 50 |
 | loads' headroom at IABC max | ss_hot_low, 65.6 mV | 5.6 mV over 60 |
 | tails' headroom at IABC max | ff_hot_low, 62.1 mV | 2.1 mV over 60 |
+| common-mode amplifier's headroom at balance | ff_hot_low at 40 MHz, 68.7 mV (mirror diode) | 18.7 mV over 50 |
 | linearity share kept | ss_cold_low at IABC max, 0.28 | 0.03 over 0.25 |
 | f at IABC max | ss_hot_low, 48.8 MHz | 4.8 MHz over 44 |
 | f at IABC min | ff_cold_high, 23.0 MHz | 13.4 MHz under 36.4 |
@@ -94,4 +95,4 @@ The fast form of the acceptance test (tests/test_acceptance_fast.py) holds the t
 
 ## Benchmark
 
-benches/size_benchmark.py times `nanoquad size` with warm tables and two workers pinned to two cores. BENCHMARK
+benches/size_benchmark.py times `nanoquad size` with warm tables and two workers pinned to two cores. Three runs on this machine, at the commit that adds this note, took 38.4 s at best and 41.9 s at worst. The five excess-phase runs take about 10 s of it on two workers, measured alone. The rest is table lookups in Python: the tuning laws of the five corners and of each candidate ratio at tt, the density scans of ratios 8 and 9, and the unit count of 1 that is tried and refused.
