@@ -95,17 +95,14 @@ def check(spec, name="specification"):
         raise SpecError(f"{name}: [gm_unit] ratios must be whole numbers of at least 2, found {ratios!r}")
     if any(not _is_number(v) or v < 0 for v in spec["budget"]["current"]["allowance_ua"].values()):
         raise SpecError(f"{name}: [budget.current] allowance_ua must map each part to a current")
-    for part, section in (("", "gm_unit"), ("tail_", "gm_unit")):
-        device = spec[section][f"{part}device"]
+    unit, loads = spec["gm_unit"], spec["node_load"]
+    devices = [(unit["device"], unit["finger_w_um"], unit["input_l_um"]),
+               (unit["tail_device"], unit["finger_w_um"], unit["tail_l_um"])]
+    devices += [(loads[f"{part}_device"], loads[f"{part}_w_um"], loads[f"{part}_l_um"])
+                for part in ("load", "sense", "mirror", "sink")]
+    for device, width, length in devices:
         try:
-            render.device_size(name, device, spec[section]["finger_w_um"],
-                               spec[section][f"{part or 'input_'}l_um"])
-        except render.SizingError as error:
-            raise SpecError(str(error)) from None
-    loads = spec["node_load"]
-    for part in ("load", "sense", "mirror", "sink"):
-        try:
-            render.device_size(name, loads[f"{part}_device"], loads[f"{part}_w_um"], loads[f"{part}_l_um"])
+            render.device_size(name, device, width, length)
         except render.SizingError as error:
             raise SpecError(str(error)) from None
     for key in ("miller_w_um", "miller_l_um"):

@@ -311,3 +311,10 @@ def test_a_linear_floor_above_the_node_floor_grows_the_mim_to_keep_40mhz(sized):
     assert sizing["integrator"]["mim_w_um"] > sizer.spec["integrator"]["least_mim_um"]
     law = sizer.law(sizing, "tt")
     assert law.frequency(grown["current"] / sizer.tail_per_iabc * 1e-6) == pytest.approx(40e6, rel=0.01)
+
+
+def test_a_device_below_the_kit_length_is_refused(tmp_path):
+    path = tmp_path / "short.toml"
+    path.write_text((ROOT / "specs/vco.toml").read_text().replace("sense_l_um = 4.0", "sense_l_um = 0.1"))
+    with pytest.raises(specs.SpecError, match="nfet_01v8_lvt length 0.1 um is below the kit's 0.15 um"):
+        specs.load(path)

@@ -316,3 +316,10 @@ def test_workers_never_exceed_the_cores():
     cores = tables.workers_allowed()
     assert tables.workers_allowed(cores + 5) == cores
     assert tables.workers_allowed(1) == 1
+
+
+def test_a_table_is_found_by_model_and_finger_width():
+    assert tables.find("pfet_01v8_lvt", 4.0) == "pfet_01v8_lvt_w4"
+    assert tables.find("pfet_01v8_lvt", 0.5) == "pfet_01v8_lvt"
+    with pytest.raises(tables.TableError, match="no table holds pfet_01v8_lvt at a 3 um finger"):
+        tables.find("pfet_01v8_lvt", 3.0)
