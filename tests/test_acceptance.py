@@ -73,24 +73,22 @@ def simulated(tmp_path_factory):
         return {run: future.result() for run, future in runs.items()}
 
 
-@pytest.mark.parametrize("name", [case(f"frequency-{netlist}-{corner}") for netlist in ("schematic", "layout")
-                                  for corner in FREQUENCY_CORNERS])
-def test_integration_frequency_within_10_percent(predictions, simulated, name):
-    _, netlist, corner = name.split("-")
-    measured = simulated["int_ac", netlist, corner][0]["integrator_f_int_mhz"]
-    predicted = predictions[corner]["f_int_mhz"]["schematic" if netlist == "schematic" else "extracted"]
-    assert predicted == pytest.approx(measured, rel=0.10), \
-        f"the tool's integration frequency {predicted:.2f} MHz against the bench's {measured:.2f} MHz"
+# Each figure of int_ac: the bench's row, the tool's figure, the tolerance and the corners it is held at
+FIGURES = {
+    "frequency": ("integrator_f_int_mhz", "f_int_mhz", {"rel": 0.10}, FREQUENCY_CORNERS),
+    "phase": ("integrator_phase_40mhz_deg", "phase_40mhz_deg", {"abs": 0.2}, PHASE_CORNERS),
+}
 
 
-@pytest.mark.parametrize("name", [case(f"phase-{netlist}-{corner}") for netlist in ("schematic", "layout")
-                                  for corner in PHASE_CORNERS])
-def test_phase_at_40mhz_within_a_fifth_of_a_degree(predictions, simulated, name):
-    _, netlist, corner = name.split("-")
-    measured = simulated["int_ac", netlist, corner][0]["integrator_phase_40mhz_deg"]
-    predicted = predictions[corner]["phase_40mhz_deg"]["schematic" if netlist == "schematic" else "extracted"]
-    assert predicted == pytest.approx(measured, abs=0.2), \
-        f"the tool's phase {predicted:+.2f} deg against the bench's {measured:+.2f} deg"
+@pytest.mark.parametrize("name", [case(f"{figure}-{netlist}-{corner}") for figure, (*_, corners) in FIGURES.items()
+                                  for netlist in ("schematic", "layout") for corner in corners])
+def test_integrator_against_int_ac(predictions, simulated, name):
+    figure, netlist, corner = name.split("-")
+    row, key, tolerance, _ = FIGURES[figure]
+    measured = simulated["int_ac", netlist, corner][0][row]
+    predicted = predictions[corner][key]["schematic" if netlist == "schematic" else "extracted"]
+    assert predicted == pytest.approx(measured, **tolerance), \
+        f"the tool's {figure} {predicted:+.3f} against the bench's {measured:+.3f}"
 
 
 def devices(listing):
