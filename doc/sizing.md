@@ -31,7 +31,7 @@ Every gm that the tool predicts is taken from the tuning law of seed equation (1
 
 The node's differential capacitance C is the floating MIM pair plus half of each wire's capacitance to everything else.
 
-- The units' drains are counted with cdd, the loads with cdd and the common-mode sense gate with its cgg.
+- The units' drains and the loads are counted with cdd. The common-mode sense gate is counted with cgg less half of its cgs, because its source follows half of the wire's swing.
 - The Miller capacitors and the 20 fF pin load are counted whole.
 - The next integrator's gates are counted with cgd and cgb whole but cgs only in part. In a doublet the common source follows the big device's gate, so the big device's cgs sees a share 1 - k(R-1)/(R+1) of its gate swing and the small device's 1 + k(R-1)/(R+1), where R is the ratio and k = gm/(gm + gmb). Counting cgg whole would overstate the gates by about three quarters (85 fF a wire against 48 fF at tt).
 - The MIM values come from the kit's cap_mim_m3_1 parameters at the corner's capacitor corner.
