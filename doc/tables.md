@@ -11,6 +11,10 @@ Each device is swept at the finger width that its cells draw, because the models
 | nfet_01v8_lvt | 0.5 | 0.15, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 | 0 to 1.4 in 10 mV | 0.025 to 1.4 in 25 mV | 0 to 0.5 in 0.1 V |
 | pfet_01v8_lvt | 0.5 | 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 | 0 to 1.4 in 10 mV | 0.025 to 1.4 in 25 mV | 0 to 0.5 in 0.1 V |
 | nfet_03v3_nvt | 2 | 0.5, 0.55, 0.65, 0.75, 0.85, 0.9 | -0.8 to 1.4 in 10 mV | 0.025 to 1.4 in 25 mV | 0 to 0.5 in 0.1 V |
+| pfet_01v8_lvt_w4 | 4 | 1, 1.5, 2, 3, 4 | 0 to 1.4 in 10 mV | 0.025 to 1.4 in 25 mV | 0 to 0.5 in 0.1 V |
+| pfet_01v8_lvt_w2 | 2 | 1, 1.5, 2, 3 | 0 to 1.4 in 10 mV | 0.025 to 1.4 in 25 mV | 0 to 0.5 in 0.1 V |
+
+The last two tables hold pfet_01v8_lvt at the finger widths of node_load's loads and folding mirrors, each in its own width bin. A table is named by its entry in the grid file, and `nanoquad.tables.find(model, width)` finds the one that holds a model at a finger width.
 
 Voltages are magnitudes, so a PMOS is swept with its gate, drain and body voltages negated. The native device conducts well below a zero gate-source voltage (about 2 uA/um at -0.3 V at ff_hot_low), so its sweep starts at -0.8 V. Its finger of 2 um lies inside one width bin (1 to 4 um) and is the width at which the bias cell will draw it.
 
@@ -37,7 +41,7 @@ The lookup derives ID/W (uA/um), gm/ID, gm/gds, gmb/gm and fT = gm/(2 pi cgg) fr
 
 One deck is written for each device and corner. It holds every length and VSB of the grid as its own finger, with a common gate and drain and one body source for each VSB, and a nested DC sweep of VGS inside VDS runs them all, so the model library is loaded once. The figures are saved from the instances (`@m.<instance>.msky130_fd_pr__<device>[cgg]`) and written as a binary rawfile, which the tool reads and checks against the grid. The nfet_01v8_lvt deck holds 60 fingers over 7896 bias points.
 
-The fifteen runs go through a thread pool of at most as many workers as there are cores, one ngspice process with one thread each, in its own folder under build/tables/runs. A progress line with the wall time is printed as each table is finished.
+The twenty-five runs go through a thread pool of at most as many workers as there are cores, one ngspice process with one thread each, in its own folder under build/tables/runs. A progress line with the wall time is printed as each table is finished.
 
 A table is cached as build/tables/sky130/DEVICE__CORNER.npz and is never committed. It carries a description of what it was made from: the table format, the kit, the device, the corner's process and temperature, a SHA-256 hash of every model file that the kit's library section reads (119 files at tt), and a hash of the grid. `nanoquad tables` keeps a table whose description matches and sweeps again one that is missing, stale or garbled, saying why. `load` refuses such a table, and one made for another kit, with a message that names the file, and never sweeps.
 
@@ -92,7 +96,7 @@ The recomputed currents lay within 0.5% of those in the hand sizing file, which 
 
 ## Checks against a second method
 
-The figures below were printed by doc/tables/checks.py, and tests/test_tables_checks.py holds the same comparisons to their tolerances.
+The figures below were printed by doc/tables/checks.py at commit 3854b42, on the hand sizing and before the wide PMOS tables were added, and tests/test_tables_checks.py holds the same comparisons to their tolerances on the sizing of each commit.
 
 A lookup at one bias point of each device, off every grid point, against a direct `.op` of one finger and an `.ac` run at 100 MHz that reads the total gate and drain capacitance from the imaginary part of the source current. Each cell gives the table's value and then the direct value. The tolerances are 1% on ID and gm and 2% on the capacitances.
 
@@ -124,7 +128,7 @@ The gm_unit predicted from the tables against the gm_dc bench on the schematic n
 
 ## Benchmark
 
-benches/tables_benchmark.py sweeps the nfet_01v8_lvt table at tt in one deck and then the same grid with one ngspice process for each of its 60 (L, VSB) points, one after another, and compares the two. It then builds all fifteen tables with two workers. One run, pinned to two cores of this machine while other work ran on the remaining cores, printed:
+benches/tables_benchmark.py sweeps the nfet_01v8_lvt table at tt in one deck and then the same grid with one ngspice process for each of its 60 (L, VSB) points, one after another, and compares the two. It then built all fifteen tables of that commit with two workers. One run, pinned to two cores of this machine while other work ran on the remaining cores, printed:
 
 | measure | result |
 |---|---|
