@@ -110,12 +110,13 @@ def predict_gm_unit(sizing, limits=tables.LIMITS, folder=tables.FOLDER, corner_n
     """gm, Gm(160 mV)/gm and HD3 of the gm_unit at each corner's 40 MHz current."""
     unit = sizing["gm_unit"]
     _, conditions = tables.corners(limits)
-    found = {}
+    figures = {}
     for corner in list(conditions) if corner_names is None else corner_names:
-        cell = GmUnit(unit, corner, tables.load(tables.find(unit["device"], unit["finger_w_um"]), corner, limits, folder),
-                      tables.load(tables.find(unit["tail_device"], unit["finger_w_um"]), corner, limits, folder))
-        found[corner] = cell.figures(unit["tail_ua_40mhz"][corner])
-    return found
+        found = Tables(corner, limits, folder)
+        cell = GmUnit(unit, corner, found(unit["device"], unit["finger_w_um"]),
+                      found(unit["tail_device"], unit["finger_w_um"]))
+        figures[corner] = cell.figures(unit["tail_ua_40mhz"][corner])
+    return figures
 
 
 # SIZING
@@ -221,7 +222,6 @@ class Node:
         """Every biased device of the integrator at balance, with the node voltages."""
         unit, load = self.unit, self.sizing["node_load"]
         level, gate = self.cell.bias(current_ua)
-        ratio, small = unit["ratio"], unit["small_fingers"]
         source, _, _ = self.cell._pair(level, gate, np.array([level]), np.array([level]))
         source = float(source[0])
         devices = {}
@@ -426,6 +426,12 @@ def size_density(unit, spec, found, current_max_ua):
     return float(above), top
 
 
+def load_vdsat(table, load, fingers, wire_ua, vsd):
+    """vdsat of a load of this many fingers carrying a wire's current at this source-drain voltage."""
+    gate = table.vgs(load["load_l_um"], vsd, 0.0, id_w=wire_ua / fingers / load["load_w_um"])
+    return table.lookup("vdsat", load["load_l_um"], vsd, 0.0, vgs=gate)
+
+
 def size_load_fingers(sizing, spec, found, conditions, current_max_ua):
     """The least load, in steps of fingers, that keeps the headroom margin and its guard at the IABC-max
     current with its wire at the high swing extreme, at every corner."""
@@ -444,9 +450,7 @@ def size_load_fingers(sizing, spec, found, conditions, current_max_ua):
         short = {}
         for corner, vsd in points.items():
             loads = found[corner](load["load_device"], load["load_w_um"])
-            gate = loads.vgs(load["load_l_um"], vsd, 0.0, id_w=wire / fingers / load["load_w_um"])
-            vdsat = loads.lookup("vdsat", load["load_l_um"], vsd, 0.0, vgs=gate)
-            short[corner] = vsd - vdsat - kept
+            short[corner] = vsd - load_vdsat(loads, load, fingers, wire, vsd) - kept
         corner, least = worst(short)
         if least >= 0:
             return fingers

@@ -42,14 +42,13 @@ class TuningLaw:
         self.tail_per_iabc = tail_per_iabc
         self.range = (iabc_range_ua[0] * 1e-6, iabc_range_ua[1] * 1e-6)
         self.iabc = np.geomspace(*self.range, points)
-        found = {"hc": [], "schematic": [], "extracted": [], "loss": []}
+        found = {"hc": [], "schematic": [], "extracted": []}
         for iabc in self.iabc:
             tail = self.tail_ua(iabc)
             devices = node.operating_point(tail)[0]
             found["hc"].append(node.cell.gm(tail) / math.sqrt(iabc))
             found["schematic"].append(node.capacitance(tail, devices=devices)[0])
             found["extracted"].append(node.capacitance(tail, extracted=True, devices=devices)[0])
-            found["loss"].append(node.loss(tail, devices=devices))
         axis = np.log(self.iabc)
         self.hc_values = np.array(found["hc"])
         self._splines = {name: CubicSpline(axis, np.array(values)) for name, values in found.items()}
@@ -77,9 +76,6 @@ class TuningLaw:
 
     def capacitance(self, iabc, extracted=True):
         return self._at("extracted" if extracted else "schematic", iabc)
-
-    def loss(self, iabc):
-        return self._at("loss", iabc)
 
     def frequency(self, iabc, extracted=True):
         transconductance = integrator_gm(self.node.units, self.gm(iabc))
@@ -247,11 +243,8 @@ class Sizer:
         _, wire_swing = units.swing(self.spec)
         vsd = self.conditions[corner]["vdd"] - level - wire_swing
         loads = self.found[corner](load["load_device"], load["load_w_um"])
-        current = node.units * tail_ua / load["load_fingers"] / load["load_w_um"]
-        gate = loads.vgs(load["load_l_um"], vsd, 0.0, id_w=current)
-        vdsat = loads.lookup("vdsat", load["load_l_um"], vsd, 0.0, vgs=gate)
-        return {"window_mv": (vsd - vdsat) * 1e3, "level_v": level, "load_vdsat_mv": vdsat * 1e3,
-                "load_headroom_mv": (vsd - vdsat) * 1e3}
+        vdsat = units.load_vdsat(loads, load, load["load_fingers"], node.units * tail_ua, vsd)
+        return {"window_mv": (vsd - vdsat) * 1e3, "level_v": level, "load_vdsat_mv": vdsat * 1e3}
 
     def predict(self, sizing, laws):
         """Every predicted figure at each corner, at the sizing's 40 MHz currents and at both ends of the range."""
@@ -261,9 +254,8 @@ class Sizer:
             tail = sizing["gm_unit"]["tail_ua_40mhz"][corner]
             iabc = tail / self.tail_per_iabc * 1e-6
             devices, voltages = node.operating_point(tail)
-            schematic, parts = node.capacitance(tail, devices=devices)
-            extracted = schematic + node.wiring
-            parts["wiring"] = node.wiring
+            extracted, parts = node.capacitance(tail, extracted=True, devices=devices)
+            schematic = extracted - parts["wiring"]
             loss = node.loss(tail, devices=devices)
             transconductance = integrator_gm(node.units, law.gm(iabc))
             angle = {name: math.degrees(math.atan(loss / (2 * math.pi * self.frequency * capacitance)))
@@ -496,7 +488,7 @@ def report(spec, sizing, predictions, notes=()):
                for point in ("min", "40mhz", "max")}
     where, value = worst(windows)
     row("headroom", "common-mode window over the replica level (mV)", where, value, headroom["window_min_mv"], "mV")
-    where, value = worst({corner: p["window"]["max"]["load_headroom_mv"] for corner, p in predictions.items()})
+    where, value = worst({corner: p["window"]["max"]["window_mv"] for corner, p in predictions.items()})
     row("headroom", "loads' vds - vdsat, IABC max, swing (mV)", where, value, kept, "mV")
     where, value = worst({corner: p["tail_headroom_max_mv"] for corner, p in predictions.items()})
     row("headroom", "tails' vds - vdsat, IABC max, swing (mV)", where, value, kept, "mV")

@@ -137,7 +137,7 @@ def least(folder, pattern):
 def test_load_and_tail_headroom_at_iabc_max_within_10_mv(predictions, simulated, name):
     _, group, corner = name.split("-")
     _, folder = simulated["int_op", "schematic", corner]
-    predicted = predictions[corner]["window"]["max"]["load_headroom_mv"] if group == "load" \
+    predicted = predictions[corner]["window"]["max"]["window_mv"] if group == "load" \
         else predictions[corner]["tail_headroom_max_mv"]
     measured = least(folder, GROUPS[group])
     assert predicted == pytest.approx(measured, abs=10), \

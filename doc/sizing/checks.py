@@ -56,7 +56,7 @@ def main():
         for corner in ("ss_cold_low", "ss_hot_low", "ff_hot_low"):
             folder = simulated["int_op", "schematic", corner][1]
             tool = predictions[corner]
-            lines.append(f"| {corner} | {tool['window']['max']['load_headroom_mv']:.1f} / "
+            lines.append(f"| {corner} | {tool['window']['max']['window_mv']:.1f} / "
                          f"{least(folder, GROUPS['load']):.1f} | {tool['tail_headroom_max_mv']:.1f} / "
                          f"{least(folder, GROUPS['tail']):.1f} |")
     path = ROOT / "doc/sizing/checks.md"
