@@ -5,7 +5,7 @@ from nanoquad.bench import bias
 def drive():
     return """
 * DRIVE AND OUTPUT HOLD
-vd vd 0 0
+vd vd 0 dc 0 ac 1
 vo vo 0 0
 ebuffer level 0 cm 0 1
 einp inp level vd 0 0.5
@@ -35,6 +35,23 @@ wrdata gm_unit_dc.txt idiff
 """
 
 
+def deck_ac(unit, corner, paths):
+    current = unit["tail_ua_40mhz"][corner]
+    return f"""* gm_unit small-signal transconductance at the 40 MHz tail current, corner {corner}
+.include "{paths['header']}"
+.include "{paths['netlist']}"
+vdd vdd 0 {{vdd}}
+{bias(unit, corner, current)}
+{drive()}
+.control
+ac dec 50 1k 1g
+let idiff = i(vop) - i(von)
+wrdata gm_unit_ac.txt idiff
+.endc
+.end
+"""
+
+
 def deck_op(unit, corner, paths):
     control = bench.swing_extremes(unit, corner, "vo")
     return f"""* gm_unit operating points at both swing extremes, corner {corner}
@@ -52,6 +69,7 @@ vdd vdd 0 {{vdd}}
 
 def main(argv=None):
     bench.main("gm_unit", {"dc": lambda sizing, corner, paths: deck_dc(sizing["gm_unit"], corner, paths),
+                           "ac": lambda sizing, corner, paths: deck_ac(sizing["gm_unit"], corner, paths),
                            "op": lambda sizing, corner, paths: deck_op(sizing["gm_unit"], corner, paths)}, argv)
 
 

@@ -9,7 +9,7 @@ from . import primitives
 
 SIZING_KEYS = {
     "device": str, "finger_w_um": float, "input_l_um": float, "ratio": int, "small_fingers": int,
-    "tail_device": str, "tail_l_um": float, "tail_fingers": int,
+    "tail_device": str, "tail_l_um": float, "tail_fingers": int, "phase_mim_um": float,
 }
 PORTS = ("INP", "INN", "OUTP", "OUTN", "VBN", "VSS")
 
@@ -25,8 +25,10 @@ TRACK = 300           # met2 track width
 TRACK_PITCH = 600
 MARGIN = 500          # diffusion or gate pad edge to the nearest track centre
 STRAP = 400           # met3 strap width
-STRAPS = {"VBN": 0, "OUTP": -800, "OUTN": 800, "s1": -1600, "s2": 1600}
-JUMPER = 2400         # met3 from a source track to its tail track, either side of the centre
+STRAPS = {"VBN": 0, "OUTP": -800, "OUTN": 800}
+LINKS = {"s1": 2400, "s2": 1600}  # distance from the centre of each common source's met3 link
+SOURCES = ("s1", "s2")
+PHASE_MIM_X = 4500    # centre to the near capm edge of each phase capacitor, clear of the links' met3
 LINK = 700            # met1 joining the two tracks of an input, beyond the outermost gate
 TAIL_PITCH = 820      # leaves 150 nm of met1 between a VSS strap and a gate stub
 SEGMENT_SPACE = 200   # between the s1 and s2 pieces of a source track
@@ -63,15 +65,17 @@ def chain_length(devices, start, net, table=DEVICES):
     return count
 
 
-def chain(devices, table=DEVICES):
+def chain(devices, table=DEVICES, outer=None):
     """Split a finger order into diffusions: [(strip nets, gate nets)], breaking only where no strip can be shared.
 
-    table gives each finger's (drain, gate, source) nets."""
+    table gives each finger's (drain, gate, source) nets. Where both ends of the first finger
+    chain equally far, a diffusion starts on outer when given."""
     groups = []
     start = 0
     while start < len(devices):
         drain, _, source = table[devices[start]]
-        net = max((drain, source), key=lambda side: chain_length(devices, start, side, table))
+        sides = (source, drain) if source == outer else (drain, source)
+        net = max(sides, key=lambda side: chain_length(devices, start, side, table))
         strips, gates = [net], []
         for name in devices[start:start + chain_length(devices, start, net, table)]:
             drain, gate, source = table[name]
@@ -86,11 +90,11 @@ def dummy(layout, name, device, width, length, pitch=0):
     return primitives.mos_row(layout, name, device, width, length, ["VSS", "VSS"], ["VSS"], pitch)
 
 
-def row(layout, name, device, width, length, orders, pitch=0):
+def row(layout, name, device, width, length, orders, pitch=0, outer=None):
     """Diffusions for each finger order, side by side, with a shorted dummy at either end."""
     parts = [dummy(layout, f"{name}_dummy_left", device, width, length, pitch)]
     for number, devices in enumerate(orders):
-        for part, (strips, gates) in enumerate(chain(devices)):
+        for part, (strips, gates) in enumerate(chain(devices, outer=outer)):
             parts.append(primitives.mos_row(layout, f"{name}_{number}_{part}", device, width, length,
                                             strips, gates, pitch))
     parts.append(dummy(layout, f"{name}_dummy_right", device, width, length, pitch))
@@ -98,15 +102,20 @@ def row(layout, name, device, width, length, orders, pitch=0):
 
 
 def input_row(layout, name, sizing, small, big):
-    orders = [["xb1"] * small + ["xa1"] * big, ["xb2"] * big + ["xa2"] * small]
+    """Pair one on the left and pair two on the right, their drains meeting in the middle."""
+    orders = [["xa1"] * big + ["xb1"] * small, ["xa2"] * small + ["xb2"] * big]
     return row(layout, name, sizing["device"], sizing["finger_w_um"], sizing["input_l_um"],
                [order for order in orders if order])
 
 
 def tail_row(layout, name, sizing, first):
+    """Half of each tail, first on the left, with VSS strips at the ends to keep the sources' junctions small."""
     other = "xt2" if first == "xt1" else "xt1"
-    order = [first if index % 4 in (0, 3) else other for index in range(sizing["tail_fingers"])]
-    return row(layout, name, sizing["tail_device"], sizing["finger_w_um"], sizing["tail_l_um"], [order], TAIL_PITCH)
+    half, odd = divmod(sizing["tail_fingers"], 2)
+    if odd:
+        raise ValueError(f"gm_unit: {sizing['tail_fingers']} tail fingers do not split into two rows")
+    return row(layout, name, sizing["tail_device"], sizing["finger_w_um"], sizing["tail_l_um"],
+               [[first] * half, [other] * half], TAIL_PITCH, outer="VSS")
 
 
 def place(top, mos, fix, edge, target):
@@ -165,35 +174,63 @@ def strap(cell, x, crossings):
 
 
 def drains_and_sources(cell, mos, tail, ys, nets):
-    """One channel of tracks between an input row and a tail row, ys and nets from the input row outward."""
+    """One channel of tracks between an input row and a tail row, ys and nets from the input row outward.
+
+    The sources of both rows share the outermost track, one pair's on each side of the centre, so
+    a common source is wired over half the row only and never runs beside the other."""
     tracks = dict(zip(nets, ys))
     strips = real(mos.strips, mos)
     tails = [pad for pad in real(tail.strips, tail) if pad.net != "VSS"]
     for pad in strips:
-        stub(cell, pad, tracks["s_row" if pad.net in ("s1", "s2") else pad.net])
-    for pad in tails:
-        stub(cell, pad, tracks[pad.net])
+        if pad.net not in SOURCES:
+            stub(cell, pad, tracks[pad.net])
+    shared_stubs(cell, [pad for pad in strips + tails if pad.net in SOURCES], tracks["s"])
 
-    xs = [pad.x for pad in strips + tails] + [-JUMPER, JUMPER]
-    left, right = min(xs) - VIA2_REACH, max(xs) + VIA2_REACH
-    for net in ("OUTP", "OUTN", "s1", "s2"):
+    xs = [pad.x for pad in strips]
+    left, right = min(xs) - VIA_REACH, max(xs) + VIA_REACH
+    for net in ("OUTP", "OUTN"):
         track(cell, tracks[net], left, right)
 
-    # The row's sources share one track, s1 on one side of the centre and s2 on the other
-    segments = []
-    for net in ("s1", "s2"):
-        xs = [pad.x for pad in strips if pad.net == net]
+    segments = {}
+    for net in SOURCES:
+        xs = [pad.x for pad in strips + tails if pad.net == net]
         if not xs:
-            continue
-        jump = -JUMPER if sum(xs) < 0 else JUMPER
-        segment = db.Box(min(min(xs) - VIA_REACH, jump - VIA2_REACH), 0,
-                         max(max(xs) + VIA_REACH, jump + VIA2_REACH), 1)
-        if any(segment.overlaps(other.enlarged(SEGMENT_SPACE, 0)) for other in segments):
-            raise ValueError("the s1 and s2 sources of an input row do not sit either side of its centre")
-        segments.append(segment)
-        track(cell, tracks["s_row"], segment.left, segment.right)
-        strap(cell, jump, [tracks["s_row"], tracks[net]])
-    return tracks
+            raise ValueError(f"a channel holds no {net} strip")
+        segment = db.Box(min(xs) - VIA_REACH, 0, max(xs) + VIA_REACH, 1)
+        if any(segment.overlaps(other.enlarged(SEGMENT_SPACE, 0)) for other in segments.values()):
+            raise ValueError("the s1 and s2 sources of a channel do not sit either side of its centre")
+        segments[net] = segment
+        track(cell, tracks["s"], segment.left, segment.right)
+    return tracks, segments
+
+
+def shared_stubs(cell, pads, y):
+    """Stubs from both rows to one track. Pads of one net closer than a via pitch share a via and a
+    met1 bridge, because their vias would merge."""
+    pitch = primitives.VIA + primitives.VIA_SPACE
+    groups = []
+    for pad in sorted(pads, key=lambda pad: pad.x):
+        if groups and groups[-1][-1].net == pad.net and pad.x - groups[-1][-1].x < pitch:
+            groups[-1].append(pad)
+        else:
+            groups.append([pad])
+    for group in groups:
+        for pad in group:
+            wire(cell, pad.x, min(pad.metal.bottom, y - VIA_REACH), max(pad.metal.top, y + VIA_REACH))
+        half = primitives.STRIP_METAL // 2
+        primitives.rect(cell, "met1", group[0].x - half, y - VIA_REACH, group[-1].x + half, y + VIA_REACH)
+        primitives.square(cell, "via", group[0].x, y, primitives.VIA)
+
+
+def source_link(cell, x_from, y_from, x_to, y_to, y_jog):
+    """met3 down from a source track at x_from, a met4 jog at y_jog, met3 on to the other channel's track."""
+    for x, y in ((x_from, y_from), (x_to, y_to)):
+        primitives.square(cell, "via2", x, y, primitives.VIA2)
+        low, high = sorted((y, y_jog))
+        primitives.rect(cell, "met3", x - STRAP // 2, low - VIA2_REACH, x + STRAP // 2, high + VIA2_REACH)
+        primitives.via_stack(cell, db.Point(x, y_jog), "met3", "met4")
+    low, high = sorted((x_from, x_to))
+    primitives.rect(cell, "met4", low - STRAP // 2, y_jog - STRAP // 2, high + STRAP // 2, y_jog + STRAP // 2)
 
 
 def tie_dummies(cell, mos, ring):
@@ -233,24 +270,52 @@ def build(sizing, layout=None):
 
     # PLACEMENT, TOP DOWN FROM INPUT ROW ONE
     one = place(top, upper, db.Trans.R0, lambda mos: mos.extent.bottom, 0)
-    upper_tracks = [one.extent.top + MARGIN + index * TRACK_PITCH for index in range(5)]
+    upper_tracks = [one.extent.top + MARGIN + index * TRACK_PITCH for index in range(3)]
     tail_one = place(top, tail_upper, db.Trans.M0, lambda mos: mos.extent.bottom, upper_tracks[-1] + MARGIN)
     gate_tracks = [min(pad.metal.bottom for pad in one.gates) - MARGIN - index * TRACK_PITCH for index in range(4)]
     two = place(top, lower, db.Trans.R180, lambda mos: max(pad.metal.top for pad in mos.gates),
                 gate_tracks[-1] - MARGIN)
-    lower_tracks = [two.extent.bottom - MARGIN - index * TRACK_PITCH for index in range(5)]
+    lower_tracks = [two.extent.bottom - MARGIN - index * TRACK_PITCH for index in range(3)]
     tail_two = place(top, tail_lower, db.Trans.R0, lambda mos: mos.extent.top, lower_tracks[-1] - MARGIN)
 
     # DRAINS AND SOURCES
-    # The outputs swap tracks between the two channels to see the same wiring
-    above = drains_and_sources(top, one, tail_one, upper_tracks, ["OUTP", "OUTN", "s_row", "s1", "s2"])
-    below = drains_and_sources(top, two, tail_two, lower_tracks, ["OUTN", "OUTP", "s_row", "s2", "s1"])
-    for net in ("OUTP", "OUTN", "s1", "s2"):
+    # The outputs swap tracks between the two channels to see the same wiring. Row two is row
+    # one turned, so each common source sits on the left in one channel and on the right in
+    # the other, and its link crosses the cell once.
+    above, upper_segments = drains_and_sources(top, one, tail_one, upper_tracks, ["OUTP", "OUTN", "s"])
+    below, lower_segments = drains_and_sources(top, two, tail_two, lower_tracks, ["OUTN", "OUTP", "s"])
+    for net in ("OUTP", "OUTN"):
         strap(top, STRAPS[net], [above[net], below[net]])
+    for net, y_jog in (("s1", gate_tracks[0]), ("s2", gate_tracks[-1])):
+        x_from = LINKS[net] if upper_segments[net].center().x > 0 else -LINKS[net]
+        for segments, x in ((upper_segments, x_from), (lower_segments, -x_from)):
+            if not segments[net].left + VIA2_REACH <= x <= segments[net].right - VIA2_REACH:
+                raise ValueError(f"the {net} link at x = {x} nm misses its track")
+        source_link(top, x_from, above["s"], -x_from, below["s"], y_jog)
+
+    # PHASE CAPACITORS
+    # Each common source sees a MIM to the gate of its pair's big device, which turns the lead of
+    # the sources' own capacitance into a small lag. Each sits centred on its input's track.
+    side = primitives.nm(sizing["phase_mim_um"])
+    for net, gate_y, jog_y, sense in (("s1", gate_tracks[0], gate_tracks[0], -1), ("s2", gate_tracks[1], gate_tracks[-1], 1)):
+        mim = primitives.mim_cap(layout, f"gm_unit_phase_{net}", sizing["phase_mim_um"], sizing["phase_mim_um"])
+        turn = db.Trans.R0 if sense < 0 else db.Trans.M90
+        edge = -PHASE_MIM_X - side if sense < 0 else PHASE_MIM_X + side
+        trans = db.Trans(edge, gate_y - side // 2) * db.Trans(turn)
+        top.insert(db.CellInstArray(mim.cell.cell_index(), trans))
+        landing, plate = mim.landing.transformed(trans), mim.top.transformed(trans)
+        if not landing.bottom + primitives.VIA2 // 2 <= gate_y <= landing.top - primitives.VIA2 // 2:
+            raise ValueError(f"the {net} phase capacitor's landing misses its input track")
+        primitives.square(top, "via2", landing.center().x, gate_y, primitives.VIA2)
+        # The jog runs under the plate's full width, so that it leaves no met4 notch beside the pad
+        primitives.rect(top, "met4", min(plate.left, sense * LINKS[net]), jog_y - STRAP // 2,
+                        max(plate.right, sense * LINKS[net]), jog_y + STRAP // 2)
+        primitives.rect(top, "met4", plate.left, min(plate.bottom, jog_y - STRAP // 2),
+                        plate.right, max(plate.top, jog_y + STRAP // 2))
 
     # INPUT GATES
-    # Each input has one track beside its row and one beyond the other input's track
-    gate_nets = {("one", "INP"): 0, ("one", "INN"): 1, ("two", "INP"): 2, ("two", "INN"): 3}
+    # The INP tracks lie beside the rows and the INN tracks between them
+    gate_nets = {("one", "INP"): 0, ("one", "INN"): 1, ("two", "INN"): 2, ("two", "INP"): 3}
     gates = {"one": real(one.gates, one), "two": real(two.gates, two)}
     for name, pads in gates.items():
         for pad in pads:
@@ -259,8 +324,8 @@ def build(sizing, layout=None):
     inp_x, inn_x = min(xs) - LINK, max(xs) + LINK
     for y in gate_tracks:
         track(top, y, inp_x - VIA2_REACH, inn_x + VIA2_REACH)
-    link(top, inp_x, gate_tracks[2], gate_tracks[0])
-    link(top, inn_x, gate_tracks[3], gate_tracks[1])
+    link(top, inp_x, gate_tracks[3], gate_tracks[0])
+    link(top, inn_x, gate_tracks[2], gate_tracks[1])
 
     # TAIL GATES
     bias = []

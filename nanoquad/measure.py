@@ -292,6 +292,8 @@ def supply_pushing(first_supply, first_frequency, second_supply, second_frequenc
 
 FIRST_PHASE_LIMIT = 135  # degrees of loop-gain phase at the first frequency
 INTEGRATOR_PHASE_LIMIT = 45  # degrees from the nearer integrator phase
+TRANSCONDUCTANCE_PHASE_LIMIT = 45  # degrees from the DC phase
+DC_DECADES = 3
 
 
 def read_ac(path, vectors=1):
@@ -368,6 +370,19 @@ def integration_frequency(frequency, gain):
     return _log_frequency(frequency, index, fraction)
 
 
+def _phase_at(frequency, gain, at):
+    """Phase of the gain in degrees at `at` Hz, interpolated against log f the shorter way round."""
+    if not isinstance(at, numbers.Real) or not math.isfinite(at):
+        raise MeasureError(f"the frequency to measure at must be a number, not {at!r}")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:.6g} Hz lies outside the samples, {frequency[0]:.6g} to {frequency[-1]:.6g} Hz")
+    index = min(int(np.searchsorted(frequency, at, side="right")) - 1, frequency.size - 2)
+    fraction = math.log(at / frequency[index]) / math.log(frequency[index + 1] / frequency[index])
+    start = math.degrees(np.angle(gain[index]))
+    step = (math.degrees(np.angle(gain[index + 1])) - start + 180) % 360 - 180
+    return start + fraction * step
+
+
 def integrator_phase_error(frequency, gain, at):
     """Phase of the gain at `at` Hz less that of the nearer ideal integrator, in degrees.
 
@@ -377,20 +392,33 @@ def integrator_phase_error(frequency, gain, at):
     positive. The phase is interpolated against log f the shorter way round between samples.
     """
     frequency, gain = _response(frequency, gain, "gain")
-    if not isinstance(at, numbers.Real) or not math.isfinite(at):
-        raise MeasureError(f"the frequency to measure at must be a number, not {at!r}")
-    if not frequency[0] <= at <= frequency[-1]:
-        raise MeasureError(f"{at:.6g} Hz lies outside the samples, {frequency[0]:.6g} to {frequency[-1]:.6g} Hz")
-    index = min(int(np.searchsorted(frequency, at, side="right")) - 1, frequency.size - 2)
-    fraction = math.log(at / frequency[index]) / math.log(frequency[index + 1] / frequency[index])
-    start = math.degrees(np.angle(gain[index]))
-    step = (math.degrees(np.angle(gain[index + 1])) - start + 180) % 360 - 180
-    phase = start + fraction * step
+    phase = _phase_at(frequency, gain, at)
     error = (phase + 180) % 180 - 90
     if abs(error) >= INTEGRATOR_PHASE_LIMIT:
         raise MeasureError(f"the gain's phase at {at:.6g} Hz is {(phase + 180) % 360 - 180:.4g} degrees, "
                            f"{abs(error):.4g} from the nearer integrator phase")
     return error
+
+
+def transconductance_phase(frequency, current, at):
+    """Phase of a transconductor's output current at `at` Hz less that at the first frequency, in degrees.
+
+    The first frequency stands for DC, so it must lie at least DC_DECADES below `at`. A lead
+    reads positive and a lag negative. The sign of the current does not matter, but a change
+    of more than TRANSCONDUCTANCE_PHASE_LIMIT is refused, because a transconductor that far
+    from its DC phase is broken or has its outputs crossed.
+    """
+    frequency, current = _response(frequency, current, "output current")
+    if frequency[0] > at / 10 ** DC_DECADES:
+        raise MeasureError(f"the first frequency, {frequency[0]:.6g} Hz, is not {DC_DECADES} decades below "
+                           f"{at:.6g} Hz")
+    if current[0] == 0:
+        raise MeasureError(f"the output current is zero at {frequency[0]:.6g} Hz")
+    change = (_phase_at(frequency, current, at) - math.degrees(np.angle(current[0])) + 180) % 360 - 180
+    if abs(change) >= TRANSCONDUCTANCE_PHASE_LIMIT:
+        raise MeasureError(f"the output current's phase at {at:.6g} Hz is {change:+.4g} degrees from its DC "
+                           f"phase, past +/-{TRANSCONDUCTANCE_PHASE_LIMIT}")
+    return change
 
 
 def tian_loop_gain(v1, i1, v2, i2):

@@ -16,7 +16,7 @@ GM_UNIT = {
     "device": str, "finger_w_um": float, "input_l_um": float, "ratio": int, "small_fingers": int,
     "tail_device": str, "tail_l_um": float, "tail_fingers": int, "tail_vds_v": dict,
     "density_40mhz_ua_per_um": float, "density_max_ua_per_um": float,
-    "tail_ua_40mhz": dict, "tail_ua_max": dict,
+    "tail_ua_40mhz": dict, "tail_ua_max": dict, "phase_mim_um": float,
 }
 NODE_LOAD = {
     "load_device": str, "load_w_um": float, "load_l_um": float, "load_fingers": int,
@@ -69,12 +69,13 @@ def check(sizing, path="sizing"):
     for key in ("load_fingers", "sense_fingers", "sense_tail_fingers", "mirror_fingers", "sink_fingers"):
         counted(path, "node_load", key, load[key])
     counted(path, "integrator", "units", integrator["units"])
-    for name, table in (("node_load", "miller"), ("integrator", "mim")):
-        for side in ("w", "l"):
-            value = sizing[name][f"{table}_{side}_um"]
-            if value < LEAST_MIM_UM - 1e-9:
-                raise SizingError(f"{path}: [{name}] {table}_{side}_um {value} um is below the kit's "
-                                  f"least MIM side of {LEAST_MIM_UM} um")
+    sides = [("node_load", f"miller_{side}_um") for side in ("w", "l")]
+    sides += [("integrator", f"mim_{side}_um") for side in ("w", "l")] + [("gm_unit", "phase_mim_um")]
+    for name, key in sides:
+        value = sizing[name][key]
+        if value < LEAST_MIM_UM - 1e-9:
+            raise SizingError(f"{path}: [{name}] {key} {value} um is below the kit's least MIM side of "
+                              f"{LEAST_MIM_UM} um")
 
 
 def section(sizing, name, keys, path):
