@@ -56,7 +56,7 @@ signoff: netlists layout
 
 # The fresh extraction's wiring against the figure that the sizing assumed
 wiring:
-	python3 -m nanoquad.cli wiring build/signoff/vco/netlists/integrator.spice --check
+	python3 -m nanoquad.cli wiring build/signoff/vco/netlists/integrator.spice build/signoff/vco/netlists/gm_unit.spice --check
 
 # Records the integrator benches that the fast acceptance test and the tool faults compare with
 cases: size layout

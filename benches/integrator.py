@@ -1,32 +1,14 @@
-import re
-from pathlib import Path
-
 from nanoquad import bench
 from nanoquad.bench import bias
 
-ROOT = Path(__file__).resolve().parents[1]
 LOAD_FF = 20  # per output pin, the gate of a small buffer plus its wire
 SERVO_S = 0.1  # transconductance of the current servo that holds the output difference at DC
 
 
-def next_stage(folder):
-    """The schematic gm_unit under another name, for the next integrator's inputs that load the node."""
-    text = (ROOT / "cells/gm_unit.spice").read_text()
-    text, count = re.subn(r"^(\.subckt|\.ends)\s+gm_unit\b", r"\1 next_unit", text, flags=re.M)
-    if count != 2:
-        raise SystemExit("integrator bench: cells/gm_unit.spice holds no gm_unit subcircuit")
-    path = Path(folder) / "next_unit.spice"
-    path.write_text(text)
-    return path
-
-
 def body(sizing, corner, current, paths):
     unit = sizing["gm_unit"]
-    units = sizing["integrator"]["units"]
-    loads = "\n".join(f"xnext{k + 1} outp outn hold hold vbn 0 next_unit" for k in range(units))
     return f""".include "{paths['header']}"
 .include "{paths['netlist']}"
-.include "{next_stage(paths['dir'])}"
 vdd vdd 0 {{vdd}}
 {bias(unit, corner, current)}
 * REFERENCE
@@ -45,9 +27,10 @@ einn inn level vd 0 -0.5
 xdut inp inn outp outn vcm vbn vdd 0 integrator
 
 * LOAD
-* The next integrator's inputs, its outputs held at the reference, and the pin loads.
+* The next integrator, as extracted when the DUT is, loads the node with its inputs and their wiring.
+* Its outputs are held at the reference, and each pin carries its load.
 ehold hold 0 cm 0 1
-{loads}
+xnext outp outn hold hold vcm vbn vdd 0 integrator
 cloadp outp 0 {LOAD_FF}f
 cloadn outn 0 {LOAD_FF}f
 """

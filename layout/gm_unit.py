@@ -29,6 +29,8 @@ STRAPS = {"VBN": 0, "OUTP": -800, "OUTN": 800}
 LINKS = {"s1": 2400, "s2": 1600}  # distance from the centre of each common source's met3 link
 SOURCES = ("s1", "s2")
 PHASE_MIM_X = 4500    # centre to the near capm edge of each phase capacitor, clear of the links' met3
+PLATE_BELOW_TRACK = 175  # capm edge below the INP track, so that the landing's via2 reaches it
+INPUT_GAP = 1500      # between an INP track and the INN track beside it
 LINK = 700            # met1 joining the two tracks of an input, beyond the outermost gate
 TAIL_PITCH = 820      # leaves 150 nm of met1 between a VSS strap and a gate stub
 SEGMENT_SPACE = 200   # between the s1 and s2 pieces of a source track
@@ -272,7 +274,9 @@ def build(sizing, layout=None):
     one = place(top, upper, db.Trans.R0, lambda mos: mos.extent.bottom, 0)
     upper_tracks = [one.extent.top + MARGIN + index * TRACK_PITCH for index in range(3)]
     tail_one = place(top, tail_upper, db.Trans.M0, lambda mos: mos.extent.bottom, upper_tracks[-1] + MARGIN)
-    gate_tracks = [min(pad.metal.bottom for pad in one.gates) - MARGIN - index * TRACK_PITCH for index in range(4)]
+    # INP, INN, INN, INP from the top, the two inputs kept apart because their coupling loads the driving node whole
+    first = min(pad.metal.bottom for pad in one.gates) - MARGIN
+    gate_tracks = [first, first - INPUT_GAP, first - INPUT_GAP - TRACK_PITCH, first - 2 * INPUT_GAP - TRACK_PITCH]
     two = place(top, lower, db.Trans.R180, lambda mos: max(pad.metal.top for pad in mos.gates),
                 gate_tracks[-1] - MARGIN)
     lower_tracks = [two.extent.bottom - MARGIN - index * TRACK_PITCH for index in range(3)]
@@ -297,11 +301,15 @@ def build(sizing, layout=None):
     # Each common source sees a MIM to the gate of its pair's big device, which turns the lead of
     # the sources' own capacitance into a small lag. Each sits centred on its input's track.
     side = primitives.nm(sizing["phase_mim_um"])
-    for net, gate_y, jog_y, sense in (("s1", gate_tracks[0], gate_tracks[0], -1), ("s2", gate_tracks[1], gate_tracks[-1], 1)):
+    # The INP capacitor rises from its track over row one, and the INN one sits between the INN tracks,
+    # so that neither plate lies over the other input's track.
+    placements = (("s1", gate_tracks[0], gate_tracks[0] - PLATE_BELOW_TRACK, gate_tracks[0], -1),
+                  ("s2", gate_tracks[1], (gate_tracks[1] + gate_tracks[2] - side) // 2, gate_tracks[-1], 1))
+    for net, gate_y, bottom, jog_y, sense in placements:
         mim = primitives.mim_cap(layout, f"gm_unit_phase_{net}", sizing["phase_mim_um"], sizing["phase_mim_um"])
         turn = db.Trans.R0 if sense < 0 else db.Trans.M90
         edge = -PHASE_MIM_X - side if sense < 0 else PHASE_MIM_X + side
-        trans = db.Trans(edge, gate_y - side // 2) * db.Trans(turn)
+        trans = db.Trans(edge, bottom) * db.Trans(turn)
         top.insert(db.CellInstArray(mim.cell.cell_index(), trans))
         landing, plate = mim.landing.transformed(trans), mim.top.transformed(trans)
         if not landing.bottom + primitives.VIA2 // 2 <= gate_y <= landing.top - primitives.VIA2 // 2:

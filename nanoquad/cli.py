@@ -2,10 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import render, spec, spice, tables, units, vco
-
-WIRING_TOLERANCE = 0.15
-
+from . import render, spec, spice, tables, units, vco, wiring
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="nanoquad", description="Sizing of OTA-C cells on SKY130.")
@@ -28,11 +25,11 @@ def main(argv=None):
     sizing.add_argument("--predictions", default="build/predictions/vco.json")
     sizing.add_argument("--runs", default="build/size", help="run folder of the excess-phase simulations")
     sizing.add_argument("--workers", type=int, default=None, help="parallel ngspice runs, at most the cores")
-    reading = commands.add_parser("wiring", help="a node's differential wiring capacitance in an extracted netlist")
-    reading.add_argument("netlist")
-    reading.add_argument("--nodes", default="OUTP,OUTN", help="the node's two wires")
+    reading = commands.add_parser("wiring", help="the wiring figures of an extraction, against the specification's")
+    reading.add_argument("netlist", help="the extracted integrator")
+    reading.add_argument("unit", help="the extracted gm_unit")
     reading.add_argument("--check", action="store_true",
-                         help="fail when it differs from the specification's wiring figure by more than 15%%")
+                         help="fail when a figure differs from the specification's by more than 15%%")
     reading.add_argument("--spec", default=None)
     arguments = parser.parse_args(argv)
 
@@ -52,22 +49,21 @@ def main(argv=None):
             print(text)
             print(f"wrote {arguments.sizing} and {arguments.predictions}")
         elif arguments.command == "wiring":
-            path = Path(arguments.netlist)
-            if not path.is_file():
-                raise units.PredictionError(f"{path}: no such netlist")
-            plus, minus = arguments.nodes.split(",")
-            found = vco.wiring(path.read_text(), plus, minus, str(path)) * 1e15
-            print(f"wiring of {plus}/{minus} in {path}: {found:.2f} fF")
-            if arguments.check:
-                specification = spec.load(arguments.spec)
-                assumed = specification["wiring"]["node_ff"]
-                change = found / assumed - 1
-                print(f"the sizing assumed {assumed:g} fF ({specification['wiring']['source']}); "
-                      f"the fresh extraction differs by {change:+.1%}")
-                if abs(change) > WIRING_TOLERANCE:
-                    print(f"nanoquad: the wiring differs by more than {WIRING_TOLERANCE:.0%}; "
-                          f"set [wiring] node_ff in {specification['path']} and size again", file=sys.stderr)
-                    return 1
+            texts = []
+            for path in (Path(arguments.netlist), Path(arguments.unit)):
+                if not path.is_file():
+                    raise units.PredictionError(f"{path}: no such netlist")
+                texts.append(path.read_text())
+            found = wiring.figures(*texts, arguments.netlist, arguments.unit)
+            specification = spec.load(arguments.spec)
+            lines, failed = wiring.compare(found, specification["wiring"])
+            print(f"wiring of {arguments.netlist} and {arguments.unit}, against the specification's "
+                  f"({specification['wiring']['source']}):")
+            print("\n".join(lines))
+            if arguments.check and failed:
+                print(f"nanoquad: {', '.join(failed)} differ by more than {wiring.TOLERANCE:.0%}; set them in "
+                      f"[wiring] of {specification['path']} and size again", file=sys.stderr)
+                return 1
     except units.SizingRefused as error:
         print(f"nanoquad size: {error}; no sizing written", file=sys.stderr)
         return 1

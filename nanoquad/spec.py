@@ -2,7 +2,7 @@ import tomllib
 from importlib import resources
 from pathlib import Path
 
-from . import render
+from . import render, wiring
 
 DEFAULT = "nanoquad/data/vco.spec.toml"
 
@@ -17,6 +17,7 @@ SCHEMA = {
     "budget.tuning": {"margin_pct": NUMBER},
     "budget.net_excess": {"least_pct": NUMBER, "greatest_pct": NUMBER},
     "budget.current": {"limit_ua": NUMBER, "allowance_ua": dict},
+    "budget.phase": {"unit_deg": NUMBER},
     "gm_unit": {"device": str, "finger_w_um": NUMBER, "input_l_um": NUMBER, "small_fingers": int, "ratios": list,
                 "tail_device": str, "tail_l_um": NUMBER, "tail_finger_step": int, "tail_per_iabc": NUMBER},
     "node_load": {"load_device": str, "load_w_um": NUMBER, "load_l_um": NUMBER, "load_finger_step": int,
@@ -25,7 +26,10 @@ SCHEMA = {
                   "mirror_fingers": int, "sink_device": str, "sink_w_um": NUMBER, "sink_l_um": NUMBER,
                   "sink_fingers": int, "miller_w_um": NUMBER, "miller_l_um": NUMBER},
     "integrator": {"least_mim_um": NUMBER},
-    "wiring": {"node_ff": NUMBER, "source": str},
+    "wiring": {"node_ff": NUMBER, "input_ff": NUMBER, "source": str},
+    "wiring.common_source_ff": dict.fromkeys(wiring.CLASSES, NUMBER),
+    "wiring.common_source_junction": {"area_um2": NUMBER, "perimeter_um": NUMBER},
+    "wiring.feedthrough_ff": dict.fromkeys(wiring.FEEDTHROUGH, NUMBER),
 }
 
 

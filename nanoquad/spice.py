@@ -8,6 +8,7 @@ import numpy as np
 
 KITS = {"sky130": "sky130A/libs.tech/combined/sky130.lib.spice"}
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = {"nominal": ("nom", "typical"), "high": ("high", "high"), "low": ("low", "low")}  # parameter and legacy names
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
@@ -31,11 +32,32 @@ def library_path(kit):
     return path
 
 
-def model_library(kit, process):
+def model_library(kit, process, cap=None):
+    """The kit's models at a process corner; with cap, the passives at that capacitor corner too.
+
+    The kit's .lib sections hold the passives at their typical corner only, so a capacitor corner is
+    written out file by file as that section does, with the resistors at the same corner."""
     path = library_path(kit)
     if process not in PROCESSES:
         raise SpiceError(f"unknown process corner {process!r}; one of {', '.join(PROCESSES)}")
-    return f".lib {path} {process}"
+    if cap is None:
+        return f".lib {path} {process}"
+    if cap not in PASSIVES:
+        raise SpiceError(f"unknown capacitor corner {cap!r}; one of {', '.join(PASSIVES)}")
+    parameters, legacy = PASSIVES[cap]
+    root = path.parent
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{parameters}.spice",
+             f"continuous/parameters_cap_{parameters}.spice"]
+    files += [f"continuous/models_{name}.spice" for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/res_{legacy}__cap_{legacy}.spice", f"rescap/res_{legacy}__cap_{legacy}__lin.spice"]
+    for name in files:
+        if not (root / name).is_file():
+            raise SpiceError(f"the {kit} models lack {root / name}")
+        lines.append(f".include {root / name}")
+    return "\n".join(lines)
 
 
 def start_lines():

@@ -203,7 +203,7 @@ def _solve(function, low, high, what):
 class Node:
     """One integrator at one corner: its operating point, capacitance and loss from the tables."""
 
-    def __init__(self, sizing, corner, conditions, kit, found, wiring_ff=0.0, load_ff=20.0):
+    def __init__(self, sizing, corner, conditions, kit, found, wiring_ff=0.0, load_ff=20.0, input_ff=0.0):
         self.sizing = sizing
         self.corner = corner
         self.vdd = conditions["vdd"]
@@ -211,6 +211,7 @@ class Node:
         self.kit = kit
         self.found = found
         self.wiring = wiring_ff * 1e-15
+        self.input_wiring = input_ff * 1e-15
         self.pin = load_ff * 1e-15
         unit = sizing["gm_unit"]
         self.unit = unit
@@ -273,7 +274,8 @@ class Node:
         """The node's differential capacitance and its parts, in F.
 
         A grounded capacitance on each wire counts half; the floating MIM pair counts whole. The next
-        stage's gates count their cgs only in the share that the doublet's common source leaves them."""
+        stage's gates and phase MIMs count only in the share that the doublet's common source leaves
+        them. The extracted node adds its own wiring and the next stage's input wiring."""
         unit, load = self.unit, self.sizing["node_load"]
         devices = devices or self.operating_point(current_ua)[0]
         ratio, small = unit["ratio"], unit["small_fingers"]
@@ -281,6 +283,9 @@ class Node:
         follow = devices["input"]["gm"] / (devices["input"]["gm"] + devices["input"]["gmb"])
         share = (ratio + 1) - follow * (ratio - 1) ** 2 / (ratio + 1)
         gate = fingers * (devices["input"]["cgg"] - devices["input"]["cgs"]) + small * share * devices["input"]["cgs"]
+        # Each wire carries one phase MIM to the common source that follows it
+        side = unit["phase_mim_um"]
+        gate += mim(self.kit, self.cap, side, side) * (1 - follow * (ratio - 1) / (ratio + 1))
         sense = devices["sense"]
         sense_follow = sense["gm"] / (sense["gm"] + sense["gmb"]) / 2
         wire = {
@@ -295,6 +300,7 @@ class Node:
         integrator = self.sizing["integrator"]
         parts["floating"] = 2 * mim(self.kit, self.cap, integrator["mim_w_um"], integrator["mim_l_um"])
         parts["wiring"] = self.wiring if extracted else 0.0
+        parts["input_wiring"] = self.input_wiring if extracted else 0.0
         return sum(parts.values()), parts
 
     def loss(self, current_ua, devices=None):

@@ -2,14 +2,13 @@ import json
 import math
 import re
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
-from . import bench, render, spice, tables, units
+from . import phase, render, spice, tables, units
 from .units import PredictionError, SizingRefused, worst
 
 LAW_POINTS = 9        # IABC points at which h_c is characterised, spaced evenly in log IABC
@@ -124,12 +123,12 @@ class Sizer:
         self.iabc_range = spec["oscillator"]["iabc_ua"]
         self.tail_per_iabc = spec["gm_unit"]["tail_per_iabc"]
         self.tail_max = self.iabc_range[1] * self.tail_per_iabc
-        self.wiring = spec["wiring"]["node_ff"]
+        self.wiring = spec["wiring"]
         self.notes = []
 
     def node(self, sizing, corner):
-        return units.Node(sizing, corner, self.conditions[corner], self.kit, self.found[corner], self.wiring,
-                          self.spec["oscillator"]["load_ff"])
+        return units.Node(sizing, corner, self.conditions[corner], self.kit, self.found[corner],
+                          self.wiring["node_ff"], self.spec["oscillator"]["load_ff"], self.wiring["input_ff"])
 
     def law(self, sizing, corner):
         return TuningLaw(self.node(sizing, corner), self.iabc_range, self.tail_per_iabc)
@@ -140,6 +139,7 @@ class Sizer:
         unit = {key: value for key, value in spec["gm_unit"].items() if key not in ("ratios", "tail_finger_step",
                                                                                    "tail_per_iabc")}
         unit["ratio"] = ratio
+        unit["phase_mim_um"] = render.LEAST_MIM_UM
         draft_unit = dict(unit, tail_finger_step=spec["gm_unit"]["tail_finger_step"])
         unit["tail_fingers"], _ = units.size_tail_fingers(draft_unit, spec, self.found, self.tail_max)
         unit["tail_vds_v"], _ = units.size_tail_targets(unit, spec, self.found, self.tail_max)
@@ -188,16 +188,23 @@ class Sizer:
         sizing["integrator"]["mim_w_um"] = sizing["integrator"]["mim_l_um"] = side
         return sizing
 
-    def size(self):
-        """The sizing and the laws at every corner; a budget that cannot be met raises SizingRefused."""
+    def size(self, run_folder=Path("build/size"), workers=None):
+        """The sizing and the laws at every corner; a budget that cannot be met raises SizingRefused.
+
+        The phase MIMs load the node that drives the unit, so the 40 MHz currents are found again
+        once the MIMs are sized at the first currents."""
         refusal = None
         for units_count in range(1, MOST_UNITS + 1):
             try:
                 draft = self._choose(units_count)
                 sizing = self._capacitor(draft)
-                laws = {corner: self.law(sizing, corner) for corner in self.conditions}
-                points = {corner: law.iabc_for(self.frequency) for corner, law in laws.items()}
-                self._check_tuning(laws)
+                laws, points = self._points(sizing)
+                self._currents(sizing, laws, points)
+                side, _ = phase.size_capacitor(sizing, self.conditions, self.kit,
+                                               Path(run_folder) / f"capacitor_{units_count}", self.frequency,
+                                               self.spec["budget"]["phase"]["unit_deg"], workers)
+                sizing["gm_unit"]["phase_mim_um"] = side
+                laws, points = self._points(sizing)
             except SizingRefused as error:
                 if error.budget != "tuning":
                     raise
@@ -207,6 +214,17 @@ class Sizer:
             break
         else:
             raise refusal
+        self._currents(sizing, laws, points)
+        return sizing, laws, draft
+
+    def _points(self, sizing):
+        laws = {corner: self.law(sizing, corner) for corner in self.conditions}
+        points = {corner: law.iabc_for(self.frequency) for corner, law in laws.items()}
+        self._check_tuning(laws)
+        return laws, points
+
+    def _currents(self, sizing, laws, points):
+        """Each corner's 40 MHz currents, the tuning range and the wiring it assumed, into the sizing."""
         unit = sizing["gm_unit"]
         width = units.pair_width(unit)
         unit["tail_ua_40mhz"] = {corner: _grid(laws[corner].tail_ua(iabc), CURRENT_GRID_UA, up=False)
@@ -217,8 +235,8 @@ class Sizer:
         sizing["tuning"] = {"iabc_ua_min": self.iabc_range[0], "iabc_ua_max": self.iabc_range[1],
                             "tail_per_iabc": self.tail_per_iabc,
                             "iabc_ua_40mhz": {corner: round(iabc * 1e6, 3) for corner, iabc in points.items()}}
-        sizing["wiring"] = {"node_ff": self.wiring, "source": self.spec["wiring"]["source"]}
-        return sizing, laws, draft
+        sizing["wiring"] = {key: dict(value) if isinstance(value, dict) else value
+                            for key, value in self.wiring.items()}
 
     def _check_tuning(self, laws):
         margin = 1 + self.spec["budget"]["tuning"]["margin_pct"] / 100
@@ -255,7 +273,7 @@ class Sizer:
             iabc = tail / self.tail_per_iabc * 1e-6
             devices, voltages = node.operating_point(tail)
             extracted, parts = node.capacitance(tail, extracted=True, devices=devices)
-            schematic = extracted - parts["wiring"]
+            schematic = extracted - parts["wiring"] - parts["input_wiring"]
             loss = node.loss(tail, devices=devices)
             transconductance = integrator_gm(node.units, law.gm(iabc))
             angle = {name: math.degrees(math.atan(loss / (2 * math.pi * self.frequency * capacitance)))
@@ -344,64 +362,6 @@ class Sizer:
                                            f"{limit:g} uA; {value - limit:.1f} uA over")
 
 
-# EXCESS PHASE
-
-def phase_deck(sizing, corner, conditions, kit, folder):
-    """The integrator with its outputs held at the common-mode level, so that its output current is the
-    units' own transconductance; the deck prints it at 1 kHz and at the frequency of interest."""
-    unit = sizing["gm_unit"]
-    for template in ("gm_unit", "node_load", "integrator"):
-        text = render.render(Path("cells") / f"{template}.spice.j2", sizing)
-        (Path(folder) / f"{template}.spice").write_text(text)
-    return f"""* integrator excess phase, corner {corner}
-{spice.model_library(kit, conditions['process'])}
-.temp {conditions['temp']:g}
-.include gm_unit.spice
-.include node_load.spice
-.include integrator.spice
-vdd vdd 0 {conditions['vdd']:g}
-{bench.bias(unit, corner, unit['tail_ua_40mhz'][corner])}
-* DRIVE AND HELD OUTPUTS
-vd vd 0 dc 0 ac 1
-ebuffer level 0 cm 0 1
-einp inp level vd 0 0.5
-einn inn level vd 0 -0.5
-vop outp held 0
-von outn held 0
-ehold held 0 cm 0 1
-xdut inp inn outp outn cm vbn vdd 0 integrator
-.control
-"""
-
-
-def excess_phase(sizing, corner, conditions, kit, folder, frequency_hz):
-    """Lag in degrees of the integrator's output current behind its input at this frequency, against 1 kHz."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = phase_deck(sizing, corner, conditions, kit, folder)
-    for name, point in (("low", PHASE_FREQUENCY), ("high", frequency_hz)):
-        deck += (f"ac lin 1 {point:g} {point:g}\nlet current_{name} = i(vop) - i(von)\n"
-                 f'let real_{name} = real(current_{name})\nlet imag_{name} = imag(current_{name})\n'
-                 f'echo "real_{name} = $&real_{name}"\necho "imag_{name} = $&imag_{name}"\n')
-    deck += ".endc\n.end\n"
-    text = spice.run(deck, folder, "excess_phase")
-    found = spice.values(text, ["real_low", "imag_low", "real_high", "imag_high"], f"{folder}/excess_phase.sp")
-    low = complex(found["real_low"], found["imag_low"])
-    high = complex(found["real_high"], found["imag_high"])
-    if abs(low) == 0:
-        raise PredictionError(f"{corner}: the integrator carries no output current at {PHASE_FREQUENCY:g} Hz")
-    return math.degrees(math.remainder(np.angle(low) - np.angle(high), 2 * math.pi))
-
-
-def excess_phases(sizing, conditions, kit, folder, frequency_hz, workers=None):
-    """The excess phase at every corner, one ngspice run per corner in its own folder."""
-    corners = list(conditions)
-    with ThreadPoolExecutor(max_workers=tables.workers_allowed(workers)) as pool:
-        phases = pool.map(lambda corner: excess_phase(sizing, corner, conditions[corner], kit,
-                                                      Path(folder) / corner, frequency_hz), corners)
-        return dict(zip(corners, phases))
-
-
 # FILES AND REPORT
 
 SIZING_ORDER = ("kit", "source", "gm_unit", "node_load", "integrator", "tuning", "wiring")
@@ -457,13 +417,15 @@ def report(spec, sizing, predictions, notes=()):
              f"node_load: {sizing['node_load']['load_fingers']} load fingers of "
              f"{sizing['node_load']['load_w_um']:g} x {sizing['node_load']['load_l_um']:g} um",
              f"integrator: {integrator['units']} units, floating MIM 2 x {integrator['mim_w_um']:g} x "
-             f"{integrator['mim_l_um']:g} um, wiring {sizing['wiring']['node_ff']:g} fF"]
+             f"{integrator['mim_l_um']:g} um, wiring {sizing['wiring']['node_ff']:g} fF and next inputs "
+             f"{sizing['wiring']['input_ff']:g} fF",
+             f"phase MIMs: {unit['phase_mim_um']:g} um from each common source to its big device's gate"]
     lines += list(notes)
     lines += ["",
               "corner        IABC 40MHz  tail   h_c       exp    f(IABC min/max)  f_int sch/ext  C sch/ext    "
-              "loss  gain  theta  phi    phase sch/ext  window min/40/max  supply",
+              "loss  gain  theta  phi ext  unit sch/ext   phase sch/ext  window min/40/max  supply",
               "              (uA)        (uA)   (uS/uA^.5)       (MHz)            (MHz)          (fF)         "
-              "(uS)  (dB)  (deg)  (deg)  (deg)          (mV)               (uA)"]
+              "(uS)  (dB)  (deg)  (deg)    (deg)           (deg)          (mV)               (uA)"]
     for corner, p in predictions.items():
         lines.append(
             f"{corner:<13} {p['iabc_40mhz_ua']:10.2f}  {p['tail_ua_40mhz']:5.2f}  {p['hc_us_per_sqrt_ua']:8.3f}  "
@@ -471,7 +433,8 @@ def report(spec, sizing, predictions, notes=()):
             f"{p['f_int_mhz']['schematic']:5.1f} / {p['f_int_mhz']['extracted']:4.1f}  "
             f"{p['capacitance_ff']['schematic']:5.1f} / {p['capacitance_ff']['extracted']:5.1f}  "
             f"{p['loss_us']:4.2f}  {p['dc_gain_db']:4.1f}  {p['loss_angle_deg']['extracted']:5.2f}  "
-            f"{p['excess_phase_deg']:5.2f}  {p['phase_40mhz_deg']['schematic']:+5.2f} / "
+            f"{p['excess_phase_deg']['extracted']:+6.2f}  {p['gm_unit']['phase_40mhz_deg']['schematic']:+5.2f} / "
+            f"{p['gm_unit']['phase_40mhz_deg']['extracted']:+5.2f}   {p['phase_40mhz_deg']['schematic']:+5.2f} / "
             f"{p['phase_40mhz_deg']['extracted']:+5.2f}  {p['window']['min']['window_mv']:5.0f} {p['window']['40mhz']['window_mv']:5.0f} "
             f"{p['window']['max']['window_mv']:5.0f}  "
             f"{p['supply_ua']['vco']:6.1f}")
@@ -507,6 +470,10 @@ def report(spec, sizing, predictions, notes=()):
     row("tuning", "f at IABC min (MHz)", where, value, spec["oscillator"]["frequency_mhz"] / margin, "MHz", False)
     where, value = worst({corner: p["supply_ua"]["vco"] for corner, p in predictions.items()}, max)
     row("current", "integrators and allowances (uA)", where, value, budget["current"]["limit_ua"], "uA", False)
+    where, value = worst({corner: abs(p["gm_unit"]["phase_40mhz_deg"]["extracted"]) for corner, p in predictions.items()},
+                         max)
+    row("phase", "extracted gm_unit's phase, either way (deg)", where, value, budget["phase"]["unit_deg"], "deg",
+        False)
     lines.append("net_excess   waits for gm3, gm4 and loss_trim, which this sizing does not hold yet")
     return "\n".join(lines)
 
@@ -514,17 +481,19 @@ def report(spec, sizing, predictions, notes=()):
 def size(spec, limits=None, folder=tables.FOLDER, run_folder=Path("build/size"), workers=None):
     """Sizes a specification and predicts it; returns the sizing, the predictions and the report."""
     sizer = Sizer(spec, limits, folder)
-    sizing, laws, _ = sizer.size()
-    predictions = sizer.predict(sizing, laws)
-    sizer.check_budgets(predictions)
     try:
-        phases = excess_phases(sizing, sizer.conditions, sizer.kit, run_folder, sizer.frequency, workers)
+        sizing, laws, _ = sizer.size(run_folder, workers)
+        predictions = sizer.predict(sizing, laws)
+        sizer.check_budgets(predictions)
+        leads = phase.leads(sizing, sizer.conditions, sizer.kit, Path(run_folder) / "phase", sizer.frequency, workers)
     except spice.SpiceError as error:
-        raise PredictionError(f"excess phase: {error}") from None
-    for corner, phase in phases.items():
+        raise PredictionError(f"phase: {error}") from None
+    for corner, found in leads.items():
         figures = predictions[corner]
-        figures["excess_phase_deg"] = phase
-        figures["phase_40mhz_deg"] = {name: angle - phase for name, angle in figures["loss_angle_deg"].items()}
+        figures["gm_unit"]["phase_40mhz_deg"] = found["gm_unit"]
+        figures["excess_phase_deg"] = {view: -value for view, value in found["integrator"].items()}
+        figures["phase_40mhz_deg"] = {view: angle + found["integrator"][view]
+                                      for view, angle in figures["loss_angle_deg"].items()}
     predictions = _rounded(predictions)
     sizing["source"] = spec["path"]
     return sizing, predictions, report(spec, sizing, predictions, sizer.notes)
@@ -535,43 +504,3 @@ def write(sizing, predictions, spec, sizing_path, predictions_path):
     Path(predictions_path).write_text(json.dumps({"specification": spec["path"], "corners": predictions},
                                                  indent=1) + "\n")
     Path(sizing_path).write_text(sizing_text(sizing, spec["path"]))
-
-
-# WIRING
-
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?[a-zA-Z]*", text.strip().lower())
-    if not match:
-        raise PredictionError(f"{text!r} is not a number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
-
-def wiring(text, plus="OUTP", minus="OUTN", source="netlist"):
-    """Differential capacitance in F that an extraction's capacitors put on a node: the coupling between its
-    wires counts whole, and a wire's capacitance to anything else counts a quarter, as half of a grounded
-    capacitance on each wire."""
-    coupling, grounded, seen = 0.0, 0.0, set()
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields or not fields[0][0] in "cC":
-            continue
-        if len(fields) < 4:
-            raise PredictionError(f"{source}:{number}: a capacitor line needs two nodes and a value")
-        first, second = fields[1], fields[2]
-        try:
-            value = spice_number(fields[3])
-        except PredictionError as error:
-            raise PredictionError(f"{source}:{number}: {error}") from None
-        ends = {first, second}
-        seen |= ends & {plus, minus}
-        if ends == {plus, minus}:
-            coupling += value
-        elif ends & {plus, minus} and len(ends) == 2:
-            grounded += value
-    missing = {plus, minus} - seen
-    if missing:
-        raise PredictionError(f"{source}: no capacitor touches {', '.join(sorted(missing))}")
-    return coupling + grounded / 4

@@ -1,0 +1,181 @@
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import bench, render, spice, tables, units
+from .units import PredictionError, SizingRefused, worst
+from .wiring import FEEDTHROUGH, PAIRS
+
+REFERENCE_HZ = 1e3    # the DC reference of every phase
+SIDE_GRID_UM = 0.05
+TRIAL_SIDES_UM = (1.5, 2.5)
+
+
+# COMMON-SOURCE WIRING
+
+def extracted_unit(text, sizing, wiring, junction, feedthrough):
+    """The rendered gm_unit as the layout extracts it: the specification's wiring on the common sources
+    (fF by class), their drawn diffusion (junction area and perimeter of each, shared evenly by the
+    fingers on it) and the wiring from the inputs to the outputs; every other strip has the tables'
+    junctions."""
+    unit = sizing["gm_unit"]
+    grids = tables.grids()
+    pattern = re.compile(r"^x\S+\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s+sky130_fd_pr__(\S+)\s.*\bl=(\S+)")
+    fingers = {name: 0 for name in PAIRS}
+    for line in text.splitlines():
+        match = pattern.match(line)
+        if match:
+            for net in match.group(1, 2):
+                if net in fingers:
+                    fingers[net] += 1
+    if not all(fingers.values()):
+        raise PredictionError("the rendered gm_unit has a common source with no finger on it")
+
+    lines = []
+    written = False
+    for line in text.splitlines():
+        match = pattern.match(line)
+        if match and match.group(3) in (unit["device"], unit["tail_device"]):
+            grid = grids[tables.find(match.group(3), unit["finger_w_um"])]
+            strips = []
+            for net in match.group(1, 2):
+                if net in fingers:
+                    strips.append((junction["area_um2"] / fingers[net], junction["perimeter_um"] / fingers[net]))
+                else:
+                    strips.append(grid.junctions(float(match.group(4)), unit["finger_w_um"]))
+            (drain_area, drain_edge), (source_area, source_edge) = strips
+            line += (f" ad={drain_area:.6g} as={source_area:.6g} pd={drain_edge:.6g} ps={source_edge:.6g}")
+        elif line.startswith(".ends"):
+            for name, ports in PAIRS.items():
+                lines.append(f"cw_{name}_ground {name} VSS {wiring['ground']:.6g}f")
+                for kind, net in ports.items():
+                    lines.append(f"cw_{name}_{kind} {name} {net} {wiring[kind]:.6g}f")
+            lines.append(f"cw_between s1 s2 {wiring['between']:.6g}f")
+            for kind, pairs in FEEDTHROUGH.items():
+                for gate, drain in pairs:
+                    lines.append(f"cw_{gate}_{drain} {gate} {drain} {feedthrough[kind]:.6g}f")
+            written = True
+        lines.append(line)
+    if not written:
+        raise PredictionError("the rendered gm_unit has no .ends line")
+    return "\n".join(lines) + "\n"
+
+
+def write_cells(sizing, folder, extracted=False):
+    """The rendered cells in folder; extracted makes the gm_unit the model of its layout, from the sizing's
+    [wiring] figures."""
+    for template in ("gm_unit", "node_load", "integrator"):
+        text = render.render(Path("cells") / f"{template}.spice.j2", sizing)
+        if template == "gm_unit" and extracted:
+            figures = sizing["wiring"]
+            text = extracted_unit(text, sizing, figures["common_source_ff"], figures["common_source_junction"],
+                                  figures["feedthrough_ff"])
+        (Path(folder) / f"{template}.spice").write_text(text)
+
+
+# SIMULATIONS
+
+def _deck(sizing, corner, conditions, kit, cell):
+    """The unit or the integrator with its outputs held at the common-mode level, so that its output
+    current is the units' own transconductance."""
+    unit = sizing["gm_unit"]
+    instance = ("xdut inp inn outp outn cm vbn vdd 0 integrator" if cell == "integrator"
+                else "xdut inp inn outp outn vbn 0 gm_unit")
+    return f"""* {cell} transconductance phase, corner {corner}
+{spice.model_library(kit, conditions['process'], conditions['cap'])}
+.temp {conditions['temp']:g}
+.include gm_unit.spice
+.include node_load.spice
+.include integrator.spice
+vdd vdd 0 {conditions['vdd']:g}
+{bench.bias(unit, corner, unit['tail_ua_40mhz'][corner])}
+* DRIVE AND HELD OUTPUTS
+vd vd 0 dc 0 ac 1
+ebuffer level 0 cm 0 1
+einp inp level vd 0 0.5
+einn inn level vd 0 -0.5
+vop outp held 0
+von outn held 0
+ehold held 0 cm 0 1
+{instance}
+.control
+"""
+
+
+def lead(sizing, corner, conditions, kit, folder, frequency_hz, cell="gm_unit", extracted=False):
+    """Phase in degrees of the output current at this frequency less that at 1 kHz; a lead is positive."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_cells(sizing, folder, extracted)
+    deck = _deck(sizing, corner, conditions, kit, cell)
+    for name, point in (("low", REFERENCE_HZ), ("high", frequency_hz)):
+        deck += (f"ac lin 1 {point:g} {point:g}\nlet current_{name} = i(vop) - i(von)\n"
+                 f'let real_{name} = real(current_{name})\nlet imag_{name} = imag(current_{name})\n'
+                 f'echo "real_{name} = $&real_{name}"\necho "imag_{name} = $&imag_{name}"\n')
+    deck += ".endc\n.end\n"
+    text = spice.run(deck, folder, f"{cell}_phase")
+    found = spice.values(text, ["real_low", "imag_low", "real_high", "imag_high"], f"{folder}/{cell}_phase.sp")
+    low = complex(found["real_low"], found["imag_low"])
+    high = complex(found["real_high"], found["imag_high"])
+    if abs(low) == 0:
+        raise PredictionError(f"{corner}: the {cell} carries no output current at {REFERENCE_HZ:g} Hz")
+    return math.degrees(math.remainder(np.angle(high) - np.angle(low), 2 * math.pi))
+
+
+def leads(sizing, conditions, kit, folder, frequency_hz, workers=None):
+    """At every corner: the unit's and the integrator's lead, on the schematic and on the extracted model."""
+    jobs = [(corner, cell, view) for corner in conditions for cell in ("gm_unit", "integrator")
+            for view in ("schematic", "extracted")]
+
+    def one(job):
+        corner, cell, view = job
+        return lead(sizing, corner, conditions[corner], kit, Path(folder) / f"{corner}_{cell}_{view}", frequency_hz,
+                    cell, view == "extracted")
+
+    with ThreadPoolExecutor(max_workers=tables.workers_allowed(workers)) as pool:
+        found = dict(zip(jobs, pool.map(one, jobs)))
+    return {corner: {cell: {view: found[corner, cell, view] for view in ("schematic", "extracted")}
+                     for cell in ("gm_unit", "integrator")} for corner in conditions}
+
+
+# PHASE CAPACITOR
+
+def size_capacitor(sizing, conditions, kit, folder, frequency_hz, budget_deg, workers=None):
+    """The side of the phase MIMs that puts the extracted unit's phase nearest zero at tt, on a 0.05 um grid.
+
+    The unit's phase is close to linear in the MIM's capacitance, so two trial sides at tt fix the line.
+    The chosen side is then simulated at every corner, and a lead past budget_deg anywhere is refused."""
+    cap = conditions["tt"]["cap"]
+    trials = []
+    for side in TRIAL_SIDES_UM:
+        trial = _with_side(sizing, side)
+        phase = lead(trial, "tt", conditions["tt"], kit, Path(folder) / f"trial_{side:g}", frequency_hz,
+                     extracted=True)
+        trials.append((units.mim(kit, cap, side, side), phase))
+    (first, first_phase), (second, second_phase) = trials
+    if first_phase <= second_phase:
+        raise PredictionError(f"a larger phase MIM did not lower the unit's lead ({first_phase:+.3f} then "
+                              f"{second_phase:+.3f} degrees)")
+    wanted = first + first_phase * (second - first) / (first_phase - second_phase)
+    least = render.LEAST_MIM_UM
+    side = max(least, round(units.mim_side(kit, cap, max(wanted, 0.0)) / SIDE_GRID_UM) * SIDE_GRID_UM) \
+        if wanted > units.mim(kit, cap, least, least) else least
+    sized = _with_side(sizing, round(side, 6))
+
+    with ThreadPoolExecutor(max_workers=tables.workers_allowed(workers)) as pool:
+        phases = dict(zip(conditions, pool.map(
+            lambda corner: lead(sized, corner, conditions[corner], kit, Path(folder) / f"sized_{corner}",
+                                frequency_hz, extracted=True), conditions)))
+    corner, worst_phase = worst({name: abs(value) for name, value in phases.items()}, max)
+    if worst_phase > budget_deg:
+        raise SizingRefused("phase", f"the extracted gm_unit's phase at {corner} is {phases[corner]:+.2f} degrees "
+                                     f"with {side:g} um phase MIMs, against at most +/-{budget_deg:g}; "
+                                     f"{worst_phase - budget_deg:.2f} degrees over")
+    return round(side, 6), phases
+
+
+def _with_side(sizing, side):
+    return dict(sizing, gm_unit=dict(sizing["gm_unit"], phase_mim_um=side))
