@@ -57,7 +57,7 @@ def test_dc_figures_agree_with_a_sine_drive_transient(tmp_path):
     text = spice.run(settled, tmp_path / "op", "gm_unit_op")
     gate = spice.values(text, ["tail_gate"], "gm_unit_op")["tail_gate"]
     deck = deck.replace("eservo vbn 0 tail_drain target 200", f"vservo vbn 0 {gate}")
-    deck = deck.replace("vd vd 0 0", f"vd vd 0 sin(0 {DRIVE} {FREQUENCY:g})")
+    deck = deck.replace("vd vd 0 dc 0 ac 1", f"vd vd 0 sin(0 {DRIVE} {FREQUENCY:g})")
     deck = deck.replace("dc vd -0.25 0.25 0.002", f"tran 2n {3 / FREQUENCY:g} {2 / FREQUENCY:g} 2n")
     deck = deck.replace("wrdata gm_unit_dc.txt idiff", "linearize idiff\nwrdata gm_unit_tran.txt idiff")
     spice.run(deck, tmp_path / "tran", "gm_unit_tran")

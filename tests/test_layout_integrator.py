@@ -46,8 +46,8 @@ def test_mim_width_sets_capm_area(tmp_path):
 
 
 def test_units_sets_the_stack(tmp_path):
-    three = sizing_with(tmp_path, r"^units = \d+", "units = 3")
-    for path, count in ((SIZING, 2), (three, 3)):
+    two = sizing_with(tmp_path, r"^units = \d+", "units = 2")
+    for path, count in ((SIZING, 3), (two, 2)):
         layout = integrator.build(integrator.read_sizing(path))
         unit = layout.cell("gm_unit").cell_index()
         assert [instance.cell_index for instance in layout.top_cell().each_inst()].count(unit) == count

@@ -421,3 +421,24 @@ def test_follower_refusals():
         measure.follower_loop_gain([0.5, 1.0])
     with pytest.raises(MeasureError, match="NaN"):
         measure.follower_loop_gain([0.5, complex(np.nan, 0)])
+
+
+# TRANSCONDUCTANCE PHASE
+
+def test_transconductance_phase_of_a_pole_and_a_zero():
+    frequency = np.geomspace(1e3, 1e9, 301)
+    current = 50e-6 / (1 + 1j * frequency / 2e9) * (1 + 1j * frequency / 1e9)
+    expected = math.degrees(math.atan(40e6 / 1e9) - math.atan(40e6 / 2e9))
+    assert measure.transconductance_phase(frequency, current, 40e6) == pytest.approx(expected, abs=1e-3)
+    assert measure.transconductance_phase(frequency, -current, 40e6) == pytest.approx(expected, abs=1e-3)
+
+
+def test_transconductance_phase_refusals():
+    frequency = np.geomspace(1e3, 1e9, 61)
+    current = np.full(frequency.size, 1e-5 + 0j)
+    with pytest.raises(MeasureError, match="is not 3 decades below"):
+        measure.transconductance_phase(frequency[frequency > 1e5], current[frequency > 1e5], 40e6)
+    with pytest.raises(MeasureError, match="output current is zero"):
+        measure.transconductance_phase(frequency, np.zeros(frequency.size, complex), 40e6)
+    with pytest.raises(MeasureError, match="outside the samples"):
+        measure.transconductance_phase(frequency, current, 2e9)

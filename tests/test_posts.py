@@ -152,3 +152,69 @@ def test_op_post_binary_listing(tmp_path):
     done = post("headroom_post.py", folder)
     assert done.returncode != 0
     assert "not text" in done.stderr
+
+
+# GM_UNIT AC POST
+
+@pytest.fixture(scope="module")
+def ac_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gm_ac")
+    spice.run((CASES / "gm_unit_ac_ideal.sp").read_text(), folder, "gm_unit_ac_ideal")
+    return folder
+
+
+def test_ac_post_phase_against_the_hand_value(ac_run):
+    done = post("gm_unit_ac_post.py", ac_run)
+    assert done.returncode == 0, done.stderr
+    # 50 uS behind a pole at 1/(2 pi 1k 79.577f) = 2 GHz, and j w 10 fF from each input to its output
+    omega = 2 * math.pi * 40e6
+    pole = 1 / (2 * math.pi * 1e3 * 79.577e-15)
+    current = 50e-6 / complex(1, 40e6 / pole) + complex(0, omega * 10e-15)
+    expected = math.degrees(math.atan2(current.imag, current.real))
+    assert figures(done.stdout)["phase_40mhz_deg"] == pytest.approx(expected, abs=0.05)
+    assert expected == pytest.approx(1.735, abs=0.01)
+
+
+def test_ac_post_phase_sign_follows_the_lead(ac_run, tmp_path):
+    # The same response with the lead and the lag exchanged reads the opposite sign
+    frequency, (current,) = measure_read(ac_run)
+    (tmp_path / "gm_unit_ac.txt").write_text("\n".join(
+        f"{f:.9e} {c.real:.9e} {-c.imag:.9e}" for f, c in zip(frequency, current)) + "\n")
+    done = post("gm_unit_ac_post.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["phase_40mhz_deg"] == pytest.approx(-1.735, abs=0.01)
+
+
+def measure_read(folder):
+    from nanoquad import measure
+    return measure.read_ac(folder / "gm_unit_ac.txt")
+
+
+@pytest.mark.parametrize("lead", [44.9, 45.1, -44.9, -45.1])
+def test_ac_post_phase_just_inside_and_past_its_window(tmp_path, lead):
+    lines = [f"1e3 1e-5 0", f"4e7 {1e-5 * math.cos(math.radians(lead)):.9e} {1e-5 * math.sin(math.radians(lead)):.9e}",
+             f"1e9 {1e-5 * math.cos(math.radians(lead)):.9e} {1e-5 * math.sin(math.radians(lead)):.9e}"]
+    (tmp_path / "gm_unit_ac.txt").write_text("\n".join(lines) + "\n")
+    done = post("gm_unit_ac_post.py", tmp_path)
+    if abs(lead) < 45:
+        assert done.returncode == 0, done.stderr
+        assert figures(done.stdout)["phase_40mhz_deg"] == pytest.approx(lead, abs=1e-6)
+    else:
+        assert done.returncode != 0
+        assert "past +/-45" in done.stderr
+        assert done.stdout == ""
+
+
+@pytest.mark.parametrize("damage", ["missing", "empty", "garbled", "two columns", "no low frequency"])
+def test_ac_post_unreadable_listing(ac_run, tmp_path, damage):
+    lines = (ac_run / "gm_unit_ac.txt").read_text().splitlines()
+    text = {"missing": None, "empty": "",
+            "garbled": "\n".join(lines[:100] + ["4.0e+07 1.0e-05 j?"] + lines[101:]),
+            "two columns": "\n".join(" ".join(line.split()[:2]) for line in lines),
+            "no low frequency": "\n".join(lines[200:])}[damage]
+    if text is not None:
+        (tmp_path / "gm_unit_ac.txt").write_text(text)
+    done = post("gm_unit_ac_post.py", tmp_path)
+    assert done.returncode != 0
+    assert done.stderr.startswith("gm_unit_ac_post: ")
+    assert done.stdout == ""

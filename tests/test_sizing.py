@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from nanoquad import render, spec as specs, spice, tables, units, vco
+from nanoquad import render, spec as specs, spice, tables, units, vco, wiring
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff/vco.limits.toml"
@@ -99,7 +99,8 @@ def test_the_tuning_law_against_the_tables_at_both_ends(sized):
         by_hand = (law.node.cell.gm(tail) / math.sqrt(iabc)) * iabc ** 0.5
         assert law.gm(iabc) == pytest.approx(by_hand, rel=1e-3), iabc
         capacitance = law.node.capacitance(tail, extracted=True)[0]
-        assert law.frequency(iabc) == pytest.approx(2 * by_hand / (4 * math.pi * capacitance), rel=2e-3), iabc
+        assert law.frequency(iabc) == pytest.approx(law.node.units * by_hand / (4 * math.pi * capacitance),
+                                                    rel=2e-3), iabc
 
 
 def test_the_local_exponent_lies_between_the_square_law_and_weak_inversion(sized):
@@ -132,16 +133,20 @@ def test_the_40mhz_point_of_every_corner_gives_40mhz(sized):
         assert law.frequency(iabc) == pytest.approx(40e6, rel=0.005), corner
 
 
-def test_one_unit_per_integrator_cannot_reach_40mhz_at_every_corner(sized):
+def test_two_units_per_integrator_cannot_reach_40mhz_with_margin_at_every_corner(sized):
     sizer, sizing, _, _, _ = sized
-    assert sizing["integrator"]["units"] == 2
-    assert any(note.startswith("1 unit(s) per integrator: budget tuning") for note in sizer.notes)
+    assert sizing["integrator"]["units"] == 3
+    for count in (1, 2):
+        assert any(note.startswith(f"{count} unit(s) per integrator: budget tuning") for note in sizer.notes)
 
 
-def test_the_mim_sits_at_its_least_side_when_the_node_sets_the_current(sized):
+def test_the_mim_sits_at_its_least_side_only_when_the_node_sets_the_current(sized):
     sizer, sizing, _, draft, _ = sized
-    assert draft["floor"] > draft["linear"]
-    assert sizing["integrator"]["mim_w_um"] == sizer.spec["integrator"]["least_mim_um"]
+    least = sizer.spec["integrator"]["least_mim_um"]
+    if draft["floor"] > draft["linear"]:
+        assert sizing["integrator"]["mim_w_um"] == least
+    else:
+        assert sizing["integrator"]["mim_w_um"] > least
 
 
 # BUDGETS
@@ -271,36 +276,93 @@ C4 INP VSS 5f
 """
 
 
+UNIT = "C1 s1 s2 1f\nC2 s2 VSS 1f\nC3 INP OUTP 1f\nC4 INP OUTN 1f\n"
+
+
 def test_wiring_counts_coupling_whole_and_each_wire_a_quarter():
     # 10 fF between the wires, and (8 + 12) / 4 fF from them to other nets
-    assert vco.wiring(WIRES) == pytest.approx(15e-15)
+    assert wiring.node(WIRES) == pytest.approx(15e-15)
 
 
 def test_wiring_of_a_node_that_no_capacitor_touches_fails():
     with pytest.raises(units.PredictionError, match="no capacitor touches QN, QP"):
-        vco.wiring(WIRES, "QP", "QN")
+        wiring.node(WIRES, "QP", "QN")
 
 
 def test_a_garbled_capacitor_line_fails():
     with pytest.raises(units.PredictionError, match=r"netlist:3: 'ten' is not a number"):
-        vco.wiring(WIRES.replace("10f", "ten"))
+        wiring.node(WIRES.replace("10f", "ten"))
     with pytest.raises(units.PredictionError, match="needs two nodes and a value"):
-        vco.wiring(WIRES.replace("C1 OUTP OUTN 10f", "C1 OUTP OUTN"))
+        wiring.node(WIRES.replace("C1 OUTP OUTN 10f", "C1 OUTP OUTN"))
 
 
 def test_the_wiring_check_fails_on_a_missing_netlist(tmp_path, capsys):
     from nanoquad import cli
-    assert cli.main(["wiring", str(tmp_path / "absent.spice"), "--check"]) == 1
+    unit = tmp_path / "gm_unit.spice"
+    unit.write_text(UNIT)
+    assert cli.main(["wiring", str(tmp_path / "absent.spice"), str(unit), "--check"]) == 1
     assert "no such netlist" in capsys.readouterr().err
+    assert cli.main(["wiring", str(unit), str(tmp_path / "absent.spice"), "--check"]) == 1
 
 
+def figures_netlists(tmp_path, assumed, scale=None):
+    """An integrator and a gm_unit netlist whose wiring figures are the specification's, one of them scaled."""
+    flat = wiring.flat(assumed)
+    scaled = {name: value * (scale[1] if scale and name == scale[0] else 1) for name, value in flat.items()}
+    cs = {key.split(".")[1]: value for key, value in scaled.items() if key.startswith("common_source_ff.")}
+    unit = [f"C1 s1 s2 {cs['between']}f"]
+    for number, (name, ports) in enumerate(wiring.PAIRS.items()):
+        unit.append(f"Cg{number} {name} VSS {cs['ground']}f")
+        unit += [f"C{kind}{number} {name} {net} {cs[kind]}f" for kind, net in ports.items()]
+    unit += [f"Cs1 INP OUTP {scaled['feedthrough_ff.same']}f", f"Cs2 INN OUTN {scaled['feedthrough_ff.same']}f",
+             f"Cx1 INP OUTN {scaled['feedthrough_ff.crossed']}f", f"Cx2 INN OUTP {scaled['feedthrough_ff.crossed']}f"]
+    area, edge = scaled["common_source_junction.area_um2"], scaled["common_source_junction.perimeter_um"]
+    unit += [f"X1 OUTN INP s1 VSS sky130_fd_pr__nfet_01v8_lvt ad=0 as={area} pd=0 ps={edge} w=0.5 l=1",
+             f"X2 OUTP INN s2 VSS sky130_fd_pr__nfet_01v8_lvt ad=0 as={area} pd=0 ps={edge} w=0.5 l=1"]
+    (tmp_path / "gm_unit.spice").write_text("\n".join(unit) + "\n")
+    (tmp_path / "integrator.spice").write_text(f"C1 OUTP OUTN {scaled['node_ff']}f\nC2 INP INN {scaled['input_ff']}f\n")
+    return [str(tmp_path / "integrator.spice"), str(tmp_path / "gm_unit.spice")]
+
+
+def test_the_wiring_figures_of_the_specification_read_back_exactly(tmp_path):
+    assumed = specs.load()["wiring"]
+    names = figures_netlists(tmp_path, assumed)
+    found = wiring.figures(*(Path(name).read_text() for name in names))
+    for name, value in wiring.flat(assumed).items():
+        assert found[name] == pytest.approx(value, rel=1e-9), name
+
+
+@pytest.mark.parametrize("name", ["node_ff", "input_ff", "common_source_ff.ground",
+                                  "common_source_junction.area_um2", "feedthrough_ff.crossed"])
 @pytest.mark.parametrize("scale, code", [(1.14, 0), (1.16, 1), (0.86, 0), (0.84, 1)])
-def test_the_wiring_check_holds_the_figure_within_15_percent(tmp_path, capsys, scale, code):
+def test_the_wiring_check_holds_each_figure_within_15_percent(tmp_path, name, scale, code):
     from nanoquad import cli
-    assumed = specs.load()["wiring"]["node_ff"]
-    netlist = tmp_path / "integrator.spice"
-    netlist.write_text(f"C1 OUTP OUTN {assumed * scale}f\n")
-    assert cli.main(["wiring", str(netlist), "--check"]) == code
+    names = figures_netlists(tmp_path, specs.load()["wiring"], (name, scale))
+    assert cli.main(["wiring", *names, "--check"]) == code
+
+
+def test_a_small_common_source_class_may_move_by_a_tenth_of_a_femtofarad(tmp_path):
+    from nanoquad import cli
+    assumed = specs.load()["wiring"]
+    small = assumed["common_source_ff"]["other_gate"]
+    for change, code in ((0.099, 0), (0.101, 1)):
+        names = figures_netlists(tmp_path, assumed, ("common_source_ff.other_gate", (small + change) / small))
+        assert cli.main(["wiring", *names, "--check"]) == code, change
+
+
+def test_a_common_source_coupled_to_an_unknown_net_fails():
+    with pytest.raises(units.PredictionError, match="s1 couples to VDD, which is none of the unit's ports"):
+        wiring.common_sources("C1 s1 s2 1f\nC2 s2 VSS 1f\nC3 s1 VDD 1f\n")
+
+
+def test_a_unit_without_its_second_common_source_fails():
+    with pytest.raises(units.PredictionError, match="no capacitor touches s2"):
+        wiring.common_sources("C1 s1 VSS 1f\n")
+
+
+def test_a_junction_without_its_area_fails():
+    with pytest.raises(units.PredictionError, match="a device on s1 has no as or ps"):
+        wiring.junction("X1 OUTN INP s1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1\n")
 
 
 def test_a_linear_floor_above_the_node_floor_grows_the_mim_to_keep_40mhz(sized):
