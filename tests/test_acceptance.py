@@ -14,6 +14,7 @@ PREDICTIONS = ROOT / "build/predictions/vco.json"
 RUNS = [(bench, netlist, corner) for bench in ("int_ac",) for netlist in ("schematic", "layout")
         for corner in ("tt", "ss_cold_low", "ss_hot_low", "ff_cold_high")]
 RUNS += [("int_op", "schematic", corner) for corner in ("ss_cold_low", "ss_hot_low", "ff_hot_low")]
+RUNS += [("gm_ac", netlist, corner) for netlist in ("schematic", "layout") for corner in ("tt", "ss_hot_low", "ff_cold_high")]
 FREQUENCY_CORNERS = ("tt", "ss_cold_low", "ss_hot_low")
 PHASE_CORNERS = ("tt", "ss_hot_low", "ff_cold_high")
 DEVICE_CORNERS = ("tt", "ss_cold_low", "ss_hot_low")
@@ -28,12 +29,15 @@ GROUPS = {
 
 # Listed misses: each case with the figure it gave, kept in and expected to fail until the design changes
 MISSES = {
-    "phase-schematic-ss_hot_low": "tool +3.41 deg against the bench's +3.67 deg (signoff/pending)",
     "headroom-load-ss_cold_low": "tool 75.3 mV against the bench's 86.6 mV: the common-mode loop holds the outputs "
                                  "10 mV under VCM at IABC max, which the tool does not model (signoff/pending)",
-    "phase-layout-tt": "the extracted phase leads the tool by about 5 degrees (signoff/pending)",
-    "phase-layout-ss_hot_low": "the extracted phase leads the tool by about 5 degrees (signoff/pending)",
-    "phase-layout-ff_cold_high": "the extracted phase leads the tool by about 5 degrees (signoff/pending)",
+    "phase-schematic-tt": "tool +0.35 deg against the bench's +0.58 deg, with the next schematic integrator as load "
+                          "(signoff/pending)",
+    "phase-schematic-ss_hot_low": "tool +2.30 deg against the bench's +2.81 deg, with the next schematic integrator as "
+                                  "load (signoff/pending)",
+    "phase-layout-tt": "tool +1.74 deg against the extracted bench's +1.42 deg (signoff/pending)",
+    "phase-layout-ss_hot_low": "tool +3.06 deg against the extracted bench's +2.78 deg (signoff/pending)",
+    "phase-layout-ff_cold_high": "tool +1.55 deg against the extracted bench's +1.20 deg (signoff/pending)",
 }
 
 
@@ -89,6 +93,23 @@ def test_integrator_against_int_ac(predictions, simulated, name):
     predicted = predictions[corner][key]["schematic" if netlist == "schematic" else "extracted"]
     assert predicted == pytest.approx(measured, **tolerance), \
         f"the tool's {figure} {predicted:+.3f} against the bench's {measured:+.3f}"
+
+
+@pytest.mark.parametrize("corner", FREQUENCY_CORNERS)
+def test_extracted_integration_frequency_within_3_percent(predictions, simulated, corner):
+    measured = simulated["int_ac", "layout", corner][0]["integrator_f_int_mhz"]
+    predicted = predictions[corner]["f_int_mhz"]["extracted"]
+    assert predicted == pytest.approx(measured, rel=0.03), \
+        f"the tool's f_int {predicted:.2f} MHz against the loaded extracted bench's {measured:.2f} MHz"
+
+
+@pytest.mark.parametrize("netlist", ["schematic", "layout"])
+@pytest.mark.parametrize("corner", PHASE_CORNERS)
+def test_gm_unit_phase_against_gm_ac(predictions, simulated, netlist, corner):
+    measured = simulated["gm_ac", netlist, corner][0]["gm_unit_phase_40mhz_deg"]
+    predicted = predictions[corner]["gm_unit"]["phase_40mhz_deg"]["schematic" if netlist == "schematic" else "extracted"]
+    assert predicted == pytest.approx(measured, abs=0.2), \
+        f"the tool's gm_unit phase {predicted:+.3f} against the bench's {measured:+.3f} degrees"
 
 
 def devices(listing):
