@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import render, spec, spice, tables, units, vco
+from . import mim, render, spec, spice, tables, units, vco
 
 WIRING_TOLERANCE = 0.15
 
@@ -34,6 +34,15 @@ def main(argv=None):
     reading.add_argument("--check", action="store_true",
                          help="fail when it differs from the specification's wiring figure by more than 15%%")
     reading.add_argument("--spec", default=None)
+    capacitors = commands.add_parser("mim", help="the capacitance that Magic adds between the plates of each drawn MIM")
+    capacitors.add_argument("gds")
+    capacitors.add_argument("netlist", help="the cell's netlist extracted from that GDS")
+    capacitors.add_argument("--cell", default=None, help="the cell in the GDS; its only top cell if not given")
+    capacitors.add_argument("--nodes", default="OUTP,OUTN", help="the differential node's two wires")
+    capacitors.add_argument("--gate", default="xl_g", help="the common-mode amplifier's G as the netlist names it")
+    capacitors.add_argument("--predictions", default="build/predictions/vco.json")
+    capacitors.add_argument("--corner", default="tt")
+    capacitors.add_argument("--technology", default=None, help="Magic technology file; the kit's under $PDK_ROOT if not given")
     arguments = parser.parse_args(argv)
 
     try:
@@ -68,10 +77,16 @@ def main(argv=None):
                     print(f"nanoquad: the wiring differs by more than {WIRING_TOLERANCE:.0%}; "
                           f"set [wiring] node_ff in {specification['path']} and size again", file=sys.stderr)
                     return 1
+        elif arguments.command == "mim":
+            plus, minus = arguments.nodes.split(",")
+            report = mim.check(arguments.gds, arguments.netlist, arguments.cell, plus, minus, arguments.gate,
+                               arguments.predictions, arguments.corner, arguments.technology)
+            print(mim.text(report, plus, minus, arguments.gate, arguments.corner))
     except units.SizingRefused as error:
         print(f"nanoquad size: {error}; no sizing written", file=sys.stderr)
         return 1
-    except (render.SizingError, tables.TableError, units.PredictionError, spec.SpecError, spice.SpiceError) as error:
+    except (render.SizingError, tables.TableError, units.PredictionError, spec.SpecError, spice.SpiceError,
+            mim.MimError) as error:
         print(f"nanoquad: {error}", file=sys.stderr)
         return 1
     return 0
