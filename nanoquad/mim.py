@@ -255,13 +255,13 @@ class Device:
 
 def devices(text, source):
     """The MIMs of an extracted netlist, each with its top plate's net first."""
-    found = []
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0].startswith("+"):
+    lines = text.splitlines()
+    for number, line in enumerate(lines, 1):
+        if line.lstrip().startswith("+"):
             raise MimError(f"{source}:{number}: a continued line, which this check does not read")
+    found = []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
         if MODEL not in fields:
             continue
         if fields[0][0] not in "xX" or fields.index(MODEL) != 3:
