@@ -7,10 +7,10 @@ SIZING := design/vco.sizing.toml
 CELLS := gm_unit node_load integrator
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: run test setup netlists tables size layout signoff wiring cases pending clean
+.PHONY: run test setup netlists tables size layout signoff wiring mim cases pending clean
 
 # MAIN COMMANDS
-run: setup tables size netlists layout signoff wiring
+run: setup tables size netlists layout signoff wiring mim
 
 # The acceptance tests simulate the rendered and the drawn integrator against build/predictions
 test: setup tables size netlists layout
@@ -57,6 +57,10 @@ signoff: netlists layout
 # The fresh extraction's wiring against the figure that the sizing assumed
 wiring:
 	python3 -m nanoquad.cli wiring build/signoff/vco/netlists/integrator.spice --check
+
+# What Magic counts between the plates over each capm, and the node and f_int without it
+mim:
+	python3 -m nanoquad.cli mim build/gds/integrator.gds build/signoff/vco/netlists/integrator.spice --cell integrator
 
 # Records the integrator benches that the fast acceptance test and the tool faults compare with
 cases: size layout

@@ -12,7 +12,7 @@ On a fresh machine, from the repository's root:
 
 | command | what it does |
 |---|---|
-| `make run` | sets up a Python venv, sweeps the device tables, sizes the packaged default specification (specs/vco.toml) with `nanoquad size`, renders the netlists, draws the layouts, runs `signoff run signoff/vco.toml` and compares the fresh extraction's wiring with the sizing's |
+| `make run` | sets up a Python venv, sweeps the device tables, sizes the packaged default specification (specs/vco.toml) with `nanoquad size`, renders the netlists, draws the layouts, runs `signoff run signoff/vco.toml`, compares the fresh extraction's wiring with the sizing's and reports the capacitance that Magic counts over each MIM's top plate (`nanoquad mim`) |
 | `make test` | sets up the venv, sweeps the device tables, sizes the default specification, renders the netlists, draws the layouts and runs the tests |
 
 `.ci/run` does both on a clean tree and prints signoff/pending, the list of every row, cell, fault and view that is not met or not built yet.

@@ -103,6 +103,34 @@ The layout adds about 96 fF to each wire. node_load accounts for 58 fF of it (25
 
 The extracted phase at 40 MHz leads the schematic by about 5 degrees. A one-off ngspice trial on the extracted tt deck of the run with the 4.2 um capacitors removed classes of extracted capacitors one at a time (its script was not kept). Taking out every capacitor on the gm_units' common-source nodes (s1 and s2) brought the lead from +5.45 to +1.06 degrees, and taking out only the 9 fF between each unit's s1 and s2 tracks brought it to +2.89. The wiring of the node itself moved it by less than 0.5 degree. In a doublet the two common sources swing against each other, so capacitance between them changes the unit's transconductance with frequency. Parting those tracks in the gm_unit layout, or shielding them, is the fix. It belongs with the excess-phase budget of the loop (DR17, DR22).
 
+#### Met4 over the MIMs
+
+Magic's technology for the kit gives the capm layer no shielding, so the met4 that covers each capm is counted as met4 over met3, and a capacitance that the MIM model already holds is added between the plates a second time. We do not change the sign-off's extraction. `nanoquad mim` computes the added part for each drawn MIM instead, so that the node can be read with and without it.
+
+- The area term is the top plate's met4 over the capm times the met4-over-met3 overlap coefficient, 84.03 aF/um2.
+- The fringe term takes each met4 edge over the capm at the met4-over-met3 fringe coefficient, 70.52 aF/um. Magic spreads it over the halo (8 um), so an edge whose met3 ends d um away couples the share (2/pi) atan(0.02 x 84.03 x d). The 0.02 is a constant of Magic itself, not of the kit.
+- Both coefficients and the halo are read from the default style of the kit's Magic technology. The command fails when the file, a coefficient or an input cannot be read.
+- The two nets of each MIM are those of the extracted netlist's device of the same size. The netlist holds no positions and the integrator's internal nets carry no labels, so two MIMs of one size are paired only when their added capacitance agrees within 0.01 fF, as that of a mirrored pair does. Otherwise the command fails.
+
+On lone MIMs drawn by the layout primitives and extracted by `signoff extract`, the computed value met the extracted capacitance less the model's within 0.1 aF: 0.369 fF at 2 um, 4.080 fF at 6.8 um and 7.202 fF at 9 um. tests/test_mim.py repeats this at each size.
+
+For the integrator we ran `signoff extract signoff/vco.toml integrator` and `signoff sim signoff/vco.toml int_ac --corner tt` on the generated sizing, at the commit that adds this section. The node's figure is that of `nanoquad wiring`, and G's is its capacitance to every other net.
+
+| MIM | plates | per MIM (fF) | area / fringe (fF) |
+|---|---|---|---|
+| integrating, 2 x 2 um, two | OUTP and OUTN | 0.394 | 0.205 / 0.189 |
+| Miller, 6.8 x 6.8 um, two | OUTP or OUTN and G | 4.257 | 3.387 / 0.871 |
+
+| figure at tt | extracted | without the added part |
+|---|---|---|
+| OUTP/OUTN wiring (fF) | 52.15 | 49.24 |
+| G to every other net (fF) | 97.98 | 89.46 |
+| f_int from the sizing's node of 182.23 fF (MHz) | 40.02 | 40.68 (+1.63%) |
+| f_int of int_ac (MHz) | 39.96 | 40.62 (+1.66%) |
+| common-mode phase margin of int_ac (deg) | 68.2 | 67.4 |
+
+The command scales the sizing's f_int by C/(C - 2.92 fF), where C is the node capacitance that the sizing predicts for the extracted integrator and 2.92 fF is the added part in the node's figure. The Miller MIMs count a quarter each and the integrating pair whole. For the last two rows we took the added capacitance out of the extracted netlist's OUTP-OUTN, OUTP-G and OUTN-G capacitors by hand and ran the int_ac bench command on that copy. The extracted integrator, and the sizing whose wiring figure comes from an extraction, therefore read f_int about 1.6% low at tt on this account, and the common-mode phase margin 0.8 degree high.
+
 ### Misses
 
 The DC gain misses 32 dB at every corner, and the phase at 40 MHz misses +/-0.5 degree at every corner once extracted. On the schematic both come from the node's loss. At tt the loads give 1.7 uS a wire and the two units about 1.2 uS. At ss_hot_low the loads give 4.6 uS, because at 1.08 V they sit close to vdsat, and the units alone would hold the gain near 31 dB. Longer loads help only at tt and ff_cold_high and cost more than twice the area and gate capacitance, which lowers the phase margin. The fix is the one the architecture plans: loss_trim and the loss-tracking circuit cancel most of node A's loss (DR4, DR26). Both rows stay on signoff/pending until then.
