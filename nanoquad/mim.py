@@ -10,6 +10,7 @@ from .units import PredictionError
 from .vco import spice_number, wiring
 
 TECHNOLOGY = "sky130A/libs.tech/magic/sky130A.tech"
+# The layout package is not installed with the tool, so its GDS layers are repeated here
 LAYERS = {"met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44)}
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
@@ -17,7 +18,7 @@ MODEL = "sky130_fd_pr__cap_mim_m3_1"
 # in aF/um2 times this constant (FRINGE_MULT of Magic's extractor, not a value of the kit) and d in um
 FRINGE_SPREAD = 0.02
 
-SIDE_TOLERANCE_UM = 0.005
+SIDE_GRID_UM = 0.005  # drawn and extracted sides are compared on this grid
 SAME_EXTRA_F = 0.01e-15
 
 
@@ -294,7 +295,7 @@ class Mim:
 
 
 def size_class(sides):
-    return tuple(sorted(round(side / SIDE_TOLERANCE_UM) for side in sides))
+    return tuple(sorted(round(side / SIDE_GRID_UM) for side in sides))
 
 
 def pair(shapes, named, source):
@@ -309,7 +310,7 @@ def pair(shapes, named, source):
         groups.setdefault(size_class(device.sides), ([], []))[1].append(device)
     paired = []
     for key, (drawn_group, device_group) in sorted(groups.items()):
-        sides = " by ".join(f"{side * SIDE_TOLERANCE_UM:g}" for side in key)
+        sides = " by ".join(f"{side * SIDE_GRID_UM:g}" for side in key)
         if len(drawn_group) != len(device_group):
             raise MimError(f"{source}: {len(device_group)} extracted MIMs of {sides} um against "
                            f"{len(drawn_group)} drawn")
