@@ -19,10 +19,11 @@ SIDE_GRID_UM = 0.01
 CURRENT_GRID_UA = 0.01
 
 
-# SEED EQUATIONS
+# LOOP EQUATIONS
 
 def frequency(transconductance_1, transconductance_2, capacitance_1, capacitance_2):
-    """Oscillation frequency in Hz of two integrators in a loop, omega = sqrt(gm1*gm2/(C1*C2)) (seed equation 5)."""
+    """Oscillation frequency in Hz of two integrators in a loop, omega = sqrt(gm1*gm2/(C1*C2)), equation (5) of
+    "10 MHz CMOS OTA-C voltage-controlled quadrature oscillator"."""
     omega = math.sqrt(transconductance_1 * transconductance_2 / (capacitance_1 * capacitance_2))
     return omega / (2 * math.pi)
 
@@ -33,7 +34,7 @@ def integrator_gm(units_count, gm):
 
 
 class TuningLaw:
-    """gm = h_c(IABC)*sqrt(IABC) of one gm_unit at one corner (seed equation 1), with h_c characterised from the
+    """gm = h_c(IABC)*sqrt(IABC) of one gm_unit at one corner (equation (1) of the same paper), with h_c characterised from the
     tables at points across the IABC range; every gm and frequency the tool predicts is taken from it."""
 
     def __init__(self, node, iabc_range_ua, tail_per_iabc, points=LAW_POINTS):
@@ -180,7 +181,7 @@ class Sizer:
             return sizing
         law, current = draft["law"], draft["current"]
         transconductance = integrator_gm(law.node.units, law.gm(current / self.tail_per_iabc * 1e-6))
-        # The capacitance at which seed equation (5) gives the target, found through the same function
+        # The capacitance at which equation (5) gives the target, found through the same function
         needed = frequency(transconductance, transconductance, 1.0, 1.0) / self.frequency
         total, parts = law.node.capacitance(current, extracted=True)
         floating = needed - (total - parts["floating"])

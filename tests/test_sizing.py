@@ -80,7 +80,7 @@ def test_limits_of_another_kit_are_refused(tmp_path, default):
         vco.Sizer(default, limits)
 
 
-# SEED EQUATIONS
+# LOOP EQUATIONS
 
 def test_frequency_of_an_ideal_gm_c_loop_against_a_hand_calculation():
     # Two units of 47.15 uS on 188 fF floating: omega = 2 * 47.15 uS / (2 * 188 fF), f = 39.91 MHz

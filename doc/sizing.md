@@ -21,13 +21,13 @@ A specification that misses a budget ends with `nanoquad size: budget NAME: ...`
 
 ## Design equations
 
-The integrator is N gm_units on a floating capacitor. The unit's gm is the slope of i(OUTP) - i(OUTN), and the floating capacitor carries half of that difference, so the integrator's transconductance is N*gm/2 (DR23). Two integrators in a loop run at
+The integrator is N gm_units on a floating capacitor. The unit's gm is the slope of i(OUTP) - i(OUTN), and the floating capacitor carries half of that difference, so the integrator's transconductance is N*gm/2 (DR23). Two integrators in a loop run at the frequency of equation (5) of "10 MHz CMOS OTA-C voltage-controlled quadrature oscillator" (Theory),
 
-    f = sqrt(g1*g2/(C1*C2)) / (2*pi),   g = N*gm/2          seed equation (5)
+    f = sqrt(g1*g2/(C1*C2)) / (2*pi),   g = N*gm/2
 
 and one integrator crosses unity gain at f_int = N*gm/(4*pi*C).
 
-Every gm that the tool predicts is taken from the tuning law of seed equation (1), gm = h_c(IABC)*sqrt(IABC). At each corner h_c = Gm/sqrt(IABC) is characterised from the tables at nine currents spaced evenly in log IABC over the range, and interpolated between them with a cubic spline in log IABC (DR20). The local exponent d(ln gm)/d(ln IABC) is reported beside h_c, because the input devices span weak to moderate inversion and the square law holds nowhere.
+Every gm that the tool predicts is taken from the tuning law of equation (1) of "10 MHz CMOS OTA-C voltage-controlled quadrature oscillator" (Theory), gm = h_c(IABC)*sqrt(IABC). At each corner h_c = Gm/sqrt(IABC) is characterised from the tables at nine currents spaced evenly in log IABC over the range, and interpolated between them with a cubic spline in log IABC (DR20). The local exponent d(ln gm)/d(ln IABC) is reported beside h_c, because the input devices span weak to moderate inversion and the square law holds nowhere.
 
 The node's differential capacitance C is the floating MIM pair plus half of each wire's capacitance to everything else.
 
