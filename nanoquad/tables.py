@@ -1,3 +1,5 @@
+import bisect
+import dataclasses
 import hashlib
 import json
 import math
@@ -18,7 +20,7 @@ from scipy.optimize import brentq
 
 from . import spice
 
-FORMAT = 2  # raised whenever what a table holds changes
+FORMAT = 3  # raised whenever what a table holds changes
 FOLDER = Path("build/tables")
 LIMITS = Path("signoff/vco.limits.toml")
 
@@ -29,6 +31,10 @@ STORED = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", 
 DERIVED = ("id_w", "gm_id", "gm_gds", "gmb_gm", "ft")
 LOGARITHMIC = ("id", "gm", "gds", "gmb")
 TOLERANCE = 1e-9
+
+# ngspice takes the bin with lmin <= L < lmax, so a length on an inner edge is in the upper bin.
+# The lower bin's end is swept this far below the edge, as a relative share of the edge.
+BELOW_EDGE = 1e-6
 
 
 class TableError(RuntimeError):
@@ -193,19 +199,31 @@ def model_hash(kit, process):
     return digest.hexdigest()
 
 
-@lru_cache(maxsize=None)
-def length_range(kit, process, device, width):
-    """Least and greatest L, in um, that the device's model bins cover at this finger width."""
+def _defining_file(kit, process, device):
     subckt = re.compile(rf"^\.subckt\s+sky130_fd_pr__{re.escape(device)}\s", re.I | re.M)
     for path in model_files(kit, process):
         text = path.read_text(errors="replace")
         if subckt.search(text):
-            return bin_lengths(text, device, width, path)
+            return path, text
     raise TableError(f"the {kit} models define no device {device}")
 
 
-def bin_lengths(text, device, width, source="models"):
-    """Least and greatest L of the bins that cover this width, from the text that defines the device."""
+@lru_cache(maxsize=None)
+def bin_edges(kit, process, device, width):
+    """Every edge in L, in um, of the device's model bins at this finger width, from the least to the greatest."""
+    path, text = _defining_file(kit, process, device)
+    return edges_of(model_bins(text, device, width, path))
+
+
+@lru_cache(maxsize=None)
+def length_range(kit, process, device, width):
+    """Least L, and the L just past the greatest, in um, that the device's model bins cover at this finger width."""
+    edges = bin_edges(kit, process, device, width)
+    return edges[0], edges[-1]
+
+
+def model_bins(text, device, width, source="models"):
+    """(lmin, lmax, model) in um of every bin that covers this width, by rising L, from the text that defines the device."""
     found = re.search(rf"^\.subckt\s+sky130_fd_pr__{re.escape(device)}\s", text, re.I | re.M)
     if not found:
         raise TableError(f"{source}: no subcircuit for {device}")
@@ -215,34 +233,60 @@ def bin_lengths(text, device, width, source="models"):
         raise TableError(f"{source}: cannot find the model that {device} uses")
     model = instance.group(1)
     bins = []
-    for block in re.finditer(rf"^\.model\s+{re.escape(model)}\.\d+\s+[np]mos(.*?)(?=^\.model|^\.ends|\Z)",
+    for block in re.finditer(rf"^\.model\s+({re.escape(model)}\.\d+)\s+[np]mos(.*?)(?=^\.model|^\.ends|\Z)",
                              text, re.I | re.M | re.S):
         limits = {}
         for key in ("lmin", "lmax", "wmin", "wmax"):
-            value = re.search(rf"\b{key}\s*=\s*([-+\d.eE]+)", block.group(1))
+            value = re.search(rf"\b{key}\s*=\s*([-+\d.eE]+)", block.group(2))
             if not value:
                 raise TableError(f"{source}: a bin of {model} has no {key}")
             limits[key] = float(value.group(1)) * 1e6
         if limits["wmin"] - TOLERANCE <= width <= limits["wmax"] + TOLERANCE:
-            bins.append((limits["lmin"], limits["lmax"]))
+            bins.append((round(limits["lmin"], 6), round(limits["lmax"], 6), block.group(1)))
     if not bins:
         raise TableError(f"{source}: no bin of {device} covers W = {width} um")
     bins.sort()
-    reach = bins[0][1]
-    for lower, upper in bins[1:]:
+    for (_, reach, _), (lower, upper, _) in zip(bins, bins[1:]):
         if lower > reach + TOLERANCE:
             raise TableError(f"{source}: the bins of {device} at W = {width} um leave a gap from {reach:.4g} "
                              f"to {lower:.4g} um")
-        reach = max(reach, upper)
-    return round(bins[0][0], 6), round(reach, 6)
+        if lower < reach - TOLERANCE:
+            raise TableError(f"{source}: the bins of {device} at W = {width} um overlap from {lower:.4g} "
+                             f"to {reach:.4g} um")
+    return bins
+
+
+def edges_of(bins):
+    return tuple(lower for lower, _, _ in bins) + (bins[-1][1],)
+
+
+def bin_lengths(text, device, width, source="models"):
+    """Least and greatest L of the bins that cover this width, from the text that defines the device."""
+    edges = edges_of(model_bins(text, device, width, source))
+    return edges[0], edges[-1]
 
 
 def check_lengths(kit, process, grid, lengths=None):
-    least, greatest = length_range(kit, process, grid.model, grid.width)
+    """Refuse a length outside the models, or a grid that lacks an edge of the bins inside it."""
+    edges = bin_edges(kit, process, grid.model, grid.width)
     for length in grid.lengths if lengths is None else lengths:
-        if not least - TOLERANCE <= length <= greatest + TOLERANCE:
-            raise TableError(f"{grid.model} at W = {grid.width:g} um has models for L from {least:g} to "
-                             f"{greatest:g} um only, not {length:g} um")
+        if not edges[0] - TOLERANCE <= length < edges[-1] - TOLERANCE:
+            raise TableError(f"{grid.model} at W = {grid.width:g} um has models for L from {edges[0]:g} to "
+                             f"{edges[-1]:g} um only, not {length:g} um")
+    if lengths is None:
+        for edge in edges:
+            inside = grid.lengths[0] + TOLERANCE < edge < grid.lengths[-1] - TOLERANCE
+            if inside and not any(abs(edge - length) <= TOLERANCE for length in grid.lengths):
+                raise TableError(f"grid of {grid.device} lacks the bin edge at {edge:g} um of {grid.model} at "
+                                 f"W = {grid.width:g} um; every edge inside the grid must be a tabled length")
+
+
+def swept_lengths(kit, process, grid):
+    """The grid's lengths and the lower bin's end below each edge that the grid reaches above its least length."""
+    edges = bin_edges(kit, process, grid.model, grid.width)
+    ends = [round(edge * (1 - BELOW_EDGE), 9) for edge in edges
+            if grid.lengths[0] + TOLERANCE < edge <= grid.lengths[-1] + TOLERANCE]
+    return tuple(sorted(grid.lengths + tuple(ends)))
 
 
 # SWEEP
@@ -265,7 +309,7 @@ def sweep_deck(kit, grid, corner, process, temp):
         for index, length in enumerate(grid.lengths):
             name = instance(index, step)
             area, perimeter = grid.junctions(length)
-            lines.append(f"{name} d g 0 b{step} sky130_fd_pr__{grid.model} w={grid.width:g} l={length:g} "
+            lines.append(f"{name} d g 0 b{step} sky130_fd_pr__{grid.model} w={grid.width:g} l={length:.9g} "
                          f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}")
             saves += [f"@m.{name}.msky130_fd_pr__{grid.model}[{figure}]" for figure in SAVED]
     gate = (sign * grid.vgs[0], sign * grid.vgs[-1], sign * (grid.vgs[1] - grid.vgs[0]))
@@ -337,6 +381,7 @@ def key(kit, grid, corner, conditions):
     grid_text = json.dumps(grid.describe(), sort_keys=True)
     return {"format": FORMAT, "kit": kit, "device": grid.device, "corner": corner, "process": process,
             "temp": temp, "models": model_hash(kit, process),
+            "edges": list(bin_edges(kit, process, grid.model, grid.width)),
             "grid": hashlib.sha256(grid_text.encode()).hexdigest()}
 
 
@@ -360,7 +405,7 @@ def read(path, expected):
         raise TableError(f"{path}: garbled table (no description)")
     if meta.get("kit") != expected["kit"]:
         raise TableError(f"{path}: made for kit {meta.get('kit')!r}, not {expected['kit']!r}")
-    for field in ("format", "device", "corner", "process", "temp", "models", "grid"):
+    for field in ("format", "device", "corner", "process", "temp", "models", "edges", "grid"):
         if meta.get(field) != expected[field]:
             reason = {"models": "the model files changed", "grid": "the sweep grid changed",
                       "format": f"written in format {meta.get('format')}, this tool reads {FORMAT}"}.get(
@@ -389,6 +434,7 @@ def sweep(kit, grid, corner, conditions, folder=FOLDER):
     process, temp = conditions["process"], conditions["temp"]
     check_lengths(kit, process, grid)
     meta = key(kit, grid, corner, conditions)
+    grid = dataclasses.replace(grid, lengths=swept_lengths(kit, process, grid))
     run_folder = Path(folder) / "runs" / f"{grid.device}__{corner}"
     deck = sweep_deck(kit, grid, corner, process, temp)
     try:
@@ -496,7 +542,8 @@ def find(model, width, grid_file=None):
 # LOOKUP
 
 class Table:
-    """One device at one corner, per finger, with cubic interpolation in VSB, VDS and VGS at each length."""
+    """One device at one corner, per finger, with cubic interpolation in VSB, VDS and VGS at each length
+    and interpolation in log L between two tabled lengths of one model bin."""
 
     def __init__(self, meta, axes, arrays, path):
         self.meta = meta
@@ -504,6 +551,7 @@ class Table:
         self.corner = meta["corner"]
         self.path = path
         self.lengths = np.array(axes["lengths"])
+        self.edges = tuple(meta["edges"]) if meta.get("edges") else None
         self.axes = {"vsb": np.array(axes["vsb"]), "vds": np.array(axes["vds"]), "vgs": np.array(axes["vgs"])}
         self.arrays = arrays
         self.models = None
@@ -539,12 +587,37 @@ class Table:
         return np.clip(values, axis[0], axis[-1])
 
     def check_length(self, length):
-        if self.models and not self.models[0] - TOLERANCE <= length <= self.models[1] + TOLERANCE:
+        if self.models and not self.models[0] - TOLERANCE <= length < self.models[1] - TOLERANCE:
             raise TableError(f"{self.device} at W = {self.width:g} um has models for L from {self.models[0]:g} "
                              f"to {self.models[1]:g} um only, not {length:g} um")
         if not self.lengths[0] - TOLERANCE <= length <= self.lengths[-1] + TOLERANCE:
             raise TableError(f"{self.device} at {self.corner}: L {length:g} um is outside the grid's "
                              f"{self.lengths[0]:g} to {self.lengths[-1]:g} um")
+
+    def bin_of(self, length):
+        """The (lmin, lmax) in um of the bin that ngspice takes at this length."""
+        if self.edges is None:
+            raise TableError(f"{self.device} at {self.corner}: the table does not give its model bins")
+        index = bisect.bisect_right(self.edges, length + TOLERANCE) - 1
+        if not 0 <= index < len(self.edges) - 1:
+            raise TableError(f"{self.device} at {self.corner}: L {length:g} um lies in no model bin from "
+                             f"{self.edges[0]:g} to {self.edges[-1]:g} um")
+        return self.edges[index], self.edges[index + 1]
+
+    def neighbours(self, length):
+        """Indices of the tabled lengths that a lookup at this length reads: itself, or one on either side in its bin."""
+        upper = int(np.searchsorted(self.lengths, length - TOLERANCE))
+        if abs(self.lengths[upper] - length) <= TOLERANCE:
+            return (upper,)
+        lower = upper - 1
+        own = self.bin_of(length)
+        for index in (lower, upper):
+            if self.bin_of(self.lengths[index]) != own:
+                edge = next(edge for edge in self.edges if self.lengths[lower] < edge <= self.lengths[upper])
+                raise TableError(f"{self.device} at {self.corner}: L {length:g} um lies in the bin from {own[0]:g} to "
+                                 f"{own[1]:g} um but the tabled length {self.lengths[index]:.9g} um beside it does "
+                                 f"not, and the lookup does not interpolate across the bin edge at {edge:g} um")
+        return lower, upper
 
     def check_width(self, width):
         if width is not None and self.width is not None and abs(width - self.width) > TOLERANCE:
@@ -557,11 +630,11 @@ class Table:
                                             self._inside("vgs", vgs))
         points = np.stack([vsb.ravel(), vds.ravel(), vgs.ravel()], axis=-1)
         # Between two tabled lengths the figure is interpolated in log L, which the 1/L law follows
-        upper = int(np.searchsorted(self.lengths, length - TOLERANCE))
-        if abs(self.lengths[upper] - length) <= TOLERANCE:
-            values = self._slice(quantity, upper)(points)
+        found = self.neighbours(length)
+        if len(found) == 1:
+            values = self._slice(quantity, found[0])(points)
         else:
-            lower = upper - 1
+            lower, upper = found
             share = math.log(length / self.lengths[lower]) / math.log(self.lengths[upper] / self.lengths[lower])
             values = (1 - share) * self._slice(quantity, lower)(points) + share * self._slice(quantity, upper)(points)
         if quantity in LOGARITHMIC:

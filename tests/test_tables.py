@@ -43,7 +43,7 @@ def synthetic(**changes):
     }
     for name in ("cgg", "cgs", "cgd", "cdd", "csb"):
         arrays[name] = 1e-15 * (1 + grid[3]) * grid[0]
-    meta = {"device": "nfet_01v8_lvt", "corner": "tt"}
+    meta = {"device": "nfet_01v8_lvt", "corner": "tt", "edges": [0.15, 20.2]}
     axes = {"lengths": LENGTHS, "vsb": VSB, "vds": VDS, "vgs": VGS}
     table = Table(meta, axes, arrays, Path("synthetic.npz"))
     table.width = 0.5
