@@ -69,8 +69,9 @@ def main(argv=None):
     kit, conditions = tables.corners(args.limits)
     grid = tables.grids()[DEVICE]
     conditions = conditions[CORNER]
-    count = len(grid.lengths) * len(grid.vsb)
-    print(f"{DEVICE} at {CORNER}: {len(grid.lengths)} lengths x {len(grid.vsb)} VSB = {count} fingers, "
+    swept = dataclasses.replace(grid, lengths=tables.swept_lengths(kit, conditions["process"], grid))
+    count = len(swept.lengths) * len(grid.vsb)
+    print(f"{DEVICE} at {CORNER}: {len(swept.lengths)} lengths x {len(grid.vsb)} VSB = {count} fingers, "
           f"{len(grid.vds)} x {len(grid.vgs)} DC points each, scratch in {folder}")
 
     # ONE DECK
@@ -81,7 +82,7 @@ def main(argv=None):
 
     # ONE RUN PER POINT
     start = time.monotonic()
-    points = per_point(kit, grid, conditions, folder / "per_point")
+    points = per_point(kit, swept, conditions, folder / "per_point")
     apart = time.monotonic() - start
     print(f"{count} decks, one ngspice run each: {apart:7.1f} s (in sequence)")
     print(f"ratio: {apart / together:.1f}")

@@ -209,10 +209,15 @@ def _defining_file(kit, process, device):
 
 
 @lru_cache(maxsize=None)
+def kit_bins(kit, process, device, width):
+    """(lmin, lmax, model) in um of the kit's bins of the device that cover this finger width, by rising L."""
+    path, text = _defining_file(kit, process, device)
+    return tuple(model_bins(text, device, width, path))
+
+
 def bin_edges(kit, process, device, width):
     """Every edge in L, in um, of the device's model bins at this finger width, from the least to the greatest."""
-    path, text = _defining_file(kit, process, device)
-    return edges_of(model_bins(text, device, width, path))
+    return edges_of(kit_bins(kit, process, device, width))
 
 
 @lru_cache(maxsize=None)
@@ -408,6 +413,7 @@ def read(path, expected):
     for field in ("format", "device", "corner", "process", "temp", "models", "edges", "grid"):
         if meta.get(field) != expected[field]:
             reason = {"models": "the model files changed", "grid": "the sweep grid changed",
+                      "edges": "the model bins changed",
                       "format": f"written in format {meta.get('format')}, this tool reads {FORMAT}"}.get(
                 field, f"{field} {meta.get(field)!r} where {expected[field]!r} is needed")
             raise TableError(f"{path}: stale table ({reason})")

@@ -138,6 +138,79 @@ def test_gm_id_takes_the_crossing_nearest_strong_inversion():
     assert table.vgs(1.0, 0.5, 0.1, gm_id=target) == pytest.approx(VGS[crossings[-1]], abs=0.011)
 
 
+# BIN EDGES
+# A synthetic finger whose models change at 1 um, as ngspice takes them: the lower bin's end is
+# tabled just below the edge and the edge itself belongs to the upper bin.
+EDGE = 1.0
+LOWER, UPPER = 0.45, 0.40  # V, threshold of the bins below and above the edge
+
+
+def binned(lengths=(0.5, EDGE * (1 - tables.BELOW_EDGE), EDGE, 2.0)):
+    table = synthetic()
+    grid = np.meshgrid(lengths, VSB, VDS, VGS, indexing="ij")
+    threshold = np.where(grid[0] < EDGE - 1e-9, LOWER, UPPER)
+    table.lengths = np.array(lengths)
+    table.arrays = {"id": ekv(*grid, threshold=threshold), "cgg": 1e-15 * grid[0] * (1 + grid[3])}
+    table.edges = (0.15, EDGE, 20.2)
+    table._slices = {}
+    return table
+
+
+@pytest.mark.parametrize("length, threshold", [(0.9, LOWER), (0.999, LOWER), (1.001, UPPER), (1.4, UPPER)])
+def test_a_length_beside_an_edge_follows_its_own_bin(length, threshold):
+    expected = ekv(length, 0.1, 0.5, 0.45, threshold=threshold)
+    assert binned().lookup("id", length, 0.5, 0.1, vgs=0.45) == pytest.approx(expected, rel=2e-3)
+
+
+def test_a_length_on_an_edge_reads_the_upper_bin_as_ngspice_does():
+    table = binned()
+    assert table.bin_of(EDGE) == (EDGE, 20.2)
+    assert table.lookup("id", EDGE, 0.5, 0.1, vgs=0.45) == pytest.approx(
+        ekv(EDGE, 0.1, 0.5, 0.45, threshold=UPPER), rel=2e-3)
+    assert table.lookup("id", EDGE * (1 - tables.BELOW_EDGE), 0.5, 0.1, vgs=0.45) == pytest.approx(
+        ekv(EDGE, 0.1, 0.5, 0.45, threshold=LOWER), rel=2e-3)
+
+
+@pytest.mark.parametrize("length", [0.8, 1.4])
+def test_a_length_between_tabled_lengths_of_two_bins_is_refused(length):
+    table = binned(lengths=(0.5, 2.0))
+    with pytest.raises(TableError, match=f"L {length:g} um lies in the bin .* does not interpolate across the "
+                                         f"bin edge at 1 um"):
+        table.lookup("id", length, 0.5, 0.1, vgs=0.45)
+
+
+def test_a_length_inside_the_lower_ends_hair_is_refused():
+    with pytest.raises(TableError, match="across the bin edge at 1 um"):
+        binned().lookup("id", EDGE * (1 - tables.BELOW_EDGE / 2), 0.5, 0.1, vgs=0.45)
+
+
+def test_a_table_without_its_bins_is_refused_between_lengths():
+    table = synthetic()
+    table.edges = None
+    with pytest.raises(TableError, match="does not give its model bins"):
+        table.lookup("id", 1.4, 0.5, 0.1, vgs=0.5)
+
+
+def test_a_grid_that_lacks_an_inner_edge_names_it_before_any_sweep(tmp_path):
+    lacking = tmp_path / "lacking.toml"
+    lacking.write_text(SMALL.read_text().replace("lengths_um = [0.5, 1.0]", "lengths_um = [0.5, 2.0]"))
+    with pytest.raises(TableError, match="grid of nfet_01v8_lvt lacks the bin edge at 1 um"):
+        tables.build(LIMITS, folder=tmp_path, grid_file=lacking, log=lambda line: None)
+    assert not (tmp_path / "runs").exists()
+
+
+def test_the_kits_edges_are_read_at_each_finger_width():
+    assert tables.bin_edges("sky130", "tt", "nfet_01v8_lvt", 0.5) == (0.15, 0.18, 0.25, 0.5, 1, 2, 4, 8, 20.2)
+    assert tables.bin_edges("sky130", "ss", "pfet_01v8_lvt", 4.0) == (0.35, 0.5, 1, 1.5, 2, 4, 8, 20.2)
+    assert tables.bin_edges("sky130", "ff", "nfet_03v3_nvt", 2.0) == (0.5, 0.6, 0.908)
+
+
+def test_the_sweep_adds_the_lower_bins_end_below_each_edge():
+    grid = tables.grids()["nfet_03v3_nvt"]
+    swept = tables.swept_lengths("sky130", "tt", grid)
+    assert set(swept) - set(grid.lengths) == {0.5999994}
+
+
 # MODEL BINS
 BINS = """.subckt sky130_fd_pr__nfet_nokit d g s b
 Mmain d g s b nokit_model l = {{l}} w = {{w}}
@@ -155,6 +228,12 @@ Mmain d g s b nokit_model l = {{l}} w = {{w}}
 def test_bin_lengths_in_either_order(first, second):
     text = BINS.format(first_lmin=first[0], first_lmax=first[1], second_lmin=second[0], second_lmax=second[1])
     assert tables.bin_lengths(text, "nfet_nokit", 0.5) == (0.5, 0.908)
+
+
+def test_overlapping_bins_are_refused():
+    text = BINS.format(first_lmin=5e-7, first_lmax=7e-7, second_lmin=6e-7, second_lmax=9e-7)
+    with pytest.raises(TableError, match="overlap from 0.6 to 0.7 um"):
+        tables.bin_lengths(text, "nfet_nokit", 0.5)
 
 
 def test_bins_with_a_gap_are_refused():
@@ -252,7 +331,8 @@ def test_a_fresh_table_is_kept_and_loads(cached):
 
 
 @pytest.mark.parametrize("field, reason", [("models", "the model files changed"),
-                                           ("grid", "the sweep grid changed")])
+                                           ("grid", "the sweep grid changed"),
+                                           ("edges", "the model bins changed")])
 def test_a_stale_table_is_refused_then_swept_again(cached, tmp_path, field, reason):
     folder, path = copy_of(cached, tmp_path)
     rewrite_meta(path, **{field: "0" * 64})
