@@ -96,11 +96,12 @@ def test_grid_edges_themselves_are_inside(table):
     assert table.lookup("id", 0.5, 0.05, 0.0, vgs=0.0) > 0
 
 
-def test_a_length_outside_the_models_names_their_range(table):
+@pytest.mark.parametrize("length", [0.91, 0.908])
+def test_a_length_outside_the_models_names_their_range(length):
     table = synthetic()
     table.models = (0.5, 0.908)
-    with pytest.raises(TableError, match="L from 0.5 to 0.908 um only, not 0.91 um"):
-        table.lookup("id", 0.91, 0.5, 0.1, vgs=0.5)
+    with pytest.raises(TableError, match=f"L from 0.5 to 0.908 um only, not {length:g} um"):
+        table.lookup("id", length, 0.5, 0.1, vgs=0.5)
 
 
 def test_a_finger_width_other_than_the_tables_is_refused(table):

@@ -8,17 +8,36 @@ Each device is swept at the finger width that its cells draw, because the models
 
 | device | finger W (um) | lengths (um) | VGS (V) | VDS (V) | VSB (V) |
 |---|---|---|---|---|---|
-| nfet_01v8_lvt | 0.5 | 0.15, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 | 0 to 1.4 in 10 mV | 0.025 to 1.4 in 25 mV | 0 to 0.5 in 0.1 V |
-| pfet_01v8_lvt | 0.5 | 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 | 0 to 1.4 in 10 mV | 0.025 to 1.4 in 25 mV | 0 to 0.5 in 0.1 V |
-| nfet_03v3_nvt | 2 | 0.5, 0.55, 0.65, 0.75, 0.85, 0.9 | -0.8 to 1.4 in 10 mV | 0.025 to 1.4 in 25 mV | 0 to 0.5 in 0.1 V |
-| pfet_01v8_lvt_w4 | 4 | 1, 1.5, 2, 3, 4 | 0 to 1.4 in 10 mV | 0.025 to 1.4 in 25 mV | 0 to 0.5 in 0.1 V |
-| pfet_01v8_lvt_w2 | 2 | 1, 1.5, 2, 3 | 0 to 1.4 in 10 mV | 0.025 to 1.4 in 25 mV | 0 to 0.5 in 0.1 V |
+| nfet_01v8_lvt | 0.5 | 0.15, 0.155, 0.165, 0.18, 0.2, 0.225, 0.25, 0.3, 0.35, 0.42, 0.5, 0.6, 0.75, 1, 1.5, 2, 3, 4 | 0 to 1.4 in 10 mV | 0.025 to 1.4 in 25 mV | 0 to 0.5 in 0.1 V |
+| pfet_01v8_lvt | 0.5 | 0.35, 0.375, 0.4, 0.43, 0.465, 0.5, 0.55, 0.6, 0.675, 0.75, 0.85, 1, 1.2, 1.5, 2, 2.5, 3, 4 | 0 to 1.4 in 10 mV | 0.025 to 1.4 in 25 mV | 0 to 0.5 in 0.1 V |
+| nfet_03v3_nvt | 2 | 0.5, 0.525, 0.55, 0.575, 0.6, 0.65, 0.75, 0.85, 0.9 | -0.8 to 1.4 in 10 mV | 0.025 to 1.4 in 25 mV | 0 to 0.5 in 0.1 V |
+| pfet_01v8_lvt_w4 | 4 | 1, 1.2, 1.5, 2, 3, 4 | 0 to 1.4 in 10 mV | 0.025 to 1.4 in 25 mV | 0 to 0.5 in 0.1 V |
+| pfet_01v8_lvt_w2 | 2 | 1, 1.2, 1.5, 2, 3 | 0 to 1.4 in 10 mV | 0.025 to 1.4 in 25 mV | 0 to 0.5 in 0.1 V |
 
 The last two tables hold pfet_01v8_lvt at the finger widths of node_load's loads and folding mirrors, each in its own width bin. A table is named by its entry in the grid file, and `nanoquad.tables.find(model, width)` finds the one that holds a model at a finger width.
 
 Voltages are magnitudes, so a PMOS is swept with its gate, drain and body voltages negated. The native device conducts well below a zero gate-source voltage (about 2 uA/um at -0.3 V at ff_hot_low), so its sweep starts at -0.8 V. Its finger of 2 um lies inside one width bin (1 to 4 um) and is the width at which the bias cell will draw it.
 
-The kit's models limit the lengths. The tool reads the bins of each device from the model file and refuses a grid length, or a lookup, outside the lengths that they cover at the finger width. nfet_03v3_nvt has models from 0.5 to 0.908 um only, so a 1 um native device is an error that names that range. The lvt devices are covered from 0.15 um (NMOS) and 0.35 um (PMOS) to 20.2 um.
+The kit's models limit the lengths. The tool reads the bins of each device from the model file and refuses a grid length, or a lookup, outside the lengths that they cover at the finger width. nfet_03v3_nvt has models from 0.5 to 0.908 um only, so a 1 um native device is an error that names that range. The lvt devices are covered from 0.15 um (NMOS) and 0.35 um (PMOS) to 20.2 um. ngspice finds no model at the greatest length itself, so the tool refuses it too.
+
+### Bins in L
+
+The models are binned in L as well as in W, and a figure can jump at a bin edge. At tt with VGS = VDS = 0.6 V, one native finger carries 135 uA at L = 0.5999 um and 112 uA at 0.6 um. The tool reads the edges of each device at its finger width from the model file.
+
+| device | finger W (um) | bin edges in L (um) |
+|---|---|---|
+| nfet_01v8_lvt | 0.5 | 0.15, 0.18, 0.25, 0.5, 1, 2, 4, 8, 20.2 |
+| pfet_01v8_lvt | 0.5, 2, 4 | 0.35, 0.5, 1, 1.5, 2, 4, 8, 20.2 |
+| nfet_03v3_nvt | 2 | 0.5, 0.6, 0.908 |
+
+ngspice takes the bin with lmin <= L < lmax, so a length on an edge belongs to the bin above it. We found this with a direct `.op` at tt that placed a finger on each edge and 1e-6 um either side of it, and read the model that `show` gives for each. The rule is held by a test that runs every swept length of every table through `show`.
+
+The tables follow from that rule.
+
+- Every edge inside a device's lengths must be a tabled length. A grid that lacks one is an error that names the edge, before any sweep.
+- The table at an edge was swept at the edge, so it is in the bin above, as ngspice has it.
+- The sweep adds the end of the bin below each edge as its own length, swept at the edge less a millionth of it (0.5999994 um for the native edge). The grid file does not list these.
+- A lookup between two tabled lengths reads them only if both lie in the bin of the length asked for. Otherwise it is an error that names the edge between them, never an interpolation across it.
 
 Each finger is given the junction areas and perimeters that the layout draws. A finger shares a source/drain strip with each neighbour, and the strip between two gates at the least pitch is 0.28 um (twice licon-to-gate plus a licon), or what the 0.5 um least gate pitch leaves beside a gate shorter than 0.22 um. Each finger gets AD = AS = W x strip / 2 and PD = PS = W + strip, which is what Magic extracts for the gm_unit's input fingers (0.07 um2 and 0.78 um). A test holds the strip against `layout.primitives.least_pitch`.
 
@@ -39,15 +58,15 @@ The lookup derives ID/W (uA/um), gm/ID, gm/gds, gmb/gm and fT = gm/(2 pi cgg) fr
 
 ## Sweep and cache
 
-One deck is written for each device and corner. It holds every length and VSB of the grid as its own finger, with a common gate and drain and one body source for each VSB, and a nested DC sweep of VGS inside VDS runs them all, so the model library is loaded once. The figures are saved from the instances (`@m.<instance>.msky130_fd_pr__<device>[cgg]`) and written as a binary rawfile, which the tool reads and checks against the grid. The nfet_01v8_lvt deck holds 60 fingers over 7896 bias points.
+One deck is written for each device and corner. It holds every length and VSB of the grid as its own finger, with a common gate and drain and one body source for each VSB, and a nested DC sweep of VGS inside VDS runs them all, so the model library is loaded once. The figures are saved from the instances (`@m.<instance>.msky130_fd_pr__<device>[cgg]`) and written as a binary rawfile, which the tool reads and checks against the grid. The nfet_01v8_lvt deck holds 144 fingers (24 lengths, 6 of them the lower ends of bins, at six VSB) over 7896 bias points.
 
 The twenty-five runs go through a thread pool of at most as many workers as there are cores, one ngspice process with one thread each, in its own folder under build/tables/runs. A progress line with the wall time is printed as each table is finished.
 
-A table is cached as build/tables/sky130/DEVICE__CORNER.npz and is never committed. It carries a description of what it was made from: the table format, the kit, the device, the corner's process and temperature, a SHA-256 hash of every model file that the kit's library section reads (119 files at tt), and a hash of the grid. `nanoquad tables` keeps a table whose description matches and sweeps again one that is missing, stale or garbled, saying why. `load` refuses such a table, and one made for another kit, with a message that names the file, and never sweeps.
+A table is cached as build/tables/sky130/DEVICE__CORNER.npz and is never committed. It carries a description of what it was made from: the table format, the kit, the device, the corner's process and temperature, a SHA-256 hash of every model file that the kit's library section reads (119 files at tt), the bin edges in L at the finger width, and a hash of the grid. `nanoquad tables` keeps a table whose description matches and sweeps again one that is missing, stale or garbled, saying why. `load` refuses such a table, and one made for another kit, with a message that names the file, and never sweeps.
 
 ## Lookup
 
-Within one tabled length, each figure is interpolated by a cubic spline in VSB, VDS and VGS (scipy's `RegularGridInterpolator`). Currents and conductances are interpolated as logarithms, because they are exponential in weak inversion. Between two tabled lengths the figure is interpolated linearly in log L, which the 1/L law follows. A point outside the grid in any of the four is an error, never an extrapolation.
+Within one tabled length, each figure is interpolated by a cubic spline in VSB, VDS and VGS (scipy's `RegularGridInterpolator`). Currents and conductances are interpolated as logarithms, because they are exponential in weak inversion. Between two tabled lengths of one bin the figure is interpolated linearly in log L, which the 1/L law follows. A point outside the grid in any of the four is an error, never an extrapolation, and so is a length between two tabled lengths in different bins (see Bins in L above).
 
 | entry point | gives |
 |---|---|
@@ -109,6 +128,18 @@ A lookup at one bias point of each device, off every grid point, against a direc
 | nfet_03v3_nvt | tt | 5.217e+04 / 5.217e+04 | 242.9 / 242.9 | 2.923 / 2.923 | 2.923 / 2.909 | 0.8323 / 0.8314 |
 | nfet_03v3_nvt | ss_hot_low | 4.543e+04 / 4.543e+04 | 177.7 / 177.7 | 2.834 / 2.834 | 2.834 / 2.824 | 0.8639 / 0.863 |
 
+The lookup between tabled lengths and beside the bin edges is checked against direct `.op` runs that tests/cases/make_length_cases.py records in tests/cases/tables_lengths.csv. For each device at tt, ss_hot_low and ff_cold_high, the cases lie halfway in log L between each two neighbouring tabled lengths of one bin, on each inner edge and 2% either side of it. Each is biased in weak inversion (gm/ID at 90% of the curve's peak) and in strong inversion (a quarter of the peak), at VDS = 0.512 V and VSB = 0.105 V. tests/test_tables_bins.py holds every case within 2% in ID and gm, and none misses. The largest errors below were printed by doc/tables/checks.py at commit ff884b9.
+
+| device | cases | largest ID error (%) | at | largest gm error (%) | at |
+|---|---|---|---|---|---|
+| nfet_01v8_lvt | 192 | -1.23 | ff_cold_high, L = 0.383406 um, weak | -1.26 | ff_cold_high, L = 0.383406 um, weak |
+| pfet_01v8_lvt | 174 | -1.18 | ss_hot_low, L = 1.73205 um, weak | -1.09 | ss_hot_low, L = 1.73205 um, weak |
+| nfet_03v3_nvt | 66 | +0.83 | ff_cold_high, L = 0.698212 um, weak | -0.91 | ff_cold_high, L = 0.512348 um, weak |
+| pfet_01v8_lvt_w4 | 66 | +0.94 | ff_cold_high, L = 2.44949 um, weak | +0.89 | ff_cold_high, L = 2.44949 um, weak |
+| pfet_01v8_lvt_w2 | 60 | +1.07 | ff_cold_high, L = 2.44949 um, weak | +1.02 | ff_cold_high, L = 2.44949 um, weak |
+
+The lengths between the edges were added for this check. With only the edges added to the earlier lengths, the halfway cases missed by up to 21% in ID (pfet_01v8_lvt halfway between 0.35 and 0.5 um, weak inversion, ff_cold_high) and by 6% to 7% in nfet_01v8_lvt between 0.18 and 0.25 um. Threshold roll-off bends the figures at short lengths far more than the 1/L law that the interpolation follows, and weak inversion shows it most.
+
 DR8: the same nfet_01v8_lvt bias point (L = 1 um, VGS = 0.557 V, VDS = 0.563 V, VSB = 0.183 V, tt) at three finger widths. The 0.42 um finger carries 7% more current per micron than the 0.5 um finger, and the 1 um finger 20% less, so a lookup at a width other than the table's is refused.
 
 | finger W (um) | ID/W (uA/um) | vth (mV) |
@@ -139,5 +170,7 @@ benches/tables_benchmark.py sweeps the nfet_01v8_lvt table at tt in one deck and
 | fifteen tables, two workers | 53.5 s |
 | peak RSS of one ngspice run | 252 MiB |
 | peak RSS of the Python process | 285 MiB |
+
+The bins made the sweep longer, because the nfet_01v8_lvt deck went from 60 to 144 fingers and the others grew alike. One run of `nanoquad tables --rebuild --workers 2` on this machine built the twenty-five tables in 147.6 s before the change and in 283.2 s after it.
 
 A per-point run takes about 3.4 s, nearly all of it the loading of the model library (a lone .op of one finger takes 3.7 s on this machine), which the one-deck sweep pays once. The ngspice peak was sampled from /proc every 50 ms, because a child's `ru_maxrss` starts from its parent's peak.
