@@ -228,7 +228,7 @@ def length_range(kit, process, device, width):
 
 
 def model_bins(text, device, width, source="models"):
-    """(lmin, lmax, model) in um of every bin that covers this width, by rising L, from the text that defines the device."""
+    """(lmin, lmax, model) in um of every bin that covers this width, by rising L, from the device's model text."""
     found = re.search(rf"^\.subckt\s+sky130_fd_pr__{re.escape(device)}\s", text, re.I | re.M)
     if not found:
         raise TableError(f"{source}: no subcircuit for {device}")
@@ -611,7 +611,7 @@ class Table:
         return self.edges[index], self.edges[index + 1]
 
     def neighbours(self, length):
-        """Indices of the tabled lengths that a lookup at this length reads: itself, or one on either side in its bin."""
+        """Indices of the tabled lengths that a lookup at L reads: L itself, or one on either side in its bin."""
         upper = int(np.searchsorted(self.lengths, length - TOLERANCE))
         if abs(self.lengths[upper] - length) <= TOLERANCE:
             return (upper,)

@@ -25,7 +25,7 @@ WORKERS = 3
 
 
 def lengths_of(table, grid):
-    """(kind, length) of every case: halfway in log L between neighbours in one bin, and on and beside each inner edge."""
+    """(kind, length) of each case: halfway in log L between neighbours of one bin, on and beside each inner edge."""
     found = []
     for lower, upper in zip(table.lengths, table.lengths[1:]):
         if table.bin_of(lower) == table.bin_of(upper):
