@@ -144,20 +144,15 @@ Findings of the integrator work
      - The integrating MIMs are sized against the extracted node (2 um halves). The tool must take the wiring figure from the extraction (DR10) and count node_load's share.
      - int_ac f_int at every corner on the extracted cell, *present*. ``nanoquad size`` counts node_load's devices and Miller capacitors in the node, and the CI wiring check holds the integrator's extraction to the specification's figure, *present*.
    * - I3.2
-     - Capacitance on the gm_units' common-source nodes, 9 fF of it between each unit's s1 and s2 tracks, leads the extracted integrator's phase at 40 MHz by about 4 degrees.
+     - Capacitance on the gm_units' common-source nodes, 9 fF of it between each unit's s1 and s2 tracks, led the extracted unit's transconductance by 5.3 degrees at 40 MHz (-1.05 on the schematic, +4.22 extracted at tt) and the extracted integrator's phase by about 4 degrees.
      - medium
-     - Part or shield the s1 and s2 tracks in the gm_unit layout, and carry the unit's extracted excess phase into the quadrature budget (DR17, DR22).
-     - int_ac phase_40mhz_deg on the extracted cell, *present* and missed, on signoff/pending.
-
-Findings of the device-table work
----------------------------------
-
-The mismatch figures come from benches/sweeps/gm_unit_mismatch.py, 20 samples of the gm_dc deck on the schematic with the kit's tt_mm models.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 28 8 30 28
-
+     - Each common source is wired over half a row only and crosses the cell once, so s1 to s2 fell from 9.05 to 0.79 fF. What is left (ground, drains, junctions) is set against a phase MIM from each common source to the gate of its pair's big device, which ``nanoquad size`` sizes (2.7 um) from the specification's extracted wiring classes so that the extracted unit's phase is near zero. The unit's extracted phase is -0.19 to +0.19 degree over the corners (doc/gm_unit.md).
+     - gm_ac bench and the gm_unit_phase_40mhz_deg row, within +/-1 degree at the five corners, *present*. tests/test_acceptance.py holds the tool's unit phase within 0.2 degree of gm_ac at tt, ss_hot_low and ff_cold_high on both netlists, *present*. ``make wiring`` holds the common sources' classes to the specification's, *present*. benches/sweeps/integrator_breakdown.py prints what each class of extracted capacitor costs the integrator's phase.
+   * - DR38
+     - int_ac loaded each output with schematic gm_units, so the next integrator's extracted input wiring (17 fF between INP and INN in the first layout) was in neither the bench nor the tool, and a loop of two extracted integrators ran at 33 MHz where the bench read 40.
+     - high
+     - int_ac and int_op load each output with the next integrator itself, extracted when the DUT is. The specification gains the next integrator's input wiring (input_ff) read from the extraction, the tool adds it to the extracted node, and ``make wiring`` holds it within 15%. The gm_unit's input tracks were parted (INP, INN, INN, INP, 1.5 um apart), which took INP to INN from 8.4 to 4.1 fF a unit. With the wiring and the phase MIMs counted, two units no longer reach 40 MHz with the tuning margin at ss_hot_low (43.3 MHz at IABC max), so the tool sizes three.
+     - tests/test_acceptance.py holds the tool's extracted f_int within 3% of the loaded int_ac at tt, ss_cold_low and ss_hot_low (1.1 to 1.7% in the run of doc/integrator.md), *present*. The loop benches, *to be built*.
    * - id
      - failing case
      - severity
@@ -191,8 +186,8 @@ The rows below are those of the second review that the sizing of the integrators
    * - DR17
      - A lag of phi in each integrator adds about gm*(phi1 + phi2) to the net excess, 1.75% of gm at 0.5 degree each, which lifts a sized 2 to 4% to 3.75 to 5.75% and the amplitude past 400 mVpp.
      - high
-     - The tool takes each integrator's excess phase from a short .ac run of the rendered integrator with its outputs held, so that its output current is the units' own transconductance. It finds 0.84 to 1.30 degrees over the corners. The predicted phase at 40 MHz is the node's loss angle less that lag.
-     - tests/test_acceptance.py holds the predicted phase within 0.2 degree of int_ac at tt, ss_hot_low and ff_cold_high, *present*. On the schematic tt and ff_cold_high pass and ss_hot_low misses by 0.26 degree. On the extracted cell all three miss by about 5 degrees, because the schematic run cannot see the capacitance on the units' common-source tracks (I3.2). The misses are listed on signoff/pending. The net excess that uses phi, *to be built*.
+     - The tool takes each integrator's excess phase from a short .ac run of the rendered integrator with its outputs held, so that its output current is the units' own transconductance. With the phase MIMs the extracted model's lag is -0.19 to +0.22 degree over the corners, and the schematic's 2.3 to 2.7 degrees, because the schematic carries the MIMs without the wiring that they offset. The predicted phase at 40 MHz is the node's loss angle less that lag.
+     - tests/test_acceptance.py holds the predicted phase within 0.2 degree of int_ac at tt, ss_hot_low and ff_cold_high, *present*. The tool now runs the unit and the integrator on the schematic and on a model of the extracted unit. On the schematic ff_cold_high passes, and tt and ss_hot_low miss by 0.23 and 0.51 degree. On the extracted cell all three miss by 0.28 to 0.35 degree, where they missed by about 5 (I3.2). The misses are listed on signoff/pending. The net excess that uses phi, *to be built*.
    * - DR20
      - If the tool reads Gm from the tables at every current, the exponent 0.5 appears only in a printed h_c column, and changing it to 1 leaves every prediction unchanged.
      - low

@@ -23,6 +23,8 @@ Every device is a row of identical 0.5 um fingers, so that each device of a grou
 | xb2 | INN | OUTP | s2 | 16 | 0.5 x 1 |
 | xt1 | VBN | s1 | VSS | 32 | 0.5 x 0.5 |
 | xt2 | VBN | s2 | VSS | 32 | 0.5 x 0.5 |
+| xc1 | | top s1 | bottom INP | | MIM, 2.7 x 2.7 |
+| xc2 | | top s2 | bottom INN | | MIM, 2.7 x 2.7 |
 
 The sizes live in design/vco.sizing.toml, which both the netlist template and the layout generator read. The ratio and the 40 MHz density come from benches/sweeps/gm_unit_sweep.md. Ratio 7 left HD3 at 0.88% and Gm(160 mV)/gm at 0.972 at two corners on the schematic, while ratio 8 keeps both well inside their rows over the 40 MHz densities of the five corners (0.54 to 1.04 uA/um). The cost is about 7% less gm for the same current.
 
@@ -48,6 +50,39 @@ The run below is `.ci/run` on a clean clone of commit 6807da3, restricted to two
 
 Headroom is the least of |vds| - |vdsat| over every device at the four combinations of a +/-160 mV input and a +/-160 mV output. In every case the least margin was a tail finger. Gm(A)/gm above 1 means that the doublet is slightly expansive at 160 mV, which the tool's describing-function solution will carry into the amplitude and frequency.
 
+## Phase at 40 MHz
+
+In a ratio-8 doublet each pair's common source follows the gate of its big device, so a capacitance from a common source to ground draws a current through the big devices in the same sense as gm, and the unit's transconductance leads by about wC/gm. The lead enters the quadrature error as node A's loss angle does. A capacitance from a common source to the gate of its own pair's big device works the other way, because it feeds the source from the gate that it follows. Each common source therefore carries a phase MIM to that gate (xc1, xc2), and `nanoquad size` sizes it against the extracted wiring of the common sources so that the extracted unit's phase at 40 MHz is near zero (doc/sizing.md).
+
+The gm_ac bench holds the outputs at AC ground, drives the inputs differentially at the 40 MHz tail current, and gives the phase of the output current at 40 MHz less that at 1 kHz. benches/gm_unit_ac_post.py refuses a phase more than 45 degrees from DC, a sign of crossed outputs. The row gm_unit_phase_40mhz_deg holds it within +/-1 degree at the five corners on the extracted cell.
+
+The figures below are from `signoff sim signoff/vco.toml gm_ac` at each corner, on the layout and on the schematic, at commit 4d70ad8 (2.7 um phase MIMs). The tool's figures are those of build/predictions/vco.json from the same sizing.
+
+| corner | extracted (deg) | tool, extracted (deg) | schematic (deg) | tool, schematic (deg) |
+|---|---|---|---|---|
+| tt | +0.01 | +0.02 | -2.48 | -2.48 |
+| ss_cold_low | -0.19 | -0.19 | -2.61 | -2.61 |
+| ss_hot_low | +0.03 | +0.03 | -2.43 | -2.43 |
+| ff_cold_high | -0.08 | -0.08 | -2.56 | -2.56 |
+| ff_hot_low | +0.19 | +0.19 | -2.32 | -2.32 |
+
+The schematic lags, because it carries the MIMs without the wiring that they offset. Before the layout below, with no phase MIMs, the unit read -1.05 degrees on the schematic and +4.22 degrees extracted at tt.
+
+The extracted common sources, each the mean of s1 and s2 as `nanoquad wiring` reads them, changed as follows. Ground is VSS and VBN together, and own gate includes the 0.69 fF that Magic adds over each phase MIM's plates (doc/integrator.md).
+
+| class | first layout (fF) | parted sources and phase MIMs (fF) |
+|---|---|---|
+| between s1 and s2 | 9.05 | 0.79 |
+| ground | 7.17 | 6.19 |
+| own pair's big gate | 0.63 | 1.71 |
+| other pair's big gate | 0.28 | 0.42 |
+| own pair's big drain | 2.72 | 2.81 |
+| other pair's big drain | 2.33 | 2.17 |
+
 ## Layout
 
-The cell measures 31.4 um by 15.6 um (491 um2) inside one P+ guard ring tied to VSS. The two input rows hold the four input devices common-centroid, the second row being the first turned by 180 degrees, and the two tail rows interleave xt1 and xt2 as ABBA in one diffusion each. Every row ends in a dummy whose gate, source and drain are all on VSS, which LVS drops. OUTP and OUTN are routed as mirror images, and the extraction gives each the same capacitance to within 0.1%. INP and INN are labelled on met2, OUTP, OUTN and VBN on met3, and VSS on the ring's met1.
+The cell measures 32.0 um by 15.0 um (481 um2) inside one P+ guard ring tied to VSS. The two input rows hold the four input devices common-centroid, the second row being the first turned by 180 degrees, with pair one on the left of row one and pair two on its right. Each tail row holds half of each tail, xt1 on one side and xt2 on the other, with VSS strips at the ends of every diffusion to keep the common sources' junctions small. Every row ends in a dummy whose gate, source and drain are all on VSS, which LVS drops.
+
+Each channel between an input row and its tail row holds three met2 tracks: OUTP, OUTN and one source track, whose left half is one common source and whose right half the other. A common source is therefore wired over half a row only and never runs beside the other. Because row two is row one turned, each common source lies on the left in one channel and on the right in the other, and a met3 link with one met4 jog crosses the cell once to join them. The phase MIMs sit either side of the centre, the INP one rising from its track over row one and the INN one between the INN tracks, so that neither plate lies over the other input's track. The input tracks run INP, INN, INN, INP from the top, 1.5 um apart where INP meets INN, because their coupling loads the driving node whole.
+
+OUTP and OUTN are routed as mirror images. INP and INN are labelled on met2, OUTP, OUTN and VBN on met3, and VSS on the ring's met1.

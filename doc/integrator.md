@@ -16,7 +16,7 @@ Each node has exactly one common-mode loop, the one in its node_load. The gm_uni
 
 ## node_load
 
-The loads are two pfet_01v8_lvt devices of 36 fingers, 4 um by 2 um each, one on each wire, with their gates on the common node G. `nanoquad size` sizes them so that at the IABC-max current (24 uA a wire) and a 160 mV swing extreme they keep 50 mV over vdsat and a 10 mV guard at every corner (doc/sizing.md). ss_hot_low, where vdsat is highest against a 1.08 V supply, sets the count.
+The loads are two pfet_01v8_lvt devices of 52 fingers, 4 um by 2 um each, one on each wire, with their gates on the common node G. `nanoquad size` sizes them so that at the IABC-max current (36 uA a wire with three units) and a 160 mV swing extreme they keep 50 mV over vdsat and a 10 mV guard at every corner (doc/sizing.md). ss_hot_low, where vdsat is highest against a 1.08 V supply, sets the count.
 
 The common-mode amplifier senses the node at gates only, so it puts no resistive load on the integrator node. Two nfet_01v8_lvt pairs compare OUTP and OUTN with VCM. The sense sides (gates on OUTP and OUTN) feed the PMOS diode S, and the reference sides feed the PMOS diode F. S is mirrored straight into G, and F is folded through the NMOS diode M and mirrored out of G, so a rising output level raises G and turns the loads down. The two-pair arrangement makes the summed reference current independent of the differential swing to first order.
 
@@ -26,7 +26,7 @@ The loop is compensated by a MIM capacitor of 6.8 um by 6.8 um from each output 
 
 | device | gate | drain | source | fingers | W x L (um) |
 |---|---|---|---|---|---|
-| xlp, xln | G | OUTP, OUTN | VDD | 36 each | 4 x 2 |
+| xlp, xln | G | OUTP, OUTN | VDD | 52 each | 4 x 2 |
 | xsp, xsn | OUTP, OUTN | S | TA, TB | 1 each | 0.5 x 4 |
 | xrp, xrn | VCM | F | TA, TB | 1 each | 0.5 x 4 |
 | xta, xtb | VBN | TA, TB | VSS | 1 each | 0.5 x 0.5 |
@@ -37,7 +37,7 @@ The loop is compensated by a MIM capacitor of 6.8 um by 6.8 um from each output 
 
 ## The integrator
 
-Two gm_units share INP, INN, OUTP, OUTN and VBN. The floating capacitor is two antiparallel cap_mim_m3_1 of 2 um by 2 um, one with its bottom plate on OUTP and one on OUTN, so that both wires carry one bottom plate and the node stays balanced. The total differential capacitance that 40 MHz needs at tt is N*gm/(4*pi*f), about 188 fF (DR23). The MIM pair, the Miller capacitors, the next integrator's inputs, the 20 fF pin loads and the devices' own capacitance make it up.
+Three gm_units share INP, INN, OUTP, OUTN and VBN. `nanoquad size` chose three, because with the next integrator's input wiring and the phase MIMs counted two units reach only 43.3 MHz at IABC max at ss_hot_low, inside the 10% tuning margin (doc/sizing.md). The floating capacitor is two antiparallel cap_mim_m3_1 of 2.05 um by 2.05 um, one with its bottom plate on OUTP and one on OUTN, so that both wires carry one bottom plate and the node stays balanced. The total differential capacitance that 40 MHz needs at tt is N*gm/(4*pi*f), about 267 fF on the extracted cell at tt (DR23). The MIM pair, the Miller capacitors, the next integrator's inputs and their wiring, the 20 fF pin loads and the devices' own capacitance make it up.
 
 All sizes are in design/vco.sizing.toml under [node_load] and [integrator], which the netlist templates (cells/node_load.spice.j2, cells/integrator.spice.j2) and the layout generators both read.
 
@@ -47,7 +47,7 @@ Both benches are command benches (benches/integrator.py) that simulate the extra
 
 - The bias is that of the gm_unit benches: a replica input finger at the unit's density over the tails' drain-source target makes VCM, and a servoed tail finger makes VBN.
 - The inputs are driven differentially at the output's own common-mode level, taken through a filter that holds it at DC only.
-- Each output is loaded by the inputs of two gm_units (the next integrator, from the schematic, its outputs held at the reference) and 20 fF.
+- Each output is loaded by the next integrator, the same cell as the DUT and extracted when the DUT is, with its outputs held at the reference, and by 20 fF. The node therefore carries the next stage's input wiring as it will in the loop (DR38).
 - int_ac runs the operating point and two .ac analyses at the 40 MHz tail current. The first drives the input and gives the integration frequency, the gain at 1 kHz and the phase at 40 MHz. The second drives VCM through a zero source and gives the common-mode loop's closed-loop response H. The loop gain is H/(1-H), because VCM enters the sense pairs exactly as the output level does.
 - int_op holds the output difference at +/-160 mV with a bench current servo, as the capacitor current does in the loop, for each of +/-160 mV at the input. It lists every device at the 40 MHz and IABC-max currents, and benches/headroom_post.py takes the least vds - vdsat, with shorted dummies left out.
 
@@ -55,9 +55,35 @@ The loop-gain method was held against Tian's probe at G on the schematic at tt, 
 
 ## Results
 
-### Generated sizing, extracted
+### Parted common sources, extracted
 
-`signoff run signoff/vco.toml` on the sizing that `nanoquad size` wrote (36 load fingers, 6.35 uA a pair at tt), at the commit that adds doc/sizing.md. drc, lvs and pex passed for gm_unit, node_load and the integrator. f_int is a row at tt only, and doc/sizing/checks.md gives it at four corners.
+`signoff sim signoff/vco.toml int_ac` at each corner on the extracted cells at commit 4d70ad8 (three units, 52 load fingers, 2.7 um phase MIMs), each output loaded by the next extracted integrator. The tool's figures are those of build/predictions/vco.json for the same sizing. drc, lvs and pex passed for gm_unit, node_load and the integrator.
+
+| corner | f_int (MHz) bench / tool | gain at 1 kHz (dB) bench / tool | phase at 40 MHz (deg) bench / tool | CM phase margin (deg) | CM error (mV) |
+|---|---|---|---|---|---|
+| tt | 39.55 / 40.02 | 30.4 / 30.4 | +1.42 / +1.74 | 68.7 | 5.1 |
+| ss_cold_low | 39.34 / 39.99 | 27.7 / 27.5 | +1.88 / +2.22 | 74.3 | 4.4 |
+| ss_hot_low | 39.36 / 40.00 | 25.4 / 25.6 | +2.78 / +3.05 | 73.7 | 3.9 |
+| ff_cold_high | 39.67 / 40.03 | 30.9 / 30.9 | +1.20 / +1.55 | 65.9 | 7.3 |
+| ff_hot_low | 39.55 / 39.98 | 28.8 / 29.0 | +1.90 / +2.21 | 65.8 | 11.6 |
+
+The extracted phase fell from +5.8 to +7.3 degrees to +1.2 to +2.8 degrees, which is now mostly the node's loss angle (1.6 to 3.0 degrees). The tool predicts f_int within 1.7% and the unit's own phase within 0.03 degree (doc/gm_unit.md), but it reads the integrator's phase 0.28 to 0.35 degree high. That miss is listed in tests/test_acceptance.py and on signoff/pending.
+
+benches/sweeps/integrator_breakdown.py takes a completed int_ac run, removes one class of extracted capacitor from every integrator in the bench, runs the deck again and prints the phase. At tt, on the run above:
+
+| removed | phase at 40 MHz (deg) | cost (deg) | f_int (MHz) |
+|---|---|---|---|
+| nothing | +1.415 | | 39.55 |
+| every capacitor on the units' common sources | -0.152 | +1.567 | 40.76 |
+| the node's wiring to other nets | +1.376 | +0.039 | 49.16 |
+| the coupling between OUTP and OUTN | +1.537 | -0.121 | 43.04 |
+| every extracted capacitor | +0.926 | +0.489 | 63.12 |
+
+The common sources' wiring still costs 1.57 degrees, and the phase MIMs take it back. The node's own wiring costs little phase, but it and the next stage's inputs set f_int.
+
+### Generated sizing, two units, extracted
+
+`signoff run signoff/vco.toml` on the earlier two-unit sizing that `nanoquad size` wrote (36 load fingers, 6.35 uA a pair at tt), at the commit that adds doc/sizing.md, with the next integrator's inputs from the schematic. drc, lvs and pex passed for gm_unit, node_load and the integrator. f_int is a row at tt only, and doc/sizing/checks.md gives it at four corners.
 
 | corner | f_int (MHz) | gain at 1 kHz (dB) | phase at 40 MHz (deg) | CM phase margin (deg) | CM error (mV) | headroom 40 MHz / IABC max (mV) |
 |---|---|---|---|---|---|---|
@@ -114,7 +140,7 @@ Magic's technology for the kit gives the capm layer no shielding, so the met4 th
 
 On lone MIMs drawn by the layout primitives and extracted by `signoff extract`, the computed value met the extracted capacitance less the model's within 0.1 aF: 0.369 fF at 2 um, 4.080 fF at 6.8 um and 7.202 fF at 9 um. tests/test_mim.py repeats this at each size.
 
-For the integrator we ran `signoff extract signoff/vco.toml integrator` and `signoff sim signoff/vco.toml int_ac --corner tt` on the generated sizing, at the commit that adds this section. The node's figure is that of `nanoquad wiring`, and G's is its capacitance to every other net.
+For the integrator we ran `signoff extract signoff/vco.toml integrator` and `signoff sim signoff/vco.toml int_ac --corner tt` on the earlier two-unit sizing. The node's figure is that of `nanoquad wiring`, and G's is its capacitance to every other net.
 
 | MIM | plates | per MIM (fF) | area / fringe (fF) |
 |---|---|---|---|
@@ -129,8 +155,10 @@ For the integrator we ran `signoff extract signoff/vco.toml integrator` and `sig
 | f_int of int_ac (MHz) | 39.96 | 40.62 (+1.66%) |
 | common-mode phase margin of int_ac (deg) | 68.2 | 67.4 |
 
-The command scales the sizing's f_int by C/(C - 2.92 fF), where C is the node capacitance that the sizing predicts for the extracted integrator and 2.92 fF is the added part in the node's figure. The Miller MIMs count a quarter each and the integrating pair whole. For the last two rows we took the added capacitance out of the extracted netlist's OUTP-OUTN, OUTP-G and OUTN-G capacitors by hand and ran the int_ac bench command on that copy. The extracted integrator, and the sizing whose wiring figure comes from an extraction, therefore read f_int about 1.6% low at tt on this account, and the common-mode phase margin 0.8 degree high.
+The command scales the sizing's f_int by C/(C - 2.92 fF), where C is the node capacitance that the sizing predicts for the extracted integrator and 2.92 fF is the added part in the node's figure. The Miller MIMs count a quarter each and the integrating pair whole. For the last two rows we took the added capacitance out of the extracted netlist's OUTP-OUTN, OUTP-G and OUTN-G capacitors by hand and ran the int_ac bench command on that copy.
+
+`make mim` on the three-unit integrator of commit 4d70ad8 gives 0.40 fF on each integrating MIM, 4.26 fF on each Miller MIM and 0.69 to 0.70 fF on each phase MIM, 2.94 fF in the node's figure of 72.7 fF, so f_int at tt reads 1.1% low on this account (40.02 against 40.47 MHz from the sizing's node of 266.6 fF). The phase MIMs' share lies in the specification's common-source wiring, which comes from the same extraction.
 
 ### Misses
 
-The DC gain misses 32 dB at every corner, and the phase at 40 MHz misses +/-0.5 degree at every corner once extracted. On the schematic both come from the node's loss. At tt the loads give 1.7 uS a wire and the two units about 1.2 uS. At ss_hot_low the loads give 4.6 uS, because at 1.08 V they sit close to vdsat, and the units alone would hold the gain near 31 dB. Longer loads help only at tt and ff_cold_high and cost more than twice the area and gate capacitance, which lowers the phase margin. The fix is the one the architecture plans: loss_trim and the loss-tracking circuit cancel most of node A's loss (DR4, DR26). Both rows stay on signoff/pending until then.
+The DC gain misses 32 dB at every corner, and the phase at 40 MHz misses +/-0.5 degree at every corner. On the schematic both come from the node's loss. At tt the loads give 1.7 uS a wire and the two units about 1.2 uS. At ss_hot_low the loads give 4.6 uS, because at 1.08 V they sit close to vdsat, and the units alone would hold the gain near 31 dB. Longer loads help only at tt and ff_cold_high and cost more than twice the area and gate capacitance, which lowers the phase margin. The fix is the one the architecture plans: loss_trim and the loss-tracking circuit cancel most of node A's loss (DR4, DR26). Both rows stay on signoff/pending until then.

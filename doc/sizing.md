@@ -1,6 +1,6 @@
 # Sizing the integrators
 
-`nanoquad size` reads a sizing specification and writes design/vco.sizing.toml, from which the netlists are rendered and the layouts drawn, and build/predictions/vco.json, which holds every predicted figure at each corner. With no argument it sizes the packaged VCO specification (nanoquad/data/vco.spec.toml, linked as specs/vco.toml). The corners are those of signoff/vco.limits.toml. Every device figure comes from the device tables (doc/tables.md), and the only simulation is one short .ac run of the integrator at each corner for its excess phase.
+`nanoquad size` reads a sizing specification and writes design/vco.sizing.toml, from which the netlists are rendered and the layouts drawn, and build/predictions/vco.json, which holds every predicted figure at each corner. With no argument it sizes the packaged VCO specification (nanoquad/data/vco.spec.toml, linked as specs/vco.toml). The corners are those of signoff/vco.limits.toml. Every device figure comes from the device tables (doc/tables.md), and the only simulations are short .ac runs of the gm_unit and the integrator at each corner for their phase at 40 MHz, on the schematic and on a model of the extracted unit.
 
 This first part sizes the gm_unit, node_load and the integrator. loss_trim, loss tracking, gm3, gm4, the net excess, the limiter and the amplitude follow, and build:tool:sizing on signoff/pending says what waits.
 
@@ -15,7 +15,7 @@ This first part sizes the gm_unit, node_load and the integrator. loss_trim, loss
 | [budget.net_excess] | 2 to 4% of gm, read but not applied until gm3 and gm4 exist |
 | [budget.current] | 300 uA, with the architecture's estimates for the parts not sized yet (104 uA) |
 | [gm_unit], [node_load], [integrator] | device choices: finger widths and lengths, candidate ratios, the finger steps, the mirror ratio from IABC to a pair's tail (0.25), the common-mode amplifier and its Miller capacitors as measured in doc/integrator.md, and the least MIM side |
-| [wiring] | the differential capacitance that the layout adds to an integrator node, and the extraction it came from |
+| [wiring] | what the layout adds, and the extraction it came from: the node's differential wiring (node_ff), the next integrator's input wiring that the node carries (input_ff), the gm_unit's common-source wiring by class, the common sources' drawn diffusion, and the unit's wiring from inputs to outputs |
 
 A specification that misses a budget ends with `nanoquad size: budget NAME: ...` and the shortfall, and no sizing file is written.
 
@@ -35,11 +35,12 @@ The node's differential capacitance C is the floating MIM pair plus half of each
 - The Miller capacitors and the 20 fF pin load are counted whole.
 - The next integrator's gates are counted with cgd and cgb whole but cgs only in part. In a doublet the common source follows the big device's gate, so the big device's cgs sees a share 1 - k(R-1)/(R+1) of its gate swing and the small device's 1 + k(R-1)/(R+1), where R is the ratio and k = gm/(gm + gmb). Counting cgg whole would overstate the gates by about three quarters (85 fF a wire against 48 fF at tt).
 - The MIM values come from the kit's cap_mim_m3_1 parameters at the corner's capacitor corner.
-- The extracted node adds the wiring figure of the specification. `nanoquad wiring NETLIST` reads it from an extraction as the coupling between OUTP and OUTN plus a quarter of their capacitance to every other net.
+- Each wire also carries the next units' phase MIMs in the share 1 - k(R-1)/(R+1), as the big device's cgs.
+- The extracted node adds the node's and the next integrator's input wiring. `nanoquad wiring INTEGRATOR GM_UNIT` reads every [wiring] figure from the two extracted netlists, a node's figure being the coupling between its wires plus a quarter of their capacitance to every other net, and `make wiring` fails when one of them differs from the specification's by more than 15% (a common-source class may also move by 0.1 fF).
 
 The node's loss is half of each wire's conductance. The loads count their gds whole. A unit's drain conductance is mostly cancelled by its own pair, because the big and small drains of a pair swing apart and move the common source, so each wire sees N*s*((R+1) - k'(R-1)^2/(R+1)) fingers' gds, where s is the small device's finger count and k' is the share of the common source's current that the pair's own fingers take from the tail. For ratio 8 that is 7.1 fingers' worth of the 18 on the wire. The DC gain is g/G.
 
-The excess phase phi of an integrator is the lag of its output current behind its input at 40 MHz, against 1 kHz, with its outputs held at the common-mode level by voltage sources. The tool renders the integrator from the sizing into build/size and runs that .ac once at each corner. The predicted phase of the integrator at 40 MHz is atan(G/(2*pi*40 MHz*C)) - phi, a lead positive.
+The excess phase phi of an integrator is the lag of its output current behind its input at 40 MHz, against 1 kHz, with its outputs held at the common-mode level by voltage sources. The tool renders the integrator from the sizing into build/size and runs that .ac at each corner, once on the schematic and once with a model of the extracted unit. The model is the rendered unit with the specification's common-source wiring in its six classes (to ground, between the sources, and to the gate and drain of the own pair's and of the other pair's big device), the sources' drawn diffusion shared by their fingers, and the wiring from the inputs to the outputs. The predicted phase of the integrator at 40 MHz is atan(G/(2*pi*40 MHz*C)) - phi, a lead positive. The unit's own phase is taken the same way, as the gm_ac bench measures it.
 
 ## How the tool sizes
 
@@ -47,14 +48,17 @@ The excess phase phi of an integrator is the lag of its output current behind it
 2. **Ratio and density.** For each candidate ratio the tool checks the IABC-max point first and then scans the 40 MHz density upward, refined by bisection. At tt and ss_cold_low the unit must keep a quarter of both linearity budgets at the 40 MHz density and at the IABC-max density. The least such density is the linear floor of that ratio.
 3. **Loads.** The loads are the least count, in steps of 4 fingers, that keeps the margin and guard over vdsat at the IABC-max current with the wire at the top of its swing, at every corner.
 4. **The node floor.** With the floating MIM at its least side, the tt current that gives 40 MHz on the extracted node is the node's floor. The 40 MHz density is the larger of the two floors. The ratio with the least tt current is chosen, and the MIM grows only when linearity, not the node, sets the current.
-5. **Unit count.** N starts at 1 and rises while 40 MHz is out of the IABC range at some corner.
+5. **Unit count.** N starts at 1 and rises while 40 MHz is out of the IABC range, or within the tuning margin of its ends, at some corner, once with the least phase MIMs and again with the sized ones.
 6. **40 MHz point.** At each corner the law gives the IABC for 40 MHz, rounded to 0.01 uA of tail current.
 7. **Budgets.** The common-mode window, the common-mode amplifier's headroom at balance, the tuning range and the supply current are checked at every corner, at the 40 MHz point and at the ends of the range.
-8. **Excess phase.** The .ac runs give phi, and the files are written.
+8. **Phase MIMs.** The extracted unit's phase at tt is simulated with MIMs of 1.5 and 2.5 um, and the side on a 0.05 um grid where the line through them crosses zero is chosen. The unit's phase with that side is then simulated at every corner, and a lead or lag past the phase budget (0.5 degree) at any corner is refused with budget phase. The 40 MHz points are found again with the chosen MIMs, because they load the driving node.
+9. **Excess phase.** The .ac runs give phi and the unit's phase, and the files are written.
 
 The common-mode window is counted from the replica level (the input VGS over the tail target) up to the supply less the loads' vdsat and a wire's 80 mV swing. Because the replica level is where the common-mode loop puts the node, the window is also the loads' headroom at the top of the swing. The supply current is the units' tails and the common-mode amplifier's four branches of both integrators, plus the estimates of the specification for the parts not sized yet.
 
 ## The sized integrators
+
+`nanoquad size` on the packaged specification at commit 4d70ad8 chose ratio 8 with 2 small fingers, 32 tail fingers, 52 load fingers of 4 um by 2 um, 3 units per integrator, 2.7 um phase MIMs and a floating MIM of 2.05 um. One unit cannot reach 40 MHz at tt, and two reach only 43.3 MHz at IABC max at ss_hot_low once the next integrator's input wiring (31.1 fF) and the phase MIMs are in the node, inside the 10% tuning margin. The 40 MHz tail currents are 6.15 uA at tt, 5.76 at ss_cold_low, 8.57 at ss_hot_low, 4.70 at ff_cold_high and 6.82 at ff_hot_low. The predicted extracted unit's phase is -0.19 to +0.19 degree over the corners. The rest of this section describes the earlier two-unit sizing, made before the common sources were parted.
 
 `nanoquad size` on the packaged specification, at the commit that adds this note, chose ratio 8 with 2 small fingers, 32 tail fingers, 36 load fingers of 4 um by 2 um, 2 units per integrator and the floating MIM at its least side of 2 um. One unit per integrator cannot reach 40 MHz at tt within the IABC range (10.7 to 37.0 MHz). The 40 MHz density at tt is 0.71 uA/um, set by the node's floor. Linearity alone would allow 0.66 uA/um.
 
