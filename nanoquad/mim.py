@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .units import PredictionError
-from .wiring import node as node_wiring, spice_number
+from .wiring import capacitors, node as node_wiring, spice_number
 
 TECHNOLOGY = "sky130A/libs.tech/magic/sky130A.tech"
 # The layout package is not installed with the tool, so its GDS layers are repeated here
@@ -327,23 +327,14 @@ def pair(shapes, named, source):
 
 def node_total(text, node, source):
     """Capacitance in F of every extracted capacitor from node to another net."""
-    total, seen = 0.0, False
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields or fields[0][0] not in "cC":
-            continue
-        if len(fields) < 4:
-            raise MimError(f"{source}:{number}: a capacitor line needs two nodes and a value")
-        if node not in fields[1:3] or fields[1] == fields[2]:
-            continue
-        try:
-            total += spice_number(fields[3])
-        except PredictionError as error:
-            raise MimError(f"{source}:{number}: {error}") from None
-        seen = True
-    if not seen:
+    try:
+        found = capacitors(text, source)
+    except PredictionError as error:
+        raise MimError(str(error)) from None
+    values = [value for _, first, second, value in found if node in (first, second) and first != second]
+    if not values:
         raise MimError(f"{source}: no capacitor touches {node}")
-    return total
+    return sum(values)
 
 
 def on_node(mims, plus, minus):
