@@ -18,38 +18,30 @@ xdut inp inn outp outn vbn 0 gm_unit
 """
 
 
-def deck_dc(unit, corner, paths):
+def deck_transfer(unit, corner, paths, title, analysis, listing):
+    """The unit at the 40 MHz tail current with its outputs held, one analysis, i(OUTP) - i(OUTN) to listing."""
     current = unit["tail_ua_40mhz"][corner]
-    return f"""* gm_unit DC transfer at the 40 MHz tail current, corner {corner}
+    return f"""* gm_unit {title} at the 40 MHz tail current, corner {corner}
 .include "{paths['header']}"
 .include "{paths['netlist']}"
 vdd vdd 0 {{vdd}}
 {bias(unit, corner, current)}
 {drive()}
 .control
-dc vd -0.25 0.25 0.002
+{analysis}
 let idiff = i(vop) - i(von)
-wrdata gm_unit_dc.txt idiff
+wrdata {listing} idiff
 .endc
 .end
 """
+
+
+def deck_dc(unit, corner, paths):
+    return deck_transfer(unit, corner, paths, "DC transfer", "dc vd -0.25 0.25 0.002", "gm_unit_dc.txt")
 
 
 def deck_ac(unit, corner, paths):
-    current = unit["tail_ua_40mhz"][corner]
-    return f"""* gm_unit small-signal transconductance at the 40 MHz tail current, corner {corner}
-.include "{paths['header']}"
-.include "{paths['netlist']}"
-vdd vdd 0 {{vdd}}
-{bias(unit, corner, current)}
-{drive()}
-.control
-ac dec 50 1k 1g
-let idiff = i(vop) - i(von)
-wrdata gm_unit_ac.txt idiff
-.endc
-.end
-"""
+    return deck_transfer(unit, corner, paths, "small-signal transconductance", "ac dec 50 1k 1g", "gm_unit_ac.txt")
 
 
 def deck_op(unit, corner, paths):

@@ -1,6 +1,5 @@
 import json
 import math
-import re
 import tomllib
 from pathlib import Path
 

@@ -192,7 +192,7 @@ def measure_read(folder):
 
 @pytest.mark.parametrize("lead", [44.9, 45.1, -44.9, -45.1])
 def test_ac_post_phase_just_inside_and_past_its_window(tmp_path, lead):
-    lines = [f"1e3 1e-5 0", f"4e7 {1e-5 * math.cos(math.radians(lead)):.9e} {1e-5 * math.sin(math.radians(lead)):.9e}",
+    lines = ["1e3 1e-5 0", f"4e7 {1e-5 * math.cos(math.radians(lead)):.9e} {1e-5 * math.sin(math.radians(lead)):.9e}",
              f"1e9 {1e-5 * math.cos(math.radians(lead)):.9e} {1e-5 * math.sin(math.radians(lead)):.9e}"]
     (tmp_path / "gm_unit_ac.txt").write_text("\n".join(lines) + "\n")
     done = post("gm_unit_ac_post.py", tmp_path)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from nanoquad import render, spec as specs, spice, tables, units, vco, wiring
+from nanoquad import render, spec as specs, spice, units, vco, wiring
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff/vco.limits.toml"
