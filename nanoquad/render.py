@@ -26,6 +26,10 @@ NODE_LOAD = {
     "miller_w_um": float, "miller_l_um": float,
 }
 INTEGRATOR = {"units": int, "mim_w_um": float, "mim_l_um": float}
+LOSS_TRIM = {
+    "device": str, "finger_w_um": float, "input_l_um": float, "ratio": int, "small_fingers": int,
+    "tail_device": str, "tail_l_um": float, "tail_fingers": int,
+}
 LEAST_MIM_UM = 1.0  # capm.1
 
 
@@ -69,6 +73,11 @@ def check(sizing, path="sizing"):
     for key in ("load_fingers", "sense_fingers", "sense_tail_fingers", "mirror_fingers", "sink_fingers"):
         counted(path, "node_load", key, load[key])
     counted(path, "integrator", "units", integrator["units"])
+    trim = section(sizing, "loss_trim", LOSS_TRIM, path)
+    for key in ("ratio", "small_fingers", "tail_fingers"):
+        counted(path, "loss_trim", key, trim[key])
+    device_size(path, trim["device"], trim["finger_w_um"], trim["input_l_um"])
+    device_size(path, trim["tail_device"], trim["finger_w_um"], trim["tail_l_um"])
     sides = [("node_load", f"miller_{side}_um") for side in ("w", "l")]
     sides += [("integrator", f"mim_{side}_um") for side in ("w", "l")] + [("gm_unit", "phase_mim_um")]
     for name, key in sides:
