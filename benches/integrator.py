@@ -22,6 +22,7 @@ ecm cmout half outn 0 0.5
 rcm cmout level 1g
 ccm level 0 1
 vd vd 0 dc 0 ac 0
+iy outn outp dc 0 ac 0
 einp inp level vd 0 0.5
 einn inn level vd 0 -0.5
 xdut inp inn outp outn vcm vbn vdd 0 integrator
@@ -56,6 +57,11 @@ alter vcmac acmag = 1
 ac dec 50 1k 10g
 let follow = (v(outp) + v(outn)) / 2 / v(vcm)
 wrdata integrator_cm.txt follow
+alter vcmac acmag = 0
+alter iy acmag = 1
+ac lin 3 39.9meg 40.1meg
+let admittance = 1 / (v(outp) - v(outn))
+wrdata integrator_node.txt admittance
 .endc
 .end
 """

@@ -480,3 +480,16 @@ def follower_loop_gain(follow):
     if np.any(follow == 1):
         raise MeasureError("the closed-loop response is exactly 1, so the loop gain is unbounded")
     return follow / (1 - follow)
+
+
+def node_admittance(frequency, admittance, at):
+    """Conductance in S and capacitance in F of a node's admittance at `at` Hz, interpolated linearly in f.
+
+    A node must look capacitive there, so an admittance whose imaginary part is not positive is refused."""
+    frequency, admittance = _response(frequency, admittance, "admittance")
+    if not isinstance(at, numbers.Real) or not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at!r} Hz lies outside the samples, {frequency[0]:.6g} to {frequency[-1]:.6g} Hz")
+    value = np.interp(at, frequency, admittance.real) + 1j * np.interp(at, frequency, admittance.imag)
+    if value.imag <= 0:
+        raise MeasureError(f"the node's susceptance at {at:.6g} Hz is {value.imag:.4g} S, not capacitive")
+    return float(value.real), float(value.imag / (2 * math.pi * at))

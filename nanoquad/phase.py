@@ -67,7 +67,7 @@ def extracted_unit(text, sizing, wiring, junction, feedthrough):
 def write_cells(sizing, folder, extracted=False):
     """The rendered cells in folder; extracted makes the gm_unit the model of its layout, from the sizing's
     [wiring] figures."""
-    for template in ("gm_unit", "node_load", "integrator"):
+    for template in ("gm_unit", "node_load", "loss_trim", "integrator"):
         text = render.render(Path("cells") / f"{template}.spice.j2", sizing)
         if template == "gm_unit" and extracted:
             figures = sizing["wiring"]
@@ -89,6 +89,7 @@ def _deck(sizing, corner, conditions, kit, cell):
 .temp {conditions['temp']:g}
 .include gm_unit.spice
 .include node_load.spice
+.include loss_trim.spice
 .include integrator.spice
 vdd vdd 0 {conditions['vdd']:g}
 {bench.bias(unit, corner, unit['tail_ua_40mhz'][corner])}

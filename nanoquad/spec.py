@@ -8,6 +8,7 @@ DEFAULT = "nanoquad/data/vco.spec.toml"
 
 NUMBER = "number"
 PAIR = "pair"
+WINDOW = "window"
 SCHEMA = {
     "oscillator": {"frequency_mhz": NUMBER, "amplitude_mvpp": PAIR, "load_ff": NUMBER, "vdd_v": NUMBER,
                    "vdd_tolerance": NUMBER, "iabc_ua": PAIR},
@@ -18,6 +19,8 @@ SCHEMA = {
     "budget.net_excess": {"least_pct": NUMBER, "greatest_pct": NUMBER},
     "budget.current": {"limit_ua": NUMBER, "allowance_ua": dict},
     "budget.phase": {"unit_deg": NUMBER},
+    "budget.loss": {"window_pct": WINDOW},
+    "budget.quadrature": {"error_deg": NUMBER},
     "gm_unit": {"device": str, "finger_w_um": NUMBER, "input_l_um": NUMBER, "small_fingers": int, "ratios": list,
                 "tail_device": str, "tail_l_um": NUMBER, "tail_finger_step": int, "tail_per_iabc": NUMBER},
     "node_load": {"load_device": str, "load_w_um": NUMBER, "load_l_um": NUMBER, "load_finger_step": int,
@@ -26,6 +29,7 @@ SCHEMA = {
                   "mirror_fingers": int, "sink_device": str, "sink_w_um": NUMBER, "sink_l_um": NUMBER,
                   "sink_fingers": int, "miller_w_um": NUMBER, "miller_l_um": NUMBER},
     "integrator": {"least_mim_um": NUMBER},
+    "loss_trim": {"device": str, "input_l_um": NUMBER, "small_fingers": int, "most_tail_fingers": int},
     "wiring": {"node_ff": NUMBER, "input_ff": NUMBER, "source": str},
     "wiring.common_source_ff": dict.fromkeys(wiring.CLASSES, NUMBER),
     "wiring.common_source_junction": {"area_um2": NUMBER, "perimeter_um": NUMBER},
@@ -83,15 +87,16 @@ def check(spec, name="specification"):
             value = table[key]
             if kind == NUMBER:
                 good = _is_number(value) and value >= 0
-            elif kind == PAIR:
+            elif kind in (PAIR, WINDOW):
                 good = (isinstance(value, list) and len(value) == 2 and all(_is_number(v) for v in value)
-                        and 0 < value[0] < value[1])
+                        and (kind == WINDOW or 0 < value[0]) and value[0] < value[1])
             elif kind is int:
                 good = isinstance(value, int) and not isinstance(value, bool) and value >= 1
             else:
                 good = isinstance(value, kind)
             if not good:
                 expected = {NUMBER: "a number, not negative", PAIR: "a rising pair of positive numbers",
+                            WINDOW: "a rising pair of numbers",
                             int: "a whole number of at least 1"}.get(kind, getattr(kind, "__name__", kind))
                 raise SpecError(f"{name}: [{section}] {key} must be {expected}, found {value!r}")
     ratios = spec["gm_unit"]["ratios"]
@@ -101,7 +106,8 @@ def check(spec, name="specification"):
         raise SpecError(f"{name}: [budget.current] allowance_ua must map each part to a current")
     unit, loads = spec["gm_unit"], spec["node_load"]
     devices = [(unit["device"], unit["finger_w_um"], unit["input_l_um"]),
-               (unit["tail_device"], unit["finger_w_um"], unit["tail_l_um"])]
+               (unit["tail_device"], unit["finger_w_um"], unit["tail_l_um"]),
+               (spec["loss_trim"]["device"], unit["finger_w_um"], spec["loss_trim"]["input_l_um"])]
     devices += [(loads[f"{part}_device"], loads[f"{part}_w_um"], loads[f"{part}_l_um"])
                 for part in ("load", "sense", "mirror", "sink")]
     for device, width, length in devices:

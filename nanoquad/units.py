@@ -32,7 +32,8 @@ class GmUnit:
         self.target = unit["tail_vds_v"][corner]
 
     def _input(self, vgs, vds, vsb):
-        return self.inputs.lookup("id", self.unit["input_l_um"], vds, vsb, vgs=vgs)
+        # A finger steered fully off asks for a VGS under the grid, where its current is nil anyway
+        return self.inputs.lookup("id", self.unit["input_l_um"], vds, vsb, vgs=np.maximum(vgs, 0.0))
 
     def _tail(self, gate, vds):
         return self.tails.lookup("id", self.unit["tail_l_um"], vds, 0.0, vgs=gate)
@@ -77,11 +78,12 @@ class GmUnit:
         return source, big * self._input(big_gate - source, drain, source), \
             small * self._input(small_gate - source, drain, source)
 
-    def transfer(self, current_ua, span=SWEEP_V, step=STEP_V):
+    def transfer(self, current_ua, span=SWEEP_V, step=STEP_V, bias=None):
         """Differential input and output current, with the outputs held at the input level as in gm_dc.
 
-        The current is I(OUTN) - I(OUTP), the sign that gm_dc's i(vop) - i(von) reads."""
-        level, gate = self.bias(current_ua)
+        The current is I(OUTN) - I(OUTP), the sign that gm_dc's i(vop) - i(von) reads. bias gives the
+        level and tail gate of another cell, for a variant that shares the units' bias."""
+        level, gate = bias or self.bias(current_ua)
         count = round(2 * span / step) + 1
         difference = np.round(np.linspace(-span, span, count), 9)
         plus, minus = level + difference / 2, level - difference / 2
@@ -104,6 +106,41 @@ class GmUnit:
 
     def figures(self, current_ua):
         return measure.transfer_figures(*self.transfer(current_ua), DRIVE_V)
+
+
+class Trim:
+    """loss_trim at one corner: a gm_unit variant on the node that it trims, biased by the units' level
+    and VBN, so its tail fingers carry the units' finger current."""
+
+    def __init__(self, trim, units_cell, found):
+        self.trim = trim
+        self.units_cell = units_cell
+        self.corner = units_cell.corner
+        self.inputs = found(trim["device"], trim["finger_w_um"])
+        self.tails = found(trim["tail_device"], trim["finger_w_um"])
+        variant = dict(trim, tail_vds_v=units_cell.unit["tail_vds_v"])
+        self.cell = GmUnit(variant, self.corner, self.inputs, self.tails)
+
+    def transfer(self, current_ua, span=SWEEP_V, step=STEP_V):
+        return self.cell.transfer(current_ua, span, step, bias=self.units_cell.bias(current_ua))
+
+    def conductance(self, current_ua, amplitude=None):
+        """The differential conductance it puts on the node, in S (negative): half its transconductance at
+        balance, or half its describing-function transconductance at this peak differential amplitude."""
+        voltage, current = self.transfer(current_ua, span=max(SWEEP_V, 1.5 * (amplitude or 0)))
+        if amplitude is None:
+            return -abs(measure.balance_gm(voltage, current)) / 2
+        return -abs(measure.describing_gm(voltage, current, amplitude)) / 2
+
+    def operating_point(self, current_ua):
+        """Its input and tail fingers at balance, and the tail current of each pair in A."""
+        level, gate = self.units_cell.bias(current_ua)
+        source, _, _ = self.cell._pair(level, gate, np.array([level]), np.array([level]))
+        source = float(source[0])
+        trim = self.trim
+        devices = {"trim_input": _device(self.inputs, 1, trim["input_l_um"], level - source, level - source, source),
+                   "trim_tail": _device(self.tails, 1, trim["tail_l_um"], gate, source, 0.0)}
+        return devices, trim["tail_fingers"] * devices["trim_tail"]["id"]
 
 
 def predict_gm_unit(sizing, limits=tables.LIMITS, folder=tables.FOLDER, corner_names=None):
@@ -218,6 +255,14 @@ class Node:
         self.cell = GmUnit(unit, corner, found(unit["device"], unit["finger_w_um"]),
                            found(unit["tail_device"], unit["finger_w_um"]))
         self.units = sizing["integrator"]["units"]
+        self.trim = Trim(sizing["loss_trim"], self.cell, found) if "loss_trim" in sizing else None
+        self.conditions = conditions
+        self.wiring_ff, self.load_ff, self.input_ff = wiring_ff, load_ff, input_ff
+
+    def with_sizing(self, sizing):
+        """The same node at the same corner with other sizes."""
+        return Node(sizing, self.corner, self.conditions, self.kit, self.found, self.wiring_ff, self.load_ff,
+                    self.input_ff)
 
     def operating_point(self, current_ua):
         """Every biased device of the integrator at balance, with the node voltages."""
@@ -230,7 +275,11 @@ class Node:
         tails = self.found(unit["tail_device"], unit["finger_w_um"])
         devices["input"] = _device(inputs, 1, unit["input_l_um"], level - source, level - source, source)
         devices["tail"] = _device(tails, 1, unit["tail_l_um"], gate, source, 0.0)
-        wire = self.units * current_ua * 1e-6
+        trim_current = 0.0
+        if self.trim:
+            trim_devices, trim_current = self.trim.operating_point(current_ua)
+            devices.update(trim_devices)
+        wire = self.units * current_ua * 1e-6 + trim_current
 
         loads = self.found(load["load_device"], load["load_w_um"])
         vsd = self.vdd - level
@@ -296,6 +345,8 @@ class Node:
             "miller": mim(self.kit, self.cap, load["miller_w_um"], load["miller_l_um"]),
             "pin": self.pin,
         }
+        if self.trim:
+            wire["trim"] = self._trim_share(devices, "cgs", "cgg") + self._trim_fingers() * devices["trim_input"]["cdd"]
         parts = {name: value / 2 for name, value in wire.items()}
         integrator = self.sizing["integrator"]
         parts["floating"] = 2 * mim(self.kit, self.cap, integrator["mim_w_um"], integrator["mim_l_um"])
@@ -316,7 +367,28 @@ class Node:
         follow = pulled / (pulled + unit["tail_fingers"] * devices["tail"]["gds"])
         share = (ratio + 1) - follow * (ratio - 1) ** 2 / (ratio + 1)
         wire = self.units * small * share * devices["input"]["gds"] + load["load_fingers"] * devices["load"]["gds"]
+        if self.trim:
+            wire += self._trim_share(devices, "gds")
         return wire / 2
+
+    def _trim_fingers(self):
+        return (self.trim.trim["ratio"] + 1) * self.trim.trim["small_fingers"]
+
+    def _trim_share(self, devices, name, total=None):
+        """What loss_trim's fingers on one wire put on it through the share that its common sources leave:
+        the gates' capacitance (name cgs, total cgg) or the drains' conductance (name gds)."""
+        trim, device, tail = self.trim.trim, devices["trim_input"], devices["trim_tail"]
+        ratio, small = trim["ratio"], trim["small_fingers"]
+        pulled = (device["gm"] + device["gmb"]) * (ratio + 1) * small
+        if total:
+            follow = device["gm"] / (device["gm"] + device["gmb"])
+        else:
+            follow = pulled / (pulled + trim["tail_fingers"] * tail["gds"])
+        share = (ratio + 1) - follow * (ratio - 1) ** 2 / (ratio + 1)
+        found = small * share * device[name]
+        if total:
+            found += self._trim_fingers() * (device[total] - device[name])
+        return found
 
     def supply(self, current_ua, devices=None):
         """Current from VDD of the integrator at balance, in A: the units' tails and the common-mode amplifier."""
@@ -324,7 +396,8 @@ class Node:
         devices = devices or self.operating_point(current_ua)[0]
         amplifier = 2 * load["sense_tail_fingers"] * devices["sense_tail"]["id"] \
             + load["mirror_fingers"] * (devices["mirror_to_g"]["id"] + devices["mirror_to_m"]["id"])
-        return 2 * self.units * current_ua * 1e-6 + amplifier
+        trim = 2 * self.trim.trim["tail_fingers"] * devices["trim_tail"]["id"] if self.trim else 0.0
+        return 2 * self.units * current_ua * 1e-6 + trim + amplifier
 
 
 # GM_UNIT AND NODE_LOAD SIZING

@@ -7,7 +7,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
-from . import phase, render, spice, tables, units
+from . import loss, phase, render, spice, tables, units
 from .units import PredictionError, SizingRefused, worst
 
 LAW_POINTS = 9        # IABC points at which h_c is characterised, spaced evenly in log IABC
@@ -149,7 +149,8 @@ class Sizer:
         least = spec["integrator"]["least_mim_um"]
         load = {key: value for key, value in spec["node_load"].items() if key != "load_finger_step"}
         sizing = {"kit": self.kit, "gm_unit": unit, "node_load": load,
-                  "integrator": {"units": units_count, "mim_w_um": least, "mim_l_um": least}}
+                  "integrator": {"units": units_count, "mim_w_um": least, "mim_l_um": least},
+                  "loss_trim": loss.trim_sizing(spec, unit, 1)}
         load["load_fingers"] = units.size_load_fingers(
             dict(sizing, node_load=dict(load, load_finger_step=spec["node_load"]["load_finger_step"])),
             spec, self.found, self.conditions, self.tail_max)
@@ -238,6 +239,30 @@ class Sizer:
         sizing["wiring"] = {key: dict(value) if isinstance(value, dict) else value
                             for key, value in self.wiring.items()}
 
+    def node_points(self, sizing, laws):
+        """Each corner's pair tail current and integrator transconductance at IABC min, 40 MHz and IABC max."""
+        found = {}
+        for corner, law in laws.items():
+            tail = sizing["gm_unit"]["tail_ua_40mhz"][corner]
+            currents = {"min": law.range[0], "40mhz": tail / self.tail_per_iabc * 1e-6, "max": law.range[1]}
+            found[corner] = {point: (law.tail_ua(iabc), integrator_gm(law.node.units, law.gm(iabc)))
+                             for point, iabc in currents.items()}
+        return found
+
+    def size_trim(self, sizing, laws, excess_phase):
+        """The trim's fingers, with the 40 MHz currents found again when the count moves; the node figures."""
+        nodes = {corner: law.node for corner, law in laws.items()}
+        fingers, figures = loss.size_trim(sizing, nodes, self.node_points(sizing, laws), self.spec, excess_phase)
+        if fingers != sizing["loss_trim"]["tail_fingers"]:
+            sizing["loss_trim"]["tail_fingers"] = fingers
+            laws, points = self._points(sizing)
+            self._currents(sizing, laws, points)
+            found = self.node_points(sizing, laws)
+            figures = {corner: loss.node_figures(law.node, found[corner], self.spec, excess_phase[corner])
+                       for corner, law in laws.items()}
+        sizing["loss_trim"]["window_pct"] = [round(value, 2) for value in loss.check_window(figures, self.spec)]
+        return laws, figures
+
     def _check_tuning(self, laws):
         margin = 1 + self.spec["budget"]["tuning"]["margin_pct"] / 100
         least_ratio = tuning_ratio_row(self.limits)
@@ -274,7 +299,7 @@ class Sizer:
             devices, voltages = node.operating_point(tail)
             extracted, parts = node.capacitance(tail, extracted=True, devices=devices)
             schematic = extracted - parts["wiring"] - parts["input_wiring"]
-            loss = node.loss(tail, devices=devices)
+            loss = node.loss(tail, devices=devices) + (node.trim.conductance(tail) if node.trim else 0.0)
             transconductance = integrator_gm(node.units, law.gm(iabc))
             angle = {name: math.degrees(math.atan(loss / (2 * math.pi * self.frequency * capacitance)))
                      for name, capacitance in (("schematic", schematic), ("extracted", extracted))}
@@ -316,7 +341,7 @@ class Sizer:
                 "f_int_mhz": {"schematic": frequency(transconductance, transconductance, schematic, schematic) / 1e6,
                               "extracted": frequency(transconductance, transconductance, extracted, extracted) / 1e6},
                 "loss_us": loss * 1e6,
-                "dc_gain_db": 20 * math.log10(transconductance / loss),
+                "dc_gain_db": 20 * math.log10(transconductance / abs(loss)),
                 "loss_angle_deg": angle,
                 "window": windows,
                 "tail_headroom_max_mv": tail_headroom * 1e3,
@@ -364,7 +389,7 @@ class Sizer:
 
 # FILES AND REPORT
 
-SIZING_ORDER = ("kit", "source", "gm_unit", "node_load", "integrator", "tuning", "wiring")
+SIZING_ORDER = ("kit", "source", "gm_unit", "node_load", "integrator", "loss_trim", "tuning", "wiring")
 
 
 def _toml_value(value):
@@ -419,7 +444,11 @@ def report(spec, sizing, predictions, notes=()):
              f"integrator: {integrator['units']} units, floating MIM 2 x {integrator['mim_w_um']:g} x "
              f"{integrator['mim_l_um']:g} um, wiring {sizing['wiring']['node_ff']:g} fF and next inputs "
              f"{sizing['wiring']['input_ff']:g} fF",
-             f"phase MIMs: {unit['phase_mim_um']:g} um from each common source to its big device's gate"]
+             f"phase MIMs: {unit['phase_mim_um']:g} um from each common source to its big device's gate",
+             f"loss_trim: {sizing['loss_trim']['tail_fingers']} tail fingers a pair, inputs of "
+             f"{sizing['loss_trim']['small_fingers']} and {sizing['loss_trim']['ratio'] * sizing['loss_trim']['small_fingers']} "
+             f"fingers at L = {sizing['loss_trim']['input_l_um']:g} um; net conductance window "
+             f"{sizing['loss_trim']['window_pct'][0]:+.2f} to {sizing['loss_trim']['window_pct'][1]:+.2f}% of the integrator's gm"]
     lines += list(notes)
     lines += ["",
               "corner        IABC 40MHz  tail   h_c       exp    f(IABC min/max)  f_int sch/ext  C sch/ext    "
@@ -474,8 +503,26 @@ def report(spec, sizing, predictions, notes=()):
                          max)
     row("phase", "extracted gm_unit's phase, either way (deg)", where, value, budget["phase"]["unit_deg"], "deg",
         False)
-    lines.append("net_excess   waits for gm3, gm4 and loss_trim, which this sizing does not hold yet")
+    window = {f"{corner} {point} {name}": found["pct"] for corner, p in predictions.items()
+              for point, names in p["node"].items() for name, found in names.items()}
+    low, high = budget["loss"]["window_pct"]
+    where, value = worst(window)
+    row("loss", "node's net conductance, least (% of gm)", where, value, low, "%")
+    where, value = worst(window, max)
+    row("loss", "node's net conductance, greatest (% of gm)", where, value, high, "%", False)
+    errors = {f"{corner} {point} {name}": found["quadrature_deg"] for corner, p in predictions.items()
+              for point, names in p["node"].items() for name, found in names.items()}
+    where, value = worst({key: abs(value) for key, value in errors.items()}, max)
+    row("quadrature", "theta_A - phi1, either way (deg)", where, value, budget["quadrature"]["error_deg"], "deg", False)
+    lines.append("net_excess   waits for gm3 and gm4, which this sizing does not hold yet")
     return "\n".join(lines)
+
+
+def _grouped(figures):
+    names = {}
+    for point, name in figures:
+        names.setdefault(point, []).append(name)
+    return names
 
 
 def size(spec, limits=None, folder=tables.FOLDER, run_folder=Path("build/size"), workers=None):
@@ -486,6 +533,10 @@ def size(spec, limits=None, folder=tables.FOLDER, run_folder=Path("build/size"),
         predictions = sizer.predict(sizing, laws)
         sizer.check_budgets(predictions)
         leads = phase.leads(sizing, sizer.conditions, sizer.kit, Path(run_folder) / "phase", sizer.frequency, workers)
+        excess = {corner: -found["integrator"]["extracted"] for corner, found in leads.items()}
+        laws, nodes = sizer.size_trim(sizing, laws, excess)
+        predictions = sizer.predict(sizing, laws)
+        sizer.check_budgets(predictions)
     except spice.SpiceError as error:
         raise PredictionError(f"phase: {error}") from None
     for corner, found in leads.items():
@@ -494,6 +545,8 @@ def size(spec, limits=None, folder=tables.FOLDER, run_folder=Path("build/size"),
         figures["excess_phase_deg"] = {view: -value for view, value in found["integrator"].items()}
         figures["phase_40mhz_deg"] = {view: angle + found["integrator"][view]
                                       for view, angle in figures["loss_angle_deg"].items()}
+        figures["node"] = {point: {name: nodes[corner][point, name] for name in names}
+                           for point, names in _grouped(nodes[corner]).items()}
     predictions = _rounded(predictions)
     sizing["source"] = spec["path"]
     return sizing, predictions, report(spec, sizing, predictions, sizer.notes)

@@ -1,0 +1,120 @@
+import math
+
+import numpy as np
+
+from . import measure
+from .units import PredictionError, SizingRefused, worst
+
+POINTS = ("min", "40mhz", "max")
+MOST_TRIM_FINGERS = 16
+CURVE_POINTS = 201
+
+
+def amplitudes(spec):
+    """Peak differential amplitudes of the design window's ends, in V: 115 and 160 mV for 230 to 320 mVpp."""
+    low, high = spec["oscillator"]["amplitude_mvpp"]
+    return low / 2e3, high / 2e3
+
+
+def load_conductance(node, devices, amplitude=None):
+    """The loads' differential conductance in S at balance, or at the fundamental of this peak differential
+    amplitude. G holds still for a differential swing, so each wire's load sees only its drain move by half
+    the amplitude."""
+    load = node.sizing["node_load"]
+    table = node.found(load["load_device"], load["load_w_um"])
+    device = devices["load"]
+    if amplitude is None:
+        return load["load_fingers"] * device["gds"] / 2
+    swing = amplitude / 2
+    offsets = np.linspace(-1.5 * swing, 1.5 * swing, CURVE_POINTS)
+    vsd = device["vds"] - offsets
+    if np.any(vsd <= 0):
+        raise PredictionError(f"{node.corner}: a {amplitude * 1e3:.0f} mV swing takes the loads out of the tables")
+    # The current that a wire's load takes out of the node rises with the wire's voltage
+    current = -load["load_fingers"] * table.lookup("id", load["load_l_um"], vsd, 0.0, vgs=device["vgs"])
+    return measure.describing_gm(offsets, current, swing) / 2
+
+
+def net_conductance(node, current_ua, amplitude=None, devices=None):
+    """The node's differential conductance in S and its parts: loads, units' drains (with loss_trim's) and
+    loss_trim. The units' drains are taken at balance at every amplitude."""
+    devices = devices or node.operating_point(current_ua)[0]
+    loads = load_conductance(node, devices, amplitude)
+    drains = node.loss(current_ua, devices) - load_conductance(node, devices)
+    trim = node.trim.conductance(current_ua, amplitude) if node.trim else 0.0
+    return {"loads": loads, "drains": drains, "trim": trim, "net": loads + drains + trim}
+
+
+def node_figures(node, points, spec, excess_phase_deg=0.0):
+    """At each point (pair tail current in uA, integrator transconductance in S): the node's net conductance
+    at balance and at both ends of the amplitude window, in uS and in % of the transconductance, and the
+    quadrature error theta_A - phi1 that it leaves with the integrator's excess phase phi1."""
+    found = {}
+    for point, (tail, transconductance) in points.items():
+        devices = node.operating_point(tail)[0]
+        for name, amplitude in (("balance", None),) + tuple(
+                (f"{round(value * 1e3):d}mv", value) for value in amplitudes(spec)):
+            parts = net_conductance(node, tail, amplitude, devices)
+            percent = 100 * parts["net"] / transconductance
+            found[point, name] = {**{key: value * 1e6 for key, value in parts.items()},
+                                  "pct": percent, "g_us": transconductance * 1e6,
+                                  "quadrature_deg": math.degrees(math.atan(percent / 100)) - excess_phase_deg}
+    return found
+
+
+def choose_fingers(trims, spec):
+    """The trim's tail fingers that leave the least quadrature error over every corner, point and amplitude,
+    the fewer on a tie; trims maps a finger count to {corner: node_figures}."""
+    budget = spec["budget"]["quadrature"]["error_deg"]
+    scores = {}
+    for fingers, figures in trims.items():
+        errors = {(corner, point, name): found["quadrature_deg"] for corner, table in figures.items()
+                  for (point, name), found in table.items()}
+        where, value = worst({key: abs(value) for key, value in errors.items()}, max)
+        scores[fingers] = (value, where, errors[where])
+    fingers = min(scores, key=lambda count: (scores[count][0], count))
+    value, (corner, point, name), signed = scores[fingers]
+    if value > budget:
+        raise SizingRefused("quadrature", f"the least quadrature error over the corners is {signed:+.2f} degrees at "
+                                          f"{corner} ({point}, {name}) with {fingers} trim tail fingers, against at "
+                                          f"most +/-{budget:g}; {value - budget:.2f} degrees over")
+    return fingers
+
+
+def check_window(figures, spec):
+    """Refuses a node whose net conductance leaves the specification's window anywhere; returns the window
+    that the sizing fills, in % of the integrator's transconductance."""
+    low, high = spec["budget"]["loss"]["window_pct"]
+    values = {(corner, point, name): found["pct"] for corner, table in figures.items()
+              for (point, name), found in table.items()}
+    (corner, point, name), least = worst(values)
+    if least < low:
+        raise SizingRefused("loss", f"the node's net conductance at {corner} ({point}, {name}) is {least:+.2f}% of "
+                                    f"the integrator's gm, against at least {low:+g}%; {low - least:.2f} points short")
+    (corner, point, name), greatest = worst(values, max)
+    if greatest > high:
+        raise SizingRefused("loss", f"the node's net conductance at {corner} ({point}, {name}) is {greatest:+.2f}% "
+                                    f"of the integrator's gm, against at most {high:+g}%; "
+                                    f"{greatest - high:.2f} points over")
+    return [least, greatest]
+
+
+def trim_sizing(spec, unit, fingers):
+    """The [loss_trim] table: the specification's inputs with the units' ratio, finger width and tail."""
+    trim = spec["loss_trim"]
+    return {"device": trim["device"], "finger_w_um": unit["finger_w_um"], "input_l_um": trim["input_l_um"],
+            "ratio": unit["ratio"], "small_fingers": trim["small_fingers"], "tail_device": unit["tail_device"],
+            "tail_l_um": unit["tail_l_um"], "tail_fingers": fingers}
+
+
+def size_trim(sizing, nodes, points, spec, excess_phase):
+    """The trim's tail fingers for the least quadrature error, and each corner's node figures with them.
+
+    nodes and points map each corner to its Node and to node_figures' points; excess_phase to phi1."""
+    trims = {}
+    for fingers in range(1, spec["loss_trim"]["most_tail_fingers"] + 1):
+        trial = dict(sizing, loss_trim=dict(sizing["loss_trim"], tail_fingers=fingers))
+        trims[fingers] = {corner: node_figures(node.with_sizing(trial), points[corner], spec, excess_phase[corner])
+                          for corner, node in nodes.items()}
+    fingers = choose_fingers(trims, spec)
+    return fingers, trims[fingers]
