@@ -4,7 +4,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 SIZING := design/vco.sizing.toml
-CELLS := gm_unit node_load integrator
+CELLS := gm_unit node_load loss_trim integrator
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: run test setup netlists tables size layout signoff wiring mim cases pending clean
@@ -44,7 +44,11 @@ $(PREDICTIONS): nanoquad/*.py nanoquad/data/*.toml signoff/vco.limits.toml cells
 
 layout: setup $(LAYOUTS)
 
-build/gds/integrator.gds: layout/gm_unit.py layout/node_load.py
+build/gds/node_load.gds build/gds/loss_trim.gds: layout/gm_unit.py
+
+build/gds/loss_trim.gds: layout/node_load.py
+
+build/gds/integrator.gds: layout/gm_unit.py layout/node_load.py layout/loss_trim.py
 
 build/gds/%.gds: layout/%.py layout/primitives.py $(SIZING)
 	mkdir -p build/gds

@@ -175,11 +175,12 @@ def strap(cell, x, crossings):
         primitives.square(cell, "via2", x, y, primitives.VIA2)
 
 
-def drains_and_sources(cell, mos, tail, ys, nets):
+def drains_and_sources(cell, mos, tail, ys, nets, straps=None):
     """One channel of tracks between an input row and a tail row, ys and nets from the input row outward.
 
     The sources of both rows share the outermost track, one pair's on each side of the centre, so
-    a common source is wired over half the row only and never runs beside the other."""
+    a common source is wired over half the row only and never runs beside the other. The output
+    tracks run the width of the row, or with straps ({net: x}) from their own strips to their strap only."""
     tracks = dict(zip(nets, ys))
     strips = real(mos.strips, mos)
     tails = [pad for pad in real(tail.strips, tail) if pad.net != "VSS"]
@@ -191,6 +192,10 @@ def drains_and_sources(cell, mos, tail, ys, nets):
     xs = [pad.x for pad in strips]
     left, right = min(xs) - VIA_REACH, max(xs) + VIA_REACH
     for net in ("OUTP", "OUTN"):
+        if straps is not None:
+            ends = [pad.x for pad in strips if pad.net == net]
+            left = min(min(ends) - VIA_REACH, straps[net] - VIA2_REACH)
+            right = max(max(ends) + VIA_REACH, straps[net] + VIA2_REACH)
         track(cell, tracks[net], left, right)
 
     segments = {}
