@@ -5,7 +5,7 @@ import klayout.db as db
 from nanoquad import render
 from nanoquad.render import SizingError
 
-from . import gm_unit, node_load, primitives
+from . import gm_unit, loss_trim, node_load, primitives
 
 PORTS = ("INP", "INN", "OUTP", "OUTN", "VCM", "VBN", "VDD", "VSS")
 LOAD_PORTS = ("OUTP", "OUTN", "VBN", "VCM", "VDD", "VSS")
@@ -25,6 +25,7 @@ def read_sizing(path):
     """The values that the layout draws: its parts' and the [integrator] table's."""
     sizing = render.load(path)["integrator"]
     return {"gm_unit": gm_unit.read_sizing(path), "node_load": node_load.read_sizing(path),
+            "loss_trim": loss_trim.read_sizing(path),
             "units": sizing["units"], "mim_w_um": sizing["mim_w_um"], "mim_l_um": sizing["mim_l_um"]}
 
 
@@ -184,13 +185,31 @@ def build(sizing):
     centre = outer.center().x
     ports = labels(unit)
 
+    # LOSS_TRIM ON THE STACK
+    # Its ring stands on the top unit's ring and its straps continue the units' trunks
+    trim = loss_trim.build(sizing["loss_trim"], layout)
+    trim_ports = labels(trim)
+    shift = ports["OUTP"][1].x - trim_ports["OUTP"][1].x
+    misplaced = [net for net in ("OUTN", "VBN") if trim_ports[net][1].x + shift != ports[net][1].x]
+    if misplaced:
+        raise ValueError(f"the loss_trim's {', '.join(misplaced)} strap does not line up with the units' trunk")
+    trim_outer, _ = ring_sides(trim)
+    trim_place = db.Trans(shift, outer.top + placements[-1].disp.y - trim_outer.bottom)
+    top.insert(db.CellInstArray(trim.cell_index(), trim_place))
+    reach = {}
+    for net in ("OUTP", "OUTN", "VBN"):
+        metal, point = trim_ports[net]
+        reach[net] = piece(metal_region(trim, metal, trim_place), trim_place * point).bbox().top
+    # Both outputs run up to the higher of their straps, so that the node's two wires stay mirror images
+    reach["OUTP"] = reach["OUTN"] = max(reach["OUTP"], reach["OUTN"])
+
     # TRUNKS THROUGH THE STACK
     ceiling = outer.bottom - STACK_GAP
     trunks = {}
     for net in ("OUTP", "OUTN", "VBN"):
         metal, point = ports[net]
         strap = piece(metal_region(unit, metal), point).bbox()
-        trunks[net] = db.Box(strap.left, ceiling, strap.right, strap.top + placements[-1].disp.y)
+        trunks[net] = db.Box(strap.left, ceiling, strap.right, reach[net])
         primitives.draw(top, "met3", trunks[net])
 
     plates = capacitors(top, sizing, trunks, centre, ceiling)

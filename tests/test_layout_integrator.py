@@ -65,3 +65,31 @@ def test_gm_unit_drawn_into_a_layout_is_unchanged():
         assert (region(original, name) ^ region(cell, name)).is_empty(), name
     assert texts(original) == texts(cell) and len(texts(cell)) == len(gm_unit.PORTS)
     assert sorted(part.name for part in alone.each_cell()) == sorted(part.name for part in shared.each_cell())
+
+
+
+def test_loss_trim_stands_on_the_stack_between_mirrored_outputs():
+    layout = integrator.build(integrator.read_sizing(SIZING))
+    top = layout.top_cell()
+    trim = layout.cell("loss_trim")
+    instances = [instance for instance in top.each_inst() if instance.cell_index == trim.cell_index()]
+    assert len(instances) == 1
+    box = instances[0].bbox()
+
+    # Its ring and the units' rings are one tap
+    ring = region(top, "tap").merged().interacting(db.Region(box))
+    assert ring.count() == 1 and ring.bbox().bottom < box.bottom
+
+    # The node's wires in the top cell mirror each other and run over the loss_trim's straps
+    metal = db.Region(top.shapes(primitives.layer(layout, "met3"))).merged()
+    places = {text.string: db.Point(text.x, text.y) for text in
+              (shape.text for shape in top.shapes(layout.layer(70, primitives.LABEL_PURPOSE)).each(db.Shapes.STexts))}
+    inner = {text.string: instances[0].trans * db.Point(text.x, text.y) for text in
+             (shape.text for shape in trim.shapes(layout.layer(70, primitives.LABEL_PURPOSE)).each(db.Shapes.STexts))}
+    wires = {}
+    for net in ("OUTP", "OUTN", "VBN"):
+        wires[net] = metal.interacting(db.Region(db.Box(places[net], places[net]).enlarged(1, 1)))
+        assert wires[net].count() == 1
+        assert wires[net].interacting(db.Region(db.Box(inner[net], inner[net]).enlarged(1, 1))).count() == 1, net
+    mirror = db.Trans(places["OUTP"].x + places["OUTN"].x, 0) * db.Trans(db.Trans.M90)
+    assert (wires["OUTP"].transformed(mirror) ^ wires["OUTN"]).is_empty()

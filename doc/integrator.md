@@ -39,7 +39,17 @@ The loop is compensated by a MIM capacitor of 6.8 um by 6.8 um from each output 
 
 Three gm_units share INP, INN, OUTP, OUTN and VBN. `nanoquad size` chose three, because with the next integrator's input wiring and the phase MIMs counted two units reach only 43.3 MHz at IABC max at ss_hot_low, inside the 10% tuning margin (doc/sizing.md). The floating capacitor is two antiparallel cap_mim_m3_1 of 2.05 um by 2.05 um, one with its bottom plate on OUTP and one on OUTN, so that both wires carry one bottom plate and the node stays balanced. The total differential capacitance that 40 MHz needs at tt is N*gm/(4*pi*f), about 267 fF on the extracted cell at tt (DR23). The MIM pair, the Miller capacitors, the next integrator's inputs and their wiring, the 20 fF pin loads and the devices' own capacitance make it up.
 
-All sizes are in design/vco.sizing.toml under [node_load] and [integrator], which the netlist templates (cells/node_load.spice.j2, cells/integrator.spice.j2) and the layout generators both read.
+All sizes are in design/vco.sizing.toml under [node_load], [loss_trim] and [integrator], which the netlist templates (cells/node_load.spice.j2, cells/loss_trim.spice.j2, cells/integrator.spice.j2) and the layout generators both read.
+
+## loss_trim
+
+loss_trim is a gm_unit whose inputs are its own outputs, so that it loads the node with a negative conductance set by its tail fingers on VBN (ports OUTP, OUTN, VBN, VSS). Its input fingers are 0.5 um by 4 um, one small and eight big in each pair, and `nanoquad size` does not size it yet.
+
+The cell measures 29.8 um by 15.2 um (453 um2) inside its own P+ guard ring tied to VSS. Four rows hold a quarter of each big device, pair one on the left and pair two mirrored on the right, two rows above a row of the two small fingers and two turned ones below it. Each small finger's gate sits over the middle of its big device, so each pair's devices share a centroid, and the drains of every diffusion are at its ends, so the common sources never meet in the middle. Each small finger's drain rises straight onto a big gate of its net in the row above, and its source and gate jog to strips of their nets in the rows next to it. The two rows on each side of the small row join their strips straight in met1.
+
+The tail rows lie beyond the two channels, each holding half of every tail (the upper row the larger half when the count is odd), so the layout follows tail_fingers from 2 up. Each common source keeps to its own half of the cell and joins its two channels through one met3 link, and the two output straps see mirrored wiring: in its own extraction OUTP and OUTN each carry 15.9 fF of wiring, and s1 and s2 couple by 0.04 fF. The layout draws one small finger with 8, 24, 40 ... big ones and refuses other ratios.
+
+In the integrator the loss_trim's ring stands on the top unit's ring, and the OUTP, OUTN and VBN trunks run on up through it onto its straps, the two outputs to the same height. This adds 17.2 fF to each wire and makes the integrator 31.96 um by 140.55 um (4492 um2, from 4014 um2).
 
 ## Benches
 
