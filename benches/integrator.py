@@ -49,7 +49,7 @@ let output_p = v(outp)
 let output_n = v(outn)
 let reference = v(vcm)
 print output_p output_n reference > integrator_op.txt
-ac dec 50 1k 10g
+ac dec 50 1 10g
 let gain = v(outp) - v(outn)
 wrdata integrator_diff.txt gain
 alter vd acmag = 0
@@ -83,8 +83,71 @@ bservo outn outp i = {SERVO_S}*(v(held) - (v(outp) - v(outn)))
 """
 
 
+SINE_V = 0.16     # peak differential, the top of the amplitude window
+SINE_HZ = 40e6
+SINE_PERIODS = 12
+SINE_STEPS = 200  # per period
+
+
+def deck_sine(sizing, corner, paths):
+    """The node driven differentially by a 40 MHz sine at 160 mV peak, its common mode left to the loop."""
+    unit = sizing["gm_unit"]
+    period = 1 / SINE_HZ
+    return f"""* node conductance at the fundamental, 160 mV peak at 40 MHz, corner {corner}
+{body(sizing, corner, unit['tail_ua_40mhz'][corner], paths)}
+vdrive outp outn dc 0 sin(0 {SINE_V} {SINE_HZ:g})
+* The tail servo rings through the tail finger's gate-drain capacitance in a transient without this
+ctail tail_drain 0 1p
+.control
+tran {period / SINE_STEPS:.6g} {SINE_PERIODS * period:.6g} 0 {period / SINE_STEPS:.6g}
+let drive = v(outp) - v(outn)
+let current = i(vdrive)
+wrdata integrator_sine.txt drive current
+.endc
+.end
+"""
+
+
+def deck_quad(sizing, corner, paths):
+    """Node A driven by gm1 from the source, with gm2 and node B attached, as the loop has them."""
+    unit = sizing["gm_unit"]
+    return f"""* node A with node B attached, at the 40 MHz tail current, corner {corner}
+.include "{paths['header']}"
+.include "{paths['netlist']}"
+vdd vdd 0 {{vdd}}
+{bias(unit, corner, unit['tail_ua_40mhz'][corner])}
+* DRIVE
+* gm1's inputs sit at node B's own common-mode level, filtered so that it holds at DC only.
+ehalf half 0 qp 0 0.5
+ecm cmout half qn 0 0.5
+rcm cmout level 1g
+ccm level 0 1
+vd vd 0 dc 0 ac 1
+einp inp level vd 0 0.5
+einn inn level vd 0 -0.5
+
+* LOOP
+* gm2 takes node A and drives node B. The third integrator stands for gm1's inputs on node B,
+* crossed as the loop has them, with its outputs held at the reference.
+xgm1 inp inn ip in cm vbn vdd 0 integrator
+xgm2 ip in qp qn cm vbn vdd 0 integrator
+ehold hold 0 cm 0 1
+xinputs qn qp hold hold cm vbn vdd 0 integrator
+cloadip ip 0 {LOAD_FF}f
+cloadin in 0 {LOAD_FF}f
+cloadqp qp 0 {LOAD_FF}f
+cloadqn qn 0 {LOAD_FF}f
+.control
+ac lin 3 39.9meg 40.1meg
+let node_a = v(ip) - v(in)
+wrdata integrator_quad.txt node_a
+.endc
+.end
+"""
+
+
 def main(argv=None):
-    bench.main("integrator", {"ac": deck_ac, "op": deck_op}, argv)
+    bench.main("integrator", {"ac": deck_ac, "op": deck_op, "quad": deck_quad, "sine": deck_sine}, argv)
 
 
 if __name__ == "__main__":

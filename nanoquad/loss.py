@@ -5,8 +5,7 @@ import numpy as np
 from . import measure
 from .units import PredictionError, SizingRefused, worst
 
-POINTS = ("min", "40mhz", "max")
-MOST_TRIM_FINGERS = 16
+LEAST_TRIM_FINGERS = 2  # the layout splits each tail over two rows
 CURVE_POINTS = 201
 
 
@@ -62,23 +61,33 @@ def node_figures(node, points, spec, excess_phase_deg=0.0):
     return found
 
 
+def worst_error(figures, point=None):
+    """The largest quadrature error, either way, over every corner, point and amplitude, or at one point."""
+    return max(abs(found["quadrature_deg"]) for table in figures.values()
+               for (where, _), found in table.items() if point in (None, where))
+
+
 def choose_fingers(trims, spec):
-    """The trim's tail fingers that leave the least quadrature error over every corner, point and amplitude,
-    the fewer on a tie; trims maps a finger count to {corner: node_figures}."""
+    """The trim: among the trims that hold the quadrature budget at every corner's 40 MHz point, the one with
+    the least error over every point and amplitude, the smaller on a tie.
+
+    trims maps a finger count, or an input length and a count, to {corner: node_figures}."""
     budget = spec["budget"]["quadrature"]["error_deg"]
-    scores = {}
+    worst_all, worst_40 = {}, {}
     for fingers, figures in trims.items():
         errors = {(corner, point, name): found["quadrature_deg"] for corner, table in figures.items()
                   for (point, name), found in table.items()}
-        where, value = worst({key: abs(value) for key, value in errors.items()}, max)
-        scores[fingers] = (value, where, errors[where])
-    fingers = min(scores, key=lambda count: (scores[count][0], count))
-    value, (corner, point, name), signed = scores[fingers]
-    if value > budget:
-        raise SizingRefused("quadrature", f"the least quadrature error over the corners is {signed:+.2f} degrees at "
-                                          f"{corner} ({point}, {name}) with {fingers} trim tail fingers, against at "
-                                          f"most +/-{budget:g}; {value - budget:.2f} degrees over")
-    return fingers
+        worst_all[fingers] = worst({key: abs(value) for key, value in errors.items()}, max)[1]
+        where, value = worst({key: abs(value) for key, value in errors.items() if key[1] == "40mhz"}, max)
+        worst_40[fingers] = (value, where, errors[where])
+    held = [fingers for fingers, (value, _, _) in worst_40.items() if value <= budget]
+    if not held:
+        fingers = min(worst_40, key=lambda count: (worst_40[count][0], count))
+        value, (corner, _, name), signed = worst_40[fingers]
+        raise SizingRefused("quadrature", f"the least quadrature error at the 40 MHz points is {signed:+.2f} degrees "
+                                          f"at {corner} ({name}) with trim {fingers}, against at most "
+                                          f"+/-{budget:g}; {value - budget:.2f} degrees over")
+    return min(held, key=lambda count: (worst_all[count], count))
 
 
 def check_window(figures, spec):
@@ -99,22 +108,34 @@ def check_window(figures, spec):
     return [least, greatest]
 
 
-def trim_sizing(spec, unit, fingers):
+def trim_sizing(spec, unit, fingers, length=None):
     """The [loss_trim] table: the specification's inputs with the units' ratio, finger width and tail."""
     trim = spec["loss_trim"]
-    return {"device": trim["device"], "finger_w_um": unit["finger_w_um"], "input_l_um": trim["input_l_um"],
-            "ratio": unit["ratio"], "small_fingers": trim["small_fingers"], "tail_device": unit["tail_device"],
-            "tail_l_um": unit["tail_l_um"], "tail_fingers": fingers}
+    return {"device": trim["device"], "finger_w_um": unit["finger_w_um"],
+            "input_l_um": length or trim["input_lengths_um"][-1], "ratio": unit["ratio"],
+            "small_fingers": trim["small_fingers"], "tail_device": unit["tail_device"], "tail_l_um": unit["tail_l_um"],
+            "tail_fingers": fingers}
 
 
 def size_trim(sizing, nodes, points, spec, excess_phase):
-    """The trim's tail fingers for the least quadrature error, and each corner's node figures with them.
-
-    nodes and points map each corner to its Node and to node_figures' points; excess_phase to phi1."""
+    """The trim's input length and tail fingers for the least quadrature error, and each corner's node
+    figures with them; nodes and points map each corner to its Node and to node_figures' points, and
+    excess_phase to phi1."""
+    budget = spec["budget"]["quadrature"]["error_deg"]
     trims = {}
-    for fingers in range(1, spec["loss_trim"]["most_tail_fingers"] + 1):
-        trial = dict(sizing, loss_trim=dict(sizing["loss_trim"], tail_fingers=fingers))
-        trims[fingers] = {corner: node_figures(node.with_sizing(trial), points[corner], spec, excess_phase[corner])
-                          for corner, node in nodes.items()}
-    fingers = choose_fingers(trims, spec)
-    return fingers, trims[fingers]
+    for length in spec["loss_trim"]["input_lengths_um"]:
+        # More fingers only lower the net conductance, so the worst error falls and then rises: the scan
+        # stops once it has risen twice past a count that holds the budget
+        rising, held = 0, False
+        for fingers in range(LEAST_TRIM_FINGERS, spec["loss_trim"]["most_tail_fingers"] + 1):
+            trial = dict(sizing, loss_trim=dict(sizing["loss_trim"], input_l_um=length, tail_fingers=fingers))
+            found = {corner: node_figures(node.with_sizing(trial), points[corner], spec, excess_phase[corner])
+                     for corner, node in nodes.items()}
+            held = held or worst_error(found, "40mhz") <= budget
+            if (length, fingers - 1) in trims:
+                rising = rising + 1 if worst_error(found) > worst_error(trims[length, fingers - 1]) else 0
+            trims[length, fingers] = found
+            if rising >= 2 and held:
+                break
+    choice = choose_fingers(trims, spec)
+    return choice, trims[choice]

@@ -493,3 +493,23 @@ def node_admittance(frequency, admittance, at):
     if value.imag <= 0:
         raise MeasureError(f"the node's susceptance at {at:.6g} Hz is {value.imag:.4g} S, not capacitive")
     return float(value.real), float(value.imag / (2 * math.pi * at))
+
+
+def in_phase_conductance(time, drive, current, frequency, periods):
+    """Conductance and capacitance (S, F) of the current's fundamental against a sine drive's, over the last
+    whole periods of a transient, resampled onto a uniform grid."""
+    time, drive, current = _samples(("time", "drive", "current"), time, drive, current)
+    _ascending("time", time)
+    period = 1 / frequency
+    start = time[-1] - periods * period
+    if periods < 1 or start < time[0]:
+        raise MeasureError(f"the record of {time[-1] - time[0]:.4g} s holds fewer than {periods} periods")
+    grid = start + period * np.arange(periods * PERIOD_POINTS) / PERIOD_POINTS
+    theta = 2 * np.pi * frequency * grid
+    voltage = np.interp(grid, time, drive)
+    flowing = np.interp(grid, time, current)
+    drive_phasor = 2 * np.mean(voltage * np.exp(-1j * theta))
+    if abs(drive_phasor) == 0:
+        raise MeasureError("the drive has no fundamental")
+    admittance = 2 * np.mean(flowing * np.exp(-1j * theta)) / drive_phasor
+    return float(admittance.real), float(admittance.imag / (2 * np.pi * frequency))

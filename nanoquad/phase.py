@@ -10,6 +10,7 @@ from .units import PredictionError, SizingRefused, worst
 from .wiring import FEEDTHROUGH, PAIRS
 
 REFERENCE_HZ = 1e3    # the DC reference of every phase
+PIN_FF = 20           # each output pin's load, as the benches have it
 SIDE_GRID_UM = 0.05
 TRIAL_SIDES_UM = (1.5, 2.5)
 
@@ -180,3 +181,65 @@ def size_capacitor(sizing, conditions, kit, folder, frequency_hz, budget_deg, wo
 
 def _with_side(sizing, side):
     return dict(sizing, gm_unit=dict(sizing["gm_unit"], phase_mim_um=side))
+
+
+# QUADRATURE
+
+def quadrature(sizing, corner, conditions, kit, folder, frequency_hz, extracted=True):
+    """theta_A - phi1 in degrees: node A's phase against an ideal integrator at this frequency, with gm1
+    driven and gm2 and node B attached as int_quad has them. Extracted, the units are the model of their
+    layout and each node carries the specification's wiring and the next integrator's input wiring as
+    floating capacitors."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_cells(sizing, folder, extracted)
+    unit, figures = sizing["gm_unit"], sizing["wiring"]
+    wire = figures["node_ff"] + figures["input_ff"] if extracted else 0.0
+    deck = f"""* node A with node B attached, corner {corner}
+{spice.model_library(kit, conditions['process'], conditions['cap'])}
+.temp {conditions['temp']:g}
+.include gm_unit.spice
+.include node_load.spice
+.include loss_trim.spice
+.include integrator.spice
+vdd vdd 0 {conditions['vdd']:g}
+{bench.bias(unit, corner, unit['tail_ua_40mhz'][corner])}
+* DRIVE AND LOOP
+ehalf half 0 qp 0 0.5
+ecm cmout half qn 0 0.5
+rcm cmout level 1g
+ccm level 0 1
+vd vd 0 dc 0 ac 1
+einp inp level vd 0 0.5
+einn inn level vd 0 -0.5
+xgm1 inp inn ip in cm vbn vdd 0 integrator
+xgm2 ip in qp qn cm vbn vdd 0 integrator
+ehold hold 0 cm 0 1
+xinputs qn qp hold hold cm vbn vdd 0 integrator
+cwirea ip in {wire:.6g}f
+cwireb qp qn {wire:.6g}f
+cpins ip 0 {PIN_FF:g}f
+cpinn in 0 {PIN_FF:g}f
+cpqp qp 0 {PIN_FF:g}f
+cpqn qn 0 {PIN_FF:g}f
+.control
+ac lin 1 {frequency_hz:g} {frequency_hz:g}
+let node_a = v(ip) - v(in)
+let real_a = real(node_a)
+let imag_a = imag(node_a)
+echo "real_a = $&real_a"
+echo "imag_a = $&imag_a"
+.endc
+.end
+"""
+    text = spice.run(deck, folder, "quadrature")
+    found = spice.values(text, ["real_a", "imag_a"], f"{folder}/quadrature.sp")
+    phase = math.degrees(math.atan2(found["imag_a"], found["real_a"]))
+    return (phase + 180) % 180 - 90
+
+
+def quadratures(sizing, conditions, kit, folder, frequency_hz, workers=None):
+    with ThreadPoolExecutor(max_workers=tables.workers_allowed(workers)) as pool:
+        return dict(zip(conditions, pool.map(
+            lambda corner: quadrature(sizing, corner, conditions[corner], kit, Path(folder) / corner, frequency_hz),
+            conditions)))

@@ -29,7 +29,7 @@ SCHEMA = {
                   "mirror_fingers": int, "sink_device": str, "sink_w_um": NUMBER, "sink_l_um": NUMBER,
                   "sink_fingers": int, "miller_w_um": NUMBER, "miller_l_um": NUMBER},
     "integrator": {"least_mim_um": NUMBER},
-    "loss_trim": {"device": str, "input_l_um": NUMBER, "small_fingers": int, "most_tail_fingers": int},
+    "loss_trim": {"device": str, "input_lengths_um": list, "small_fingers": int, "most_tail_fingers": int},
     "wiring": {"node_ff": NUMBER, "input_ff": NUMBER, "source": str},
     "wiring.common_source_ff": dict.fromkeys(wiring.CLASSES, NUMBER),
     "wiring.common_source_junction": {"area_um2": NUMBER, "perimeter_um": NUMBER},
@@ -106,8 +106,11 @@ def check(spec, name="specification"):
         raise SpecError(f"{name}: [budget.current] allowance_ua must map each part to a current")
     unit, loads = spec["gm_unit"], spec["node_load"]
     devices = [(unit["device"], unit["finger_w_um"], unit["input_l_um"]),
-               (unit["tail_device"], unit["finger_w_um"], unit["tail_l_um"]),
-               (spec["loss_trim"]["device"], unit["finger_w_um"], spec["loss_trim"]["input_l_um"])]
+               (unit["tail_device"], unit["finger_w_um"], unit["tail_l_um"])]
+    lengths = spec["loss_trim"]["input_lengths_um"]
+    if not lengths or not all(_is_number(length) for length in lengths):
+        raise SpecError(f"{name}: [loss_trim] input_lengths_um must list the trial lengths in um, found {lengths!r}")
+    devices += [(spec["loss_trim"]["device"], unit["finger_w_um"], length) for length in lengths]
     devices += [(loads[f"{part}_device"], loads[f"{part}_w_um"], loads[f"{part}_l_um"])
                 for part in ("load", "sense", "mirror", "sink")]
     for device, width, length in devices:

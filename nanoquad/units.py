@@ -12,6 +12,7 @@ STEP_V = 0.002
 DRIVE_V = 0.16      # peak differential drive of the describing-function figures
 BISECTIONS = 48
 LEAST_EDGE_V = 0.03  # keeps the common source inside the tables' VDS and VSB grids
+DIODE_LOW_V = 0.03   # a diode this low still lies inside every VDS grid
 
 
 class PredictionError(RuntimeError):
@@ -303,11 +304,11 @@ class Node:
             node = _solve(sense, 0.03, min(level - 0.05, 0.5), f"{self.corner}: sense pair source")
             sense_tail = tails.lookup("id", unit["tail_l_um"], node, 0.0, vgs=gate)
             each = tail_current / load["mirror_fingers"]
-            top = _solve(lambda v: mirrors.lookup("id", load["mirror_l_um"], v, 0.0, vgs=v) - each, 0.1, 1.3,
+            top = _solve(lambda v: mirrors.lookup("id", load["mirror_l_um"], v, 0.0, vgs=v) - each, DIODE_LOW_V, 1.3,
                          f"{self.corner}: mirror diode")
             diode = self.vdd - top
         sink = _solve(lambda v: sinks.lookup("id", load["sink_l_um"], v, 0.0, vgs=v) - tail_current / load["sink_fingers"],
-                      0.1, 1.3, f"{self.corner}: sink diode")
+                      DIODE_LOW_V, 1.3, f"{self.corner}: sink diode")
         devices["sense"] = _device(senses, 1, load["sense_l_um"], level - node, drain - node, node)
         devices["sense_tail"] = _device(tails, 1, unit["tail_l_um"], gate, node, 0.0)
         devices["mirror_diode"] = _device(mirrors, 1, load["mirror_l_um"], top, top, 0.0)
@@ -529,7 +530,11 @@ def size_load_fingers(sizing, spec, found, conditions, current_max_ua):
         short = {}
         for corner, vsd in points.items():
             loads = found[corner](load["load_device"], load["load_w_um"])
-            short[corner] = vsd - load_vdsat(loads, load, fingers, wire, vsd) - kept
+            try:
+                short[corner] = vsd - load_vdsat(loads, load, fingers, wire, vsd) - kept
+            except tables.TableError:
+                # A count so small that its density lies above the grid cannot hold the current
+                short[corner] = -math.inf
         corner, least = worst(short)
         if least >= 0:
             return fingers

@@ -16,6 +16,7 @@ EXPONENT_STEP = 0.02  # relative IABC step of the local exponent
 PHASE_FREQUENCY = 1e3  # Hz, the reference of the excess phase
 SIDE_GRID_UM = 0.01
 CURRENT_GRID_UA = 0.01
+COUPLING_PASSES = 4   # deck runs that the trim's choice may take to settle
 
 
 # LOOP EQUATIONS
@@ -250,17 +251,19 @@ class Sizer:
         return found
 
     def size_trim(self, sizing, laws, excess_phase):
-        """The trim's fingers, with the 40 MHz currents found again when the count moves; the node figures."""
+        """The trim, with the 40 MHz currents found again when it moves; the node figures."""
         nodes = {corner: law.node for corner, law in laws.items()}
-        fingers, figures = loss.size_trim(sizing, nodes, self.node_points(sizing, laws), self.spec, excess_phase)
-        if fingers != sizing["loss_trim"]["tail_fingers"]:
-            sizing["loss_trim"]["tail_fingers"] = fingers
+        (length, fingers), figures = loss.size_trim(sizing, nodes, self.node_points(sizing, laws), self.spec,
+                                                    excess_phase)
+        trim = sizing["loss_trim"]
+        if (length, fingers) != (trim["input_l_um"], trim["tail_fingers"]):
+            trim["input_l_um"], trim["tail_fingers"] = length, fingers
             laws, points = self._points(sizing)
             self._currents(sizing, laws, points)
             found = self.node_points(sizing, laws)
             figures = {corner: loss.node_figures(law.node, found[corner], self.spec, excess_phase[corner])
                        for corner, law in laws.items()}
-        sizing["loss_trim"]["window_pct"] = [round(value, 2) for value in loss.check_window(figures, self.spec)]
+        trim["window_pct"] = [round(value, 2) for value in loss.check_window(figures, self.spec)]
         return laws, figures
 
     def _check_tuning(self, laws):
@@ -299,9 +302,9 @@ class Sizer:
             devices, voltages = node.operating_point(tail)
             extracted, parts = node.capacitance(tail, extracted=True, devices=devices)
             schematic = extracted - parts["wiring"] - parts["input_wiring"]
-            loss = node.loss(tail, devices=devices) + (node.trim.conductance(tail) if node.trim else 0.0)
+            net = node.loss(tail, devices=devices) + (node.trim.conductance(tail) if node.trim else 0.0)
             transconductance = integrator_gm(node.units, law.gm(iabc))
-            angle = {name: math.degrees(math.atan(loss / (2 * math.pi * self.frequency * capacitance)))
+            angle = {name: math.degrees(math.atan(net / (2 * math.pi * self.frequency * capacitance)))
                      for name, capacitance in (("schematic", schematic), ("extracted", extracted))}
             ends = {}
             for end, point in (("min", law.range[0]), ("max", law.range[1])):
@@ -340,8 +343,8 @@ class Sizer:
                                    "schematic": schematic * 1e15, "extracted": extracted * 1e15},
                 "f_int_mhz": {"schematic": frequency(transconductance, transconductance, schematic, schematic) / 1e6,
                               "extracted": frequency(transconductance, transconductance, extracted, extracted) / 1e6},
-                "loss_us": loss * 1e6,
-                "dc_gain_db": 20 * math.log10(transconductance / abs(loss)),
+                "loss_us": net * 1e6,
+                "dc_gain_db": 20 * math.log10(transconductance / abs(net)),
                 "loss_angle_deg": angle,
                 "window": windows,
                 "tail_headroom_max_mv": tail_headroom * 1e3,
@@ -358,6 +361,11 @@ class Sizer:
                             for name, device in devices.items()},
                 "voltages_v": voltages,
             }
+            if node.trim:
+                small = node.trim.conductance(tail)
+                found[corner]["loss_trim"] = {"conductance_us": small * 1e6, **{
+                    f"g_ratio_{round(amplitude * 1e3):d}mv": node.trim.conductance(tail, amplitude) / small
+                    for amplitude in loss.amplitudes(self.spec)}}
             allowance = sum(self.spec["budget"]["current"]["allowance_ua"].values())
             found[corner]["supply_ua"]["vco"] = found[corner]["supply_ua"]["integrators"] + allowance
         return found
@@ -467,6 +475,14 @@ def report(spec, sizing, predictions, notes=()):
             f"{p['phase_40mhz_deg']['extracted']:+5.2f}  {p['window']['min']['window_mv']:5.0f} {p['window']['40mhz']['window_mv']:5.0f} "
             f"{p['window']['max']['window_mv']:5.0f}  "
             f"{p['supply_ua']['vco']:6.1f}")
+    lines += ["", "corner        net conductance, % of the integrator's gm (balance / 160 mV)         quadrature (deg)",
+              "              IABC min        40 MHz          IABC max                             deck   node B  160 mV"]
+    for corner, p in predictions.items():
+        node = p["node"]
+        lines.append(f"{corner:<13} " + "  ".join(f"{node[point]['balance']['pct']:+6.2f} / {node[point]['160mv']['pct']:+6.2f}"
+                                                for point in ("min", "40mhz", "max"))
+                     + f"                    {p['quadrature_deg']['balance']:+5.2f}  {p['node_b_coupling_deg']:+5.2f}  "
+                       f"{p['quadrature_deg']['160mv']:+5.2f}")
     lines += ["", "budget       figure                                          worst                 margin"]
 
     def row(name, figure, where, value, limit, unit_name, larger=True):
@@ -510,10 +526,15 @@ def report(spec, sizing, predictions, notes=()):
     row("loss", "node's net conductance, least (% of gm)", where, value, low, "%")
     where, value = worst(window, max)
     row("loss", "node's net conductance, greatest (% of gm)", where, value, high, "%", False)
-    errors = {f"{corner} {point} {name}": found["quadrature_deg"] for corner, p in predictions.items()
-              for point, names in p["node"].items() for name, found in names.items()}
+    errors = {f"{corner} {name}": value for corner, p in predictions.items()
+              for name, value in p["quadrature_deg"].items()}
     where, value = worst({key: abs(value) for key, value in errors.items()}, max)
-    row("quadrature", "theta_A - phi1, either way (deg)", where, value, budget["quadrature"]["error_deg"], "deg", False)
+    row("quadrature", "theta_A - phi1 at 40 MHz, either way (deg)", where, value, budget["quadrature"]["error_deg"],
+        "deg", False)
+    ends = {f"{corner} {point} {name}": found["quadrature_deg"] for corner, p in predictions.items()
+            for point, names in p["node"].items() if point != "40mhz" for name, found in names.items()}
+    where, value = worst({key: abs(value) for key, value in ends.items()}, max)
+    lines.append(f"{'':<12} {'theta_A - phi1 at the IABC ends (deg), not budgeted':<47} {where:<21} {value:.2f}")
     lines.append("net_excess   waits for gm3 and gm4, which this sizing does not hold yet")
     return "\n".join(lines)
 
@@ -533,8 +554,26 @@ def size(spec, limits=None, folder=tables.FOLDER, run_folder=Path("build/size"),
         predictions = sizer.predict(sizing, laws)
         sizer.check_budgets(predictions)
         leads = phase.leads(sizing, sizer.conditions, sizer.kit, Path(run_folder) / "phase", sizer.frequency, workers)
+        # Node B's pull on node A through gm2 (DR22) comes from the deck and is held as an offset while the
+        # trim is chosen; the deck runs again at each choice until the choice stands.
         excess = {corner: -found["integrator"]["extracted"] for corner, found in leads.items()}
-        laws, nodes = sizer.size_trim(sizing, laws, excess)
+        chosen = []
+        for attempt in range(COUPLING_PASSES):
+            quadrature = phase.quadratures(sizing, sizer.conditions, sizer.kit,
+                                           Path(run_folder) / f"quadrature_{attempt}", sizer.frequency, workers)
+            trim = (sizing["loss_trim"]["input_l_um"], sizing["loss_trim"]["tail_fingers"])
+            if trim in chosen:
+                break
+            chosen.append(trim)
+            points = sizer.node_points(sizing, laws)
+            coupling = {}
+            for corner, law in laws.items():
+                start = loss.node_figures(law.node, {"40mhz": points[corner]["40mhz"]}, spec, excess[corner])
+                coupling[corner] = quadrature[corner] - start["40mhz", "balance"]["quadrature_deg"]
+            laws, nodes = sizer.size_trim(sizing, laws, {corner: excess[corner] - coupling[corner]
+                                                         for corner in excess})
+        else:
+            raise PredictionError(f"the trim's choice did not settle in {COUPLING_PASSES} passes: {chosen}")
         predictions = sizer.predict(sizing, laws)
         sizer.check_budgets(predictions)
     except spice.SpiceError as error:
@@ -547,6 +586,19 @@ def size(spec, limits=None, folder=tables.FOLDER, run_folder=Path("build/size"),
                                       for view, angle in figures["loss_angle_deg"].items()}
         figures["node"] = {point: {name: nodes[corner][point, name] for name in names}
                            for point, names in _grouped(nodes[corner]).items()}
+        # Node A's conductance moves from balance to the fundamental, and its angle with it
+        balance = math.atan(figures["node"]["40mhz"]["balance"]["pct"] / 100)
+        figures["node_b_coupling_deg"] = coupling[corner]
+        figures["quadrature_deg"] = {name: quadrature[corner] + math.degrees(math.atan(found["pct"] / 100) - balance)
+                                     for name, found in figures["node"]["40mhz"].items()}
+    budget = spec["budget"]["quadrature"]["error_deg"]
+    errors = {(corner, name): value for corner, figures in predictions.items()
+              for name, value in figures["quadrature_deg"].items()}
+    (corner, name), value = worst({key: abs(value) for key, value in errors.items()}, max)
+    if value > budget:
+        raise SizingRefused("quadrature", f"theta_A - phi1 from the deck is {errors[corner, name]:+.2f} degrees at "
+                                          f"{corner} ({name}) with the chosen trim, against at most +/-{budget:g}; "
+                                          f"{value - budget:.2f} degrees over")
     predictions = _rounded(predictions)
     sizing["source"] = spec["path"]
     return sizing, predictions, report(spec, sizing, predictions, sizer.notes)

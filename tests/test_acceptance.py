@@ -15,6 +15,10 @@ RUNS = [(bench, netlist, corner) for bench in ("int_ac",) for netlist in ("schem
         for corner in ("tt", "ss_cold_low", "ss_hot_low", "ff_cold_high")]
 RUNS += [("int_op", "schematic", corner) for corner in ("ss_cold_low", "ss_hot_low", "ff_hot_low")]
 RUNS += [("gm_ac", netlist, corner) for netlist in ("schematic", "layout") for corner in ("tt", "ss_hot_low", "ff_cold_high")]
+RUNS += [("int_quad", "layout", corner) for corner in ("tt", "ss_cold_low", "ss_hot_low", "ff_cold_high", "ff_hot_low")]
+RUNS += [("int_sine", "layout", corner) for corner in ("tt", "ss_hot_low")]
+RUNS += [("trim_dc", "layout", corner) for corner in ("tt", "ss_cold_low", "ss_hot_low", "ff_cold_high", "ff_hot_low")]
+CONDUCTANCE_CORNERS = ("tt", "ss_cold_low", "ss_hot_low", "ff_cold_high")
 FREQUENCY_CORNERS = ("tt", "ss_cold_low", "ss_hot_low")
 PHASE_CORNERS = ("tt", "ss_hot_low", "ff_cold_high")
 DEVICE_CORNERS = ("tt", "ss_cold_low", "ss_hot_low")
@@ -24,7 +28,7 @@ GROUPS = {
     "input": r"xg\d+\.x[ab]\d_\d+", "tail": r"xg\d+\.xt\d_\d+", "load": r"xl\.xl[pn]_\d+",
     "sense": r"xl\.x[sr][pn]_\d+", "sense_tail": r"xl\.xt[ab]_\d+", "mirror_diode": r"xl\.xd[sf]_\d+",
     "mirror_to_g": r"xl\.xms_\d+", "mirror_to_m": r"xl\.xmf_\d+", "sink_diode": r"xl\.xdm_\d+",
-    "sink_from_g": r"xl\.xmm_\d+",
+    "sink_from_g": r"xl\.xmm_\d+", "trim_input": r"xt\.x[ab]\d_\d+", "trim_tail": r"xt\.xt\d_\d+",
 }
 
 # Listed misses: each case with the figure it gave, kept in and expected to fail until the design changes
@@ -134,6 +138,43 @@ def test_gm_and_id_of_every_biased_device_within_10_percent(predictions, simulat
     for values in found:
         assert abs(values["id"]) * 1e6 == pytest.approx(tool["id_ua"], rel=0.10), "id"
         assert values["gm"] * 1e6 == pytest.approx(tool["gm_us"], rel=0.10), "gm"
+
+
+@pytest.mark.parametrize("name", [case(f"conductance-{netlist}-{corner}") for netlist in ("schematic", "layout")
+                                  for corner in CONDUCTANCE_CORNERS])
+def test_net_conductance_at_40mhz_within_half_a_percent_of_gm(predictions, simulated, name):
+    _, netlist, corner = name.split("-")
+    measured = simulated["int_ac", netlist, corner][0]["integrator_net_conductance_pct"]
+    predicted = predictions[corner]["node"]["40mhz"]["balance"]["pct"]
+    assert predicted == pytest.approx(measured, abs=0.5), \
+        f"the tool's net conductance {predicted:+.2f}% against the bench's {measured:+.2f}% of gm"
+
+
+@pytest.mark.parametrize("name", [case(f"fundamental-{corner}") for corner in ("tt", "ss_hot_low")])
+def test_net_conductance_at_160mv_within_half_a_percent_of_gm(predictions, simulated, name):
+    corner = name.split("-")[1]
+    measured = simulated["int_sine", "layout", corner][0]["integrator_net_conductance_160mv_pct"]
+    predicted = predictions[corner]["node"]["40mhz"]["160mv"]["pct"]
+    assert predicted == pytest.approx(measured, abs=0.5), \
+        f"the tool's conductance at 160 mV {predicted:+.2f}% against the sine drive's {measured:+.2f}% of gm"
+
+
+@pytest.mark.parametrize("name", [case(f"quadrature-{corner}") for corner in
+                                  ("tt", "ss_cold_low", "ss_hot_low", "ff_cold_high", "ff_hot_low")])
+def test_quadrature_against_int_quad(predictions, simulated, name):
+    corner = name.split("-")[1]
+    measured = simulated["int_quad", "layout", corner][0]["integrator_quadrature_deg"]
+    predicted = predictions[corner]["quadrature_deg"]["balance"]
+    assert predicted == pytest.approx(measured, abs=0.3), \
+        f"the tool's theta_A - phi1 {predicted:+.2f} against the bench's {measured:+.2f} degrees"
+
+
+@pytest.mark.parametrize("corner", ("tt", "ss_cold_low", "ss_hot_low", "ff_cold_high", "ff_hot_low"))
+def test_trim_describing_function_within_2_percent(predictions, simulated, corner):
+    measured = simulated["trim_dc", "layout", corner][0]["loss_trim_g_ratio_160mv"]
+    predicted = predictions[corner]["loss_trim"]["g_ratio_160mv"]
+    assert predicted == pytest.approx(measured, abs=0.02), \
+        f"the tool's Gm(160 mV)/gm {predicted:.3f} against the bench's {measured:.3f}"
 
 
 def test_node_loss_against_the_dc_gain(predictions, simulated):

@@ -108,7 +108,7 @@ def test_a_quadrature_budget_just_past_the_least_error_is_refused(default):
     assert loss.choose_fingers(trims, passing) == 1
     failing = copy.deepcopy(default)
     failing["budget"]["quadrature"]["error_deg"] = error - 0.01
-    with pytest.raises(units.SizingRefused, match=r"budget quadrature: .* \+1\.15 degrees at tt \(40mhz, balance\)"):
+    with pytest.raises(units.SizingRefused, match=r"budget quadrature: .* \+1\.15 degrees at tt \(balance\)"):
         loss.choose_fingers(trims, failing)
 
 
@@ -131,6 +131,15 @@ def test_a_window_read_in_either_order_gives_the_same_ends(default):
     assert loss.check_window(first, default) == loss.check_window(second, default) == [-0.5, 2.0]
 
 
+def test_a_count_that_misses_the_budget_at_40mhz_is_passed_over(default):
+    ends = {"tt": {**figures({"balance": 0.2}), ("max", "balance"): {"pct": 1.2, "quadrature_deg": 0.7}}}
+    tight = copy.deepcopy(default)
+    tight["budget"]["quadrature"]["error_deg"] = 0.5
+    wide = {"tt": {**figures({"balance": 1.0}), ("max", "balance"): {"pct": 0.6, "quadrature_deg": 0.34}}}
+    assert loss.choose_fingers({2: wide, 3: ends}, tight) == 3
+    assert loss.choose_fingers({2: wide, 3: ends}, default) == 2
+
+
 def test_nothing_to_choose_from_fails(default):
     with pytest.raises(units.PredictionError):
         loss.choose_fingers({1: {}}, default)
@@ -141,7 +150,7 @@ def test_nothing_to_choose_from_fails(default):
 def test_a_window_that_does_not_rise_is_refused(tmp_path):
     text = specs.resources.files("nanoquad").joinpath("data/vco.spec.toml").read_text()
     path = tmp_path / "spec.toml"
-    path.write_text(text.replace("window_pct = [-2.5, 2.5]", "window_pct = [2.5, -2.5]"))
+    path.write_text(text.replace("window_pct = [-4.0, 4.0]", "window_pct = [4.0, -4.0]"))
     with pytest.raises(specs.SpecError, match=r"\[budget.loss\] window_pct must be a rising pair of numbers"):
         specs.load(path)
 
