@@ -40,12 +40,12 @@ SETTLE_V = 5e-3
 HOLD_OHM = 1e3
 
 
-def variants():
+def variants(sides=MILLER_SIDES_UM, factors=TAIL_FACTORS):
     """The committed sizing, then the long loads over Miller side and amplifier current."""
     committed = render.load(SIZING)["node_load"]
     found = [("baseline", {})]
-    for side in MILLER_SIDES_UM:
-        for factor in TAIL_FACTORS:
+    for side in sides:
+        for factor in factors:
             changes = dict(LONG_LOAD, miller_w_um=side, miller_l_um=side,
                            sense_tail_fingers=committed["sense_tail_fingers"] * factor,
                            mirror_fingers=committed["mirror_fingers"] * factor,
@@ -344,13 +344,17 @@ def write_csv(results, path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Common-mode amplifier current against Miller capacitors with the "
                                                  "long node loads, on the schematic at every corner.")
+    parser.add_argument("--side", action="append", type=float, help="Miller side in um for the long loads, "
+                                                                     f"in place of {MILLER_SIDES_UM} (may be repeated)")
+    parser.add_argument("--factor", action="append", type=int, help="amplifier tail fingers a branch for the long "
+                                                                    f"loads, in place of {TAIL_FACTORS} (may be repeated)")
     parser.add_argument("--variant", action="append", help="one variant only (may be repeated)")
     parser.add_argument("--corner", action="append", choices=CORNERS, help="one corner only (may be repeated)")
     parser.add_argument("--out", default=str(RUNS))
     parser.add_argument("--workers", type=int, default=2, choices=(1, 2))
     arguments = parser.parse_args(argv)
 
-    known = dict(variants())
+    known = dict(variants(arguments.side or MILLER_SIDES_UM, arguments.factor or TAIL_FACTORS))
     unknown = set(arguments.variant or ()) - set(known)
     if unknown:
         raise SystemExit(f"cm_amplifier_trade: no variant {', '.join(sorted(unknown))}; known: {', '.join(known)}")
