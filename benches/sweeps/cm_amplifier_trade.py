@@ -306,6 +306,7 @@ COLUMNS = [  # key, heading, format
     ("tune_settle_us", "tune settle us", "{:.2f}"), ("g_tune_mv", "G tune mV", "{:.0f}"),
     ("headroom_40mhz_mv", "hr 40M mV", "{:.1f}"), ("headroom_max_mv", "hr max mV", "{:.1f}"),
 ]
+SETTLING = [key for key, _, _ in COLUMNS].index("tune_settle_us")
 
 
 def print_table(results):
@@ -317,7 +318,7 @@ def print_table(results):
             continue
         cells = ["failed" if math.isnan(figures[key]) else form.format(figures[key]) for key, _, form in COLUMNS]
         if not figures["settled"]:
-            cells[-4] += "*"
+            cells[SETTLING] += "*"
         rows.append([name, corner] + cells)
     widths = [max(len(heading), *(len(row[column]) for row in rows if len(row) > column))
               for column, heading in enumerate(headings)]
