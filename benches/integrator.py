@@ -3,6 +3,8 @@ from nanoquad.bench import bias
 
 LOAD_FF = 20  # per output pin, the gate of a small buffer plus its wire
 SERVO_S = 0.1  # transconductance of the current servo that holds the output difference at DC
+OPEN_OHM = 1e15
+DAMP_OHM = 1e5  # 10 uS across the node, several times any net conductance it has
 
 
 def body(sizing, corner, current, paths):
@@ -37,10 +39,28 @@ cloadn outn 0 {LOAD_FF}f
 """
 
 
+def balance(node_p, node_n, name):
+    """A servo that holds a node's difference at zero at DC only. With its loss_trim a node's net
+    conductance may be negative, and an open node would then latch on its offset."""
+    return f"""* BALANCE
+* A current servo holds the difference of {node_p} and {node_n} at zero, through a filter that leaves every
+* analysed frequency alone.
+e{name}_sense {name}_sense 0 {node_p} {node_n} 1
+r{name}_filter {name}_sense {name}_filtered 1g
+c{name}_filter {name}_filtered 0 1
+g{name} {node_p} {node_n} {name}_filtered 0 {SERVO_S}
+"""
+
+
 def deck_ac(sizing, corner, paths):
     current = sizing["gm_unit"]["tail_ua_40mhz"][corner]
     return f"""* integrator small-signal response at the 40 MHz tail current, corner {corner}
 {body(sizing, corner, current, paths)}
+{balance("outp", "outn", "hold_out")}
+* A floating resistor carries no common-mode current. It damps the differential mode while the
+* common-mode loop is measured, because under mismatch a node with a negative net conductance
+* mixes its runaway differential mode into the common-mode response.
+rdamp outp outn {OPEN_OHM:g}
 .control
 op
 show m : vgs vds vdsat id gm > integrator_devices.txt
@@ -54,9 +74,11 @@ let gain = v(outp) - v(outn)
 wrdata integrator_diff.txt gain
 alter vd acmag = 0
 alter vcmac acmag = 1
-ac dec 50 1k 10g
+alter rdamp = {DAMP_OHM:g}
+ac dec 50 1 10g
 let follow = (v(outp) + v(outn)) / 2 / v(vcm)
 wrdata integrator_cm.txt follow
+alter rdamp = {OPEN_OHM:g}
 alter vcmac acmag = 0
 alter iy acmag = 1
 ac lin 3 39.9meg 40.1meg
@@ -137,6 +159,8 @@ cloadip ip 0 {LOAD_FF}f
 cloadin in 0 {LOAD_FF}f
 cloadqp qp 0 {LOAD_FF}f
 cloadqn qn 0 {LOAD_FF}f
+{balance("ip", "in", "hold_a")}
+{balance("qp", "qn", "hold_b")}
 .control
 ac lin 3 39.9meg 40.1meg
 let node_a = v(ip) - v(in)

@@ -6,6 +6,7 @@ from . import measure
 from .units import PredictionError, SizingRefused, worst
 
 LEAST_TRIM_FINGERS = 2  # the layout splits each tail over two rows
+RESCAN = 2
 CURVE_POINTS = 201
 
 
@@ -34,13 +35,14 @@ def load_conductance(node, devices, amplitude=None):
     return measure.describing_gm(offsets, current, swing) / 2
 
 
-def net_conductance(node, current_ua, amplitude=None, devices=None):
+def net_conductance(node, current_ua, amplitude=None, devices=None, trim=None):
     """The node's differential conductance in S and its parts: loads, units' drains (with loss_trim's) and
-    loss_trim. The units' drains are taken at balance at every amplitude."""
+    loss_trim, whose figure may be given. The units' drains are taken at balance at every amplitude."""
     devices = devices or node.operating_point(current_ua)[0]
     loads = load_conductance(node, devices, amplitude)
     drains = node.loss(current_ua, devices) - load_conductance(node, devices)
-    trim = node.trim.conductance(current_ua, amplitude) if node.trim else 0.0
+    if trim is None:
+        trim = node.trim.conductance(current_ua, amplitude) if node.trim else 0.0
     return {"loads": loads, "drains": drains, "trim": trim, "net": loads + drains + trim}
 
 
@@ -51,9 +53,10 @@ def node_figures(node, points, spec, excess_phase_deg=0.0):
     found = {}
     for point, (tail, transconductance) in points.items():
         devices = node.operating_point(tail)[0]
+        trims = node.trim.conductances(tail, amplitudes(spec)) if node.trim else {}
         for name, amplitude in (("balance", None),) + tuple(
                 (f"{round(value * 1e3):d}mv", value) for value in amplitudes(spec)):
-            parts = net_conductance(node, tail, amplitude, devices)
+            parts = net_conductance(node, tail, amplitude, devices, trims.get(amplitude, 0.0))
             percent = 100 * parts["net"] / transconductance
             found[point, name] = {**{key: value * 1e6 for key, value in parts.items()},
                                   "pct": percent, "g_us": transconductance * 1e6,
@@ -117,17 +120,20 @@ def trim_sizing(spec, unit, fingers, length=None):
             "tail_fingers": fingers}
 
 
-def size_trim(sizing, nodes, points, spec, excess_phase):
+def size_trim(sizing, nodes, points, spec, excess_phase, around=None):
     """The trim's input length and tail fingers for the least quadrature error, and each corner's node
     figures with them; nodes and points map each corner to its Node and to node_figures' points, and
-    excess_phase to phi1."""
+    excess_phase to phi1. around, a finger count, keeps the scan within RESCAN fingers of it."""
     budget = spec["budget"]["quadrature"]["error_deg"]
+    least, most = LEAST_TRIM_FINGERS, spec["loss_trim"]["most_tail_fingers"]
+    if around:
+        least, most = max(least, around - RESCAN), min(most, around + RESCAN)
     trims = {}
     for length in spec["loss_trim"]["input_lengths_um"]:
         # More fingers only lower the net conductance, so the worst error falls and then rises: the scan
         # stops once it has risen twice past a count that holds the budget
         rising, held = 0, False
-        for fingers in range(LEAST_TRIM_FINGERS, spec["loss_trim"]["most_tail_fingers"] + 1):
+        for fingers in range(least, most + 1):
             trial = dict(sizing, loss_trim=dict(sizing["loss_trim"], input_l_um=length, tail_fingers=fingers))
             found = {corner: node_figures(node.with_sizing(trial), points[corner], spec, excess_phase[corner])
                      for corner, node in nodes.items()}

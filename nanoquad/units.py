@@ -125,13 +125,20 @@ class Trim:
     def transfer(self, current_ua, span=SWEEP_V, step=STEP_V):
         return self.cell.transfer(current_ua, span, step, bias=self.units_cell.bias(current_ua))
 
-    def conductance(self, current_ua, amplitude=None):
+    def conductances(self, current_ua, amplitudes=()):
         """The differential conductance it puts on the node, in S (negative): half its transconductance at
-        balance, or half its describing-function transconductance at this peak differential amplitude."""
-        voltage, current = self.transfer(current_ua, span=max(SWEEP_V, 1.5 * (amplitude or 0)))
-        if amplitude is None:
-            return -abs(measure.balance_gm(voltage, current)) / 2
-        return -abs(measure.describing_gm(voltage, current, amplitude)) / 2
+        balance (key None) and half its describing-function transconductance at each peak differential
+        amplitude, all from one sweep that reaches just past the largest drive."""
+        largest = max(amplitudes, default=0.0)
+        span = max(2 * measure.BALANCE_SPAN, round(largest / STEP_V + 2) * STEP_V)
+        voltage, current = self.transfer(current_ua, span=span)
+        found = {None: -abs(measure.balance_gm(voltage, current)) / 2}
+        for amplitude in amplitudes:
+            found[amplitude] = -abs(measure.describing_gm(voltage, current, amplitude)) / 2
+        return found
+
+    def conductance(self, current_ua, amplitude=None):
+        return self.conductances(current_ua, () if amplitude is None else (amplitude,))[amplitude]
 
     def operating_point(self, current_ua):
         """Its input and tail fingers at balance, and the tail current of each pair in A."""

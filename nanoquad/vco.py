@@ -250,11 +250,11 @@ class Sizer:
                              for point, iabc in currents.items()}
         return found
 
-    def size_trim(self, sizing, laws, excess_phase):
+    def size_trim(self, sizing, laws, excess_phase, around=None):
         """The trim, with the 40 MHz currents found again when it moves; the node figures."""
         nodes = {corner: law.node for corner, law in laws.items()}
         (length, fingers), figures = loss.size_trim(sizing, nodes, self.node_points(sizing, laws), self.spec,
-                                                    excess_phase)
+                                                    excess_phase, around)
         trim = sizing["loss_trim"]
         if (length, fingers) != (trim["input_l_um"], trim["tail_fingers"]):
             trim["input_l_um"], trim["tail_fingers"] = length, fingers
@@ -571,7 +571,7 @@ def size(spec, limits=None, folder=tables.FOLDER, run_folder=Path("build/size"),
                 start = loss.node_figures(law.node, {"40mhz": points[corner]["40mhz"]}, spec, excess[corner])
                 coupling[corner] = quadrature[corner] - start["40mhz", "balance"]["quadrature_deg"]
             laws, nodes = sizer.size_trim(sizing, laws, {corner: excess[corner] - coupling[corner]
-                                                         for corner in excess})
+                                                         for corner in excess}, trim[1] if attempt else None)
         else:
             raise PredictionError(f"the trim's choice did not settle in {COUPLING_PASSES} passes: {chosen}")
         predictions = sizer.predict(sizing, laws)

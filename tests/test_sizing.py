@@ -18,8 +18,14 @@ def default():
 
 @pytest.fixture(scope="module")
 def sized(default):
+    """The sizing as `nanoquad size` leaves it, with the committed trim in place of its choice, which needs
+    the phase decks."""
     sizer = vco.Sizer(default, LIMITS)
     sizing, laws, draft = sizer.size()
+    trim = render.load(SIZING)["loss_trim"]
+    sizing["loss_trim"].update(input_l_um=trim["input_l_um"], tail_fingers=trim["tail_fingers"])
+    laws, points = sizer._points(sizing)
+    sizer._currents(sizing, laws, points)
     return sizer, sizing, laws, draft, sizer.predict(sizing, laws)
 
 
@@ -121,7 +127,7 @@ def test_the_law_refuses_a_current_outside_the_range(sized):
 def test_the_committed_sizing_is_what_the_tool_sizes(sized):
     _, sizing, _, _, _ = sized
     committed = render.load(SIZING)
-    for section in ("gm_unit", "node_load", "integrator", "tuning"):
+    for section in ("gm_unit", "node_load", "integrator", "loss_trim", "tuning"):
         for key, value in sizing[section].items():
             assert committed[section][key] == pytest.approx(value), f"[{section}] {key}"
 

@@ -112,7 +112,7 @@ def main():
     found, conditions = sizer.found, sizer.conditions
     laws = {corner: sizer.law(sizing, corner) for corner in CORNERS}
     committed = sizing["node_load"]["load_l_um"]
-    for length in sorted({2.0, 3.0, committed}):
+    for length in sorted({2.0, 3.0, 4.0, committed}):
         trial = variant(sizing, spec, found, conditions, length=length)
         loss_table(f"loads at L = {length:g} um, no trim", trial, spec, laws, found)
         if length == 2.0:

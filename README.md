@@ -2,7 +2,7 @@
 
 nanoquad-sizer is a gm/ID and equation sizing tool for OTA-C circuits on the SKY130 low-threshold devices at 1.2 V. It is proved on a laid-out OTA-C quadrature VCO, a 40 MHz quadrature LO that also serves as the master tuning reference for gm-C filters, and then on a gm-C biquad slaved to the VCO's tuning current. The oscillator is the two-integrator loop of "10 MHz CMOS OTA-C voltage-controlled quadrature oscillator", moved to SKY130 and 40 MHz.
 
-Four cells are built so far. gm_unit is the transconductor from which every gm of the loop is made: a multi-tanh doublet (two cross-connected nfet_01v8_lvt pairs of width ratio 8, built from identical 0.5 um fingers), its two NMOS tails and a phase MIM from each common source to its big device's gate, which holds the extracted unit's phase at 40 MHz near zero, with no load. node_load holds the PMOS loads of one differential node and its common-mode feedback amplifier. loss_trim is a gm_unit wired onto its own node as a negative conductance that cancels part of the node's loss. The integrator is three gm_units on one node with its node_load, its loss_trim and a floating MIM capacitor. `nanoquad size` sizes all but loss_trim from the specification specs/vco.toml into design/vco.sizing.toml, their netlists are rendered from cells/*.spice.j2, and their layouts are drawn by layout/*.py with the project's own klayout.db primitives. doc/gm_unit.md and doc/integrator.md describe them with their results.
+Four cells are built so far. gm_unit is the transconductor from which every gm of the loop is made: a multi-tanh doublet (two cross-connected nfet_01v8_lvt pairs of width ratio 8, built from identical 0.5 um fingers), its two NMOS tails and a phase MIM from each common source to its big device's gate, which holds the extracted unit's phase at 40 MHz near zero, with no load. node_load holds the PMOS loads of one differential node and its common-mode feedback amplifier. loss_trim is a gm_unit variant wired onto its own node as a negative conductance, whose tail fingers the tool counts so that the loop's quadrature error stays within its budget over the corners. The integrator is three gm_units on one node with its node_load, its loss_trim and a floating MIM capacitor. `nanoquad size` sizes them from the specification specs/vco.toml into design/vco.sizing.toml, their netlists are rendered from cells/*.spice.j2, and their layouts are drawn by layout/*.py with the project's own klayout.db primitives. doc/gm_unit.md, doc/integrator.md and doc/loss_tracking.md describe them with their results.
 
 The tool's first step is its device tables: gm/ID, ID/W, fT and the small-signal figures of one finger of nfet_01v8_lvt, pfet_01v8_lvt (at three finger widths) and nfet_03v3_nvt, swept in ngspice at the five corners of the specification. `nanoquad tables` sweeps those that are missing or stale into build/tables. The second step, `nanoquad size`, chooses the doublet's ratio and density, the tails, the loads, the unit count and the integrating capacitor from them, and predicts the integrators at every corner through the tuning law gm = h_c(IABC)*sqrt(IABC) into build/predictions/vco.json. doc/tables.md and doc/sizing.md describe the two steps and their checks against simulation.
 

@@ -43,13 +43,13 @@ All sizes are in design/vco.sizing.toml under [node_load], [loss_trim] and [inte
 
 ## loss_trim
 
-loss_trim is a gm_unit whose inputs are its own outputs, so that it loads the node with a negative conductance set by its tail fingers on VBN (ports OUTP, OUTN, VBN, VSS). Its input fingers are 0.5 um by 4 um, one small and eight big in each pair, and `nanoquad size` does not size it yet.
+loss_trim is a gm_unit whose inputs are its own outputs, so that it loads the node with a negative conductance set by its tail fingers on VBN (ports OUTP, OUTN, VBN, VSS). Its input fingers are 0.5 um wide, one small and eight big in each pair. `nanoquad size` chooses their length (3 um) and the tail fingers (6 a pair) for the loop's quadrature error (doc/loss_tracking.md).
 
-The cell measures 29.8 um by 15.2 um (453 um2) inside its own P+ guard ring tied to VSS. Four rows hold a quarter of each big device, pair one on the left and pair two mirrored on the right, two rows above a row of the two small fingers and two turned ones below it. Each small finger's gate sits over the middle of its big device, so each pair's devices share a centroid, and the drains of every diffusion are at its ends, so the common sources never meet in the middle. Each small finger's drain rises straight onto a big gate of its net in the row above, and its source and gate jog to strips of their nets in the rows next to it. The two rows on each side of the small row join their strips straight in met1.
+At 4 um inputs the cell measured 29.8 um by 15.2 um (453 um2), and at 3 um it is 362 um2, inside its own P+ guard ring tied to VSS. Four rows hold a quarter of each big device, pair one on the left and pair two mirrored on the right, two rows above a row of the two small fingers and two turned ones below it. Each small finger's gate sits over the middle of its big device, so each pair's devices share a centroid, and the drains of every diffusion are at its ends, so the common sources never meet in the middle. Each small finger's drain rises straight onto a big gate of its net in the row above, and its source and gate jog to strips of their nets in the rows next to it. The two rows on each side of the small row join their strips straight in met1.
 
 The tail rows lie beyond the two channels, each holding half of every tail (the upper row the larger half when the count is odd), so the layout follows tail_fingers from 2 up. Each common source keeps to its own half of the cell and joins its two channels through one met3 link, and the two output straps see mirrored wiring: in its own extraction OUTP and OUTN each carry 15.9 fF of wiring, and s1 and s2 couple by 0.04 fF. The layout draws one small finger with 8, 24, 40 ... big ones and refuses other ratios.
 
-In the integrator the loss_trim's ring stands on the top unit's ring, and the OUTP, OUTN and VBN trunks run on up through it onto its straps, the two outputs to the same height. This adds 17.2 fF to each wire and makes the integrator 31.96 um by 140.55 um (4492 um2, from 4014 um2).
+In the integrator the loss_trim's ring stands on the top unit's ring, and the OUTP, OUTN and VBN trunks run on up through it onto its straps, the two outputs to the same height. With 4 um inputs this added 17.2 fF to each wire and made the integrator 31.96 um by 140.55 um (4492 um2, from 4014 um2). The node's wiring figure is now 82.3 fF on the extraction of this commit, against the specification's 83.6 fF from the 4 um trim.
 
 ## Benches
 
@@ -171,4 +171,4 @@ The command scales the sizing's f_int by C/(C - 2.92 fF), where C is the node ca
 
 ### Misses
 
-The DC gain misses 32 dB at every corner, and the phase at 40 MHz misses +/-0.5 degree at every corner. On the schematic both come from the node's loss. At tt the loads give 1.7 uS a wire and the two units about 1.2 uS. At ss_hot_low the loads give 4.6 uS, because at 1.08 V they sit close to vdsat, and the units alone would hold the gain near 31 dB. Longer loads help only at tt and ff_cold_high and cost more than twice the area and gate capacitance, which lowers the phase margin. The fix is the one the architecture plans: loss_trim and the loss-tracking circuit cancel most of node A's loss (DR4, DR26). Both rows stay on signoff/pending until then.
+The DC gain misses 32 dB at every corner, and the phase at 40 MHz misses +/-0.5 degree at every corner. On the schematic both come from the node's loss. At tt the loads give 1.7 uS a wire and the two units about 1.2 uS. At ss_hot_low the loads give 4.6 uS, because at 1.08 V they sit close to vdsat, and the units alone would hold the gain near 31 dB. Longer loads help only at tt and ff_cold_high and cost more than twice the area and gate capacitance, which lowers the phase margin. With loss_trim the node's net conductance is chosen for the loop's quadrature error, with node B attached, not for this bench, which holds node B at the reference. The trim therefore over-cancels the loss here, and both rows still miss at some corners (doc/loss_tracking.md and signoff/pending).

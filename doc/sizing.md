@@ -1,8 +1,8 @@
 # Sizing the integrators
 
-`nanoquad size` reads a sizing specification and writes design/vco.sizing.toml, from which the netlists are rendered and the layouts drawn, and build/predictions/vco.json, which holds every predicted figure at each corner. With no argument it sizes the packaged VCO specification (nanoquad/data/vco.spec.toml, linked as specs/vco.toml). The corners are those of signoff/vco.limits.toml. Every device figure comes from the device tables (doc/tables.md), and the only simulations are short .ac runs of the gm_unit and the integrator at each corner for their phase at 40 MHz, on the schematic and on a model of the extracted unit.
+`nanoquad size` reads a sizing specification and writes design/vco.sizing.toml, from which the netlists are rendered and the layouts drawn, and build/predictions/vco.json, which holds every predicted figure at each corner. With no argument it sizes the packaged VCO specification (nanoquad/data/vco.spec.toml, linked as specs/vco.toml). The corners are those of signoff/vco.limits.toml. Every device figure comes from the device tables (doc/tables.md), and the only simulations are short .ac runs of the gm_unit and the integrator at each corner for their phase at 40 MHz, on the schematic and on a model of the extracted unit, and of node A with node B attached for the quadrature error.
 
-This first part sizes the gm_unit, node_load and the integrator. loss_trim, loss tracking, gm3, gm4, the net excess, the limiter and the amplitude follow, and build:tool:sizing on signoff/pending says what waits.
+It sizes the gm_unit, node_load, loss_trim and the integrator. The loss tracking beyond loss_trim, gm3, gm4, the net excess, the limiter and the amplitude follow, and build:tool:sizing on signoff/pending says what waits.
 
 ## The specification
 
@@ -12,8 +12,11 @@ This first part sizes the gm_unit, node_load and the integrator. loss_trim, loss
 | [budget.headroom] | the least common-mode window (50 mV), the headroom margin that every device keeps at a swing extreme (50 mV, the headroom rows' limit) and its guard (10 mV), and the tails' vdsat at IABC max (100 mV) |
 | [budget.linearity] | HD3 at most 1% and Gm/gm within 3% at the top of the window, and the share of each that the design keeps in hand (a quarter) |
 | [budget.tuning] | 40 MHz inside the IABC range with 10% to spare at each end, and the limits file's tuning ratio with the same 10% |
+| [budget.loss] | the window of each node's net conductance, -4 to +4% of the integrator's gm, at every corner, both ends of the IABC range, balance and both ends of the amplitude window |
+| [budget.quadrature] | theta_A - phi1 within +/-1.5 degrees at every corner's 40 MHz point, at balance and over the amplitude window |
 | [budget.net_excess] | 2 to 4% of gm, read but not applied until gm3 and gm4 exist |
 | [budget.current] | 300 uA, with the architecture's estimates for the parts not sized yet (104 uA) |
+| [loss_trim] | the trim's device, its candidate input lengths (3 and 4 um), its small finger count and the most tail fingers it may take |
 | [gm_unit], [node_load], [integrator] | device choices: finger widths and lengths, candidate ratios, the finger steps, the mirror ratio from IABC to a pair's tail (0.25), the common-mode amplifier and its Miller capacitors as measured in doc/integrator.md, and the least MIM side |
 | [wiring] | what the layout adds, and the extraction it came from: the node's differential wiring (node_ff), the next integrator's input wiring that the node carries (input_ff), the gm_unit's common-source wiring by class, the common sources' drawn diffusion, and the unit's wiring from inputs to outputs |
 
@@ -52,7 +55,11 @@ The excess phase phi of an integrator is the lag of its output current behind it
 6. **40 MHz point.** At each corner the law gives the IABC for 40 MHz, rounded to 0.01 uA of tail current.
 7. **Budgets.** The common-mode window, the common-mode amplifier's headroom at balance, the tuning range and the supply current are checked at every corner, at the 40 MHz point and at the ends of the range.
 8. **Phase MIMs.** The extracted unit's phase at tt is simulated with MIMs of 1.5 and 2.5 um, and the side on a 0.05 um grid where the line through them crosses zero is chosen. The unit's phase with that side is then simulated at every corner, and a lead or lag past the phase budget (0.5 degree) at any corner is refused with budget phase. The 40 MHz points are found again with the chosen MIMs, because they load the driving node.
-9. **Excess phase.** The .ac runs give phi and the unit's phase, and the files are written.
+9. **Excess phase.** The .ac runs give phi and the unit's phase.
+10. **loss_trim.** For each candidate input length the tail fingers are scanned from 2 upward. At each corner and at IABC min, the 40 MHz point and IABC max the tool takes the node's net conductance at balance and at 115 and 160 mV peak, and the error theta_A - phi1 that it leaves with node B's pull on node A. The trim that holds the quadrature budget at every 40 MHz point with the least error over the whole range is chosen, and the 40 MHz points are found again with it. A specification whose budget no trim holds is refused with budget quadrature, and one whose net conductance leaves the window anywhere with budget loss.
+11. **Quadrature.** node A is run with gm1 driven and gm2 and node B attached, as the int_quad bench has them, on the extracted unit's model with the node's wiring as floating capacitors. Its phase against an ideal integrator is theta_A - phi1 at balance, and node B's pull is that phase less the tool's own estimate from the node's conductance. The deck runs again at each new choice of trim until the choice stands, and its figure, moved by node A's change of conductance from balance to the fundamental, is held to the budget once more before the files are written.
+
+loss_trim is a gm_unit variant on its own node: the gates and drains of both pairs sit on the node with each big device draining the opposite wire, so it adds a negative conductance of half its transconductance. Its tails are fingers of the units' tail on VBN. The tool takes its transfer from the tables at the units' level and tail gate, and its conductance at the fundamental from that transfer's describing function. The loads' conductance at the fundamental comes from their current against the wire's voltage at G's operating point, through the same describing function, since G holds still for a differential swing. The units' drains are taken at balance. The trim's gates and drains are added to the node's capacitance with the same share as the next integrator's gates, and its current to the loads' and the supply's.
 
 The common-mode window is counted from the replica level (the input VGS over the tail target) up to the supply less the loads' vdsat and a wire's 80 mV swing. Because the replica level is where the common-mode loop puts the node, the window is also the loads' headroom at the top of the swing. The supply current is the units' tails and the common-mode amplifier's four branches of both integrators, plus the estimates of the specification for the parts not sized yet.
 

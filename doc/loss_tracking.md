@@ -1,0 +1,82 @@
+# Loss tracking
+
+Each integrator node loses current through its PMOS loads and the drains of its gm_units. At 1.08 V the loads sit close to vdsat, so the loss moves with the corner and with IABC, and the loop's net excess and quadrature error move with it (DR26). Each node therefore carries a loss_trim, a negative conductance that `nanoquad size` sizes so that the quadrature error theta_A - phi1 stays inside its budget. This note records the measures tried, in the architecture's order, with their figures, and what was chosen.
+
+All conductances are differential and given in % of the integrator's transconductance g = N*gm/2 at the same current, which is also the node's susceptance at 40 MHz. One percent of g is 0.57 degree of loss angle. A loss is positive.
+
+## The loss without tracking
+
+`python3 benches/sweeps/loss_measures.py` on the sizing of this commit prints each node's loss from the tool's tables at IABC min, the 40 MHz current and IABC max, at balance and at the fundamental of 160 mV peak (the loads' DC transfer through the describing function). With the loads as sized (52 fingers of 4 um by 2 um):
+
+| corner | IABC min | 40 MHz | IABC max |
+|---|---|---|---|
+| tt | 3.12 / 3.13 | 3.03 / 3.06 | 3.29 / 3.35 |
+| ss_cold_low | 3.83 / 3.91 | 4.37 / 4.60 | 6.16 / 6.82 |
+| ss_hot_low | 3.53 / 3.58 | 5.92 / 6.41 | 7.40 / 8.17 |
+| ff_cold_high | 3.09 / 3.09 | 2.80 / 2.80 | 2.65 / 2.66 |
+| ff_hot_low | 3.28 / 3.30 | 3.68 / 3.79 | 4.60 / 4.85 |
+
+The spread is 2.65 to 8.17%. The units' drains give about 1.2% everywhere. The rest is the loads, whose conductance grows as their source-drain voltage falls toward vdsat at the 1.08 V corners and at the top of the IABC range, and grows again over a swing.
+
+## Measure 1: load headroom
+
+**Common-mode reference at the present current.** The tails' drain-source target was set at the IABC-max current. Following the tails' vdsat and the common source's drop at the present current, plus the 50 mV margin and its guard, lowers the target by 10 to 25 mV at the 40 MHz point. The same script gives:
+
+| corner | IABC min | 40 MHz | IABC max |
+|---|---|---|---|
+| tt | 3.07 / 3.08 | 2.98 / 3.00 | 3.29 / 3.35 |
+| ss_cold_low | 3.59 / 3.62 | 4.08 / 4.25 | 6.16 / 6.82 |
+| ss_hot_low | 3.32 / 3.34 | 5.70 / 6.14 | 7.40 / 8.17 |
+| ff_cold_high | 3.08 / 3.08 | 2.79 / 2.79 | 2.65 / 2.66 |
+| ff_hot_low | 3.18 / 3.19 | 3.51 / 3.59 | 4.60 / 4.85 |
+
+It takes 0.2 to 0.3 points off the lossy corners at 40 MHz and nothing at IABC max, where the target is already the present current's. The spread stays 2.65 to 8.17%. It was not adopted, and the bias cell may still take it up.
+
+**Longer loads.** The loads' length was raised with the finger count that `nanoquad size` needs for headroom at IABC max:
+
+| loads | spread (%) | spread (points) | node at tt, 40 MHz (fF) |
+|---|---|---|---|
+| 52 x 4 x 2 um | 2.65 to 8.17 | 5.51 | 277 |
+| 72 x 4 x 3 um | 2.16 to 6.63 | 4.46 | 289 |
+| 96 x 4 x 4 um | 1.94 to 5.73 | 3.79 | 304 |
+
+The long loads triple the gate capacitance on G. benches/sweeps/cm_amplifier_trade.md measured the common-mode loop with 96 fingers of 4 um by 4 um on the schematic. The margin falls from 65.8 to 50.3 degrees with the 6.8 um Miller capacitors. More amplifier current or smaller Miller capacitors lower it further, because G becomes the loop's second pole. Only 9 um Miller capacitors hold 60 degrees (65.3 at ff_cold_high), which adds 54 fF to the node at tt, and G's slew falls from 0.052 to 0.021 V/us. With that node, three units per integrator no longer hold 40 MHz with the 10% tuning margin at ss_hot_low (the tool went to four units). The loads stay at 4 um by 2 um. The node_load is therefore unchanged, and so are its Miller capacitors, the common-mode phase margin (65.9 to 74.7 degrees) and G's slew.
+
+## Measure 2: a trim bias that follows the loads
+
+A bias that follows the loads' conductance has to sense it. A replica load at G with its drain a small step from the node's level shows gds times the step, 1 to 7% of its current for a 100 mV step. Against the replica's own mismatch (13.9 mV um for pfet_01v8_lvt, about 1% of current even for a replica as large as one load) that is no measure at all, which is DR27 again. A larger step gives a larger signal but follows the loss less well. The script fits the node's loss at 160 mV, over the five corners and three currents, to a fixed part plus a multiple of the replica's current deficit:
+
+| step | replica's deficit | fit | residual |
+|---|---|---|---|
+| 100 mV | 1.1 to 6.6% | 1.82% + 90.3 x deficit | +/-1.05% |
+| 150 mV | 1.7 to 16.5% | 2.37% + 34.0 x deficit | +/-1.18% |
+| 200 mV | 2.4 to 40.6% | 2.75% + 13.2 x deficit | +/-1.52% |
+
+At 150 mV a 1% mismatch of the deficit already moves the trim by 0.34 points. The residual is well below the +/-2.76 points that a fixed trim leaves, but the circuit has not been built: it needs a replica drain held at the node's level plus the step, a subtraction of two currents and a start from EN. It stays open on signoff/pending for the net-excess work, which needs the node's window narrower than a fixed trim gives.
+
+## Measure 3: a servo
+
+Not tried. A servo on a DC replica is set by its offset current (DR27), must settle from EN within the budget (DR28), copy a whole node (DR30) and take its test current from a gm_unit replica (DR31). A fixed trim holds the quadrature budget at 40 MHz, so a servo was not needed for this piece of work.
+
+## The choice
+
+Each node carries a loss_trim whose tails are counted fingers on VBN, so its conductance follows IABC and the units' gm. `nanoquad size` chooses its input length (3 or 4 um) and its tail fingers so that theta_A - phi1 stays within +/-1.5 degrees at every corner's 40 MHz point, at balance and at 115 and 160 mV peak, and is least over the IABC range. theta_A is taken with node B's pull through gm2 from the opened-loop deck (DR22). It chose 3 um inputs and 6 tail fingers a pair. The node's net conductance then spans -3.65 to +2.93% of g over the corners, both ends of the range and the amplitude window. The window of the specification is +/-4%.
+
+At the IABC ends the error is not budgeted and reaches 2.24 degrees at ss_hot_low at IABC max (160 mV). The tune bench will judge it against its own rows once the VCO exists. Tighter tracking waits for measure 2.
+
+## Results
+
+`signoff sim signoff/vco.toml BENCH` on the extracted cells of this commit, against build/predictions/vco.json of the same sizing:
+
+| corner | net conductance at 40 MHz (%) bench / tool | at 160 mV (%) bench / tool | theta_A - phi1 (deg) bench / tool | trim Gm(160 mV)/gm bench / tool |
+|---|---|---|---|---|
+| tt | -3.83 / -3.02 | -3.58 / -2.98 | -1.36 / -1.14 | 0.997 / 0.997 |
+| ss_cold_low | -2.48 / -1.59 | | -0.81 / -0.61 | 1.002 / 1.002 |
+| ss_hot_low | -0.50 / +0.23 | +0.23 / +0.91 | +0.49 / +0.70 | 0.976 / 0.976 |
+| ff_cold_high | -4.18 / -3.35 | | -1.57 / -1.34 | 1.025 / 1.025 |
+| ff_hot_low | -3.00 / -2.25 | | -0.66 / -0.45 | 0.997 / 0.998 |
+
+- The trim's describing function agrees to 0.001 at every corner. Its conductance at 160 mV stays within 2.5% of its small-signal value.
+- The quadrature deck is within 0.23 degree of int_quad at every corner.
+- The tool's table figure for the net conductance reads 0.73 to 0.89 points above the extracted bench, with the same sign at every corner. The sine drive shows the same offset (0.60 and 0.68 points). Its cause has not been found. These misses are listed in tests/test_acceptance.py and on signoff/pending.
+- The bench's quadrature at ff_cold_high, -1.57 degrees, misses the +/-1.5 row, and its net conductance there, -4.18%, misses the +/-4% window. Both stand on signoff/pending. With five tail fingers the tool's deck gives -0.89 degree at ff_cold_high and +1.20 at ss_hot_low at balance, and ss_hot_low at 160 mV then exceeds the budget in the tool's estimate, so it chose six.
