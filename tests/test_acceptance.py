@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from nanoquad import measure
+from nanoquad import measure, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 PREDICTIONS = ROOT / "build/predictions/vco.json"
@@ -33,15 +33,20 @@ GROUPS = {
 
 # Listed misses: each case with the figure it gave, kept in and expected to fail until the design changes
 MISSES = {
-    "headroom-load-ss_cold_low": "tool 75.3 mV against the bench's 86.6 mV: the common-mode loop holds the outputs "
-                                 "10 mV under VCM at IABC max, which the tool does not model (signoff/pending)",
-    "phase-schematic-tt": "tool +0.35 deg against the bench's +0.58 deg, with the next schematic integrator as load "
-                          "(signoff/pending)",
-    "phase-schematic-ss_hot_low": "tool +2.30 deg against the bench's +2.81 deg, with the next schematic integrator as "
-                                  "load (signoff/pending)",
-    "phase-layout-tt": "tool +1.74 deg against the extracted bench's +1.42 deg (signoff/pending)",
-    "phase-layout-ss_hot_low": "tool +3.06 deg against the extracted bench's +2.78 deg (signoff/pending)",
-    "phase-layout-ff_cold_high": "tool +1.55 deg against the extracted bench's +1.20 deg (signoff/pending)",
+    "phase-layout-tt": "tool -1.72 deg against the extracted bench's -2.17 deg (signoff/pending)",
+    "phase-layout-ss_hot_low": "tool +0.16 deg against the extracted bench's -0.25 deg (signoff/pending)",
+    "phase-layout-ff_cold_high": "tool -1.98 deg against the extracted bench's -2.44 deg (signoff/pending)",
+    "conductance-layout-tt": "tool -2.25 uS against the extracted bench's -2.93 uS, 0.37 uS allowed (signoff/pending)",
+    "conductance-layout-ss_cold_low": "tool -1.25 uS against the extracted bench's -2.01 uS, 0.39 uS allowed "
+                                      "(signoff/pending)",
+    "conductance-layout-ss_hot_low": "tool +0.19 uS against the extracted bench's -0.41 uS, 0.39 uS allowed "
+                                     "(signoff/pending)",
+    "conductance-layout-ff_cold_high": "tool -2.36 uS against the extracted bench's -3.04 uS, 0.35 uS allowed "
+                                       "(signoff/pending)",
+    "fundamental-tt": "tool -2.21 uS against the extracted sine drive's -2.76 uS, 0.37 uS allowed (signoff/pending)",
+    "fundamental-ss_hot_low": "tool +0.72 uS against the extracted sine drive's +0.19 uS, 0.39 uS allowed "
+                              "(signoff/pending)",
+    "headroom-load-ff_hot_low": "tool 126.2 mV against the bench's 113.5 mV at IABC max (signoff/pending)",
 }
 
 
@@ -144,19 +149,22 @@ def test_gm_and_id_of_every_biased_device_within_10_percent(predictions, simulat
                                   for corner in CONDUCTANCE_CORNERS])
 def test_net_conductance_at_40mhz_within_half_a_percent_of_gm(predictions, simulated, name):
     _, netlist, corner = name.split("-")
-    measured = simulated["int_ac", netlist, corner][0]["integrator_net_conductance_pct"]
-    predicted = predictions[corner]["node"]["40mhz"]["balance"]["pct"]
-    assert predicted == pytest.approx(measured, abs=0.5), \
-        f"the tool's net conductance {predicted:+.2f}% against the bench's {measured:+.2f}% of gm"
+    frequency, (admittance,) = measure.read_ac(simulated["int_ac", netlist, corner][1] / "integrator_node.txt")
+    measured = measure.node_admittance(frequency, admittance, 40e6)[0] * 1e6
+    found = predictions[corner]["node"]["40mhz"]["balance"]
+    assert found["net"] == pytest.approx(measured, abs=0.005 * found["g_us"]), \
+        f"the tool's net conductance {found['net']:+.2f} uS against the bench's {measured:+.2f} uS"
 
 
 @pytest.mark.parametrize("name", [case(f"fundamental-{corner}") for corner in ("tt", "ss_hot_low")])
 def test_net_conductance_at_160mv_within_half_a_percent_of_gm(predictions, simulated, name):
     corner = name.split("-")[1]
-    measured = simulated["int_sine", "layout", corner][0]["integrator_net_conductance_160mv_pct"]
-    predicted = predictions[corner]["node"]["40mhz"]["160mv"]["pct"]
-    assert predicted == pytest.approx(measured, abs=0.5), \
-        f"the tool's conductance at 160 mV {predicted:+.2f}% against the sine drive's {measured:+.2f}% of gm"
+    data = spice.table(simulated["int_sine", "layout", corner][1] / "integrator_sine.txt", 4)
+    # i(vdrive) runs from OUTP through the source, against the node's own current
+    measured = -measure.in_phase_conductance(data[:, 0], data[:, 1], data[:, 3], 40e6, 8)[0] * 1e6
+    found = predictions[corner]["node"]["40mhz"]["160mv"]
+    assert found["net"] == pytest.approx(measured, abs=0.005 * found["g_us"]), \
+        f"the tool's conductance at 160 mV {found['net']:+.2f} uS against the sine drive's {measured:+.2f} uS"
 
 
 @pytest.mark.parametrize("name", [case(f"quadrature-{corner}") for corner in

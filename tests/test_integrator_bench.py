@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import integrator as bench  # noqa: E402
 
-CELLS = ("gm_unit", "node_load", "integrator")
+CELLS = ("gm_unit", "node_load", "loss_trim", "integrator")
 
 
 def header(folder, process="tt", temp=27, vdd=1.2):
@@ -75,13 +75,15 @@ def test_common_mode_loop_agrees_with_a_probe_at_the_load_gates(tmp_path):
     broken = load.replace(" G VDD VDD ", " GL VDD VDD ").replace(" OUTP G ", " OUTP GL ").replace(" OUTN G ", " OUTN GL ")
     assert broken.count(" GL ") == 2 * sizing["node_load"]["load_fingers"] + 2
     broken = broken.replace(".ends node_load", "vprobe G GL dc 0 ac 1\niprobe GL 0 dc 0 ac 0\n.ends node_load")
-    cells = "\n".join([(ROOT / "cells/gm_unit.spice").read_text(), broken, (ROOT / "cells/integrator.spice").read_text()])
+    cells = "\n".join([(ROOT / "cells/gm_unit.spice").read_text(), broken, (ROOT / "cells/loss_trim.spice").read_text(),
+                       (ROOT / "cells/integrator.spice").read_text()])
     probe = tmp_path / "probe"
     probe.mkdir()
     paths = {"header": header(probe), "netlist": schematic(probe, cells), "dir": probe}
     deck = bench.deck_ac(sizing, "tt", paths)
     control = deck[deck.index(".control"):]
-    deck = deck.replace(control, """.control
+    deck = deck.replace(control, f""".control
+alter rdamp = {bench.DAMP_OHM:g}
 ac dec 50 1k 10g
 wrdata tian_voltage.txt v(xdut.xl.gl) i(v.xdut.xl.vprobe)
 alter @v.xdut.xl.vprobe[acmag] = 0
@@ -109,6 +111,9 @@ LOOP_DC = 1000.0
 LOOP_POLES_HZ = (3e3, 5e6)
 
 
+NODE_US, NODE_FF = -1.5, 300.0
+
+
 def response_files(folder, frequency=None):
     frequency = np.logspace(3, 10, 351) if frequency is None else frequency
     gain = -A0 / (1 + 1j * frequency / POLE_HZ)
@@ -118,6 +123,10 @@ def response_files(folder, frequency=None):
         rows = [f"{f:.12e} {v.real:.12e} {v.imag:.12e}" for f, v in zip(frequency, vector)]
         (folder / name).write_text("\n".join(rows) + "\n")
     (folder / "integrator_op.txt").write_text("output_p = 0.7461\noutput_n = 0.7441\nreference = 0.7400\n")
+    node = np.array([39.9e6, 40e6, 40.1e6])
+    admittance = NODE_US * 1e-6 + 2j * np.pi * node * NODE_FF * 1e-15
+    (folder / "integrator_node.txt").write_text("\n".join(f"{f:.12e} {v.real:.12e} {v.imag:.12e}"
+                                                         for f, v in zip(node, admittance)) + "\n")
 
 
 def post(folder):
@@ -148,6 +157,10 @@ def test_ac_post_against_hand_values(tmp_path):
     margin = 180 - sum(math.degrees(math.atan(crossing / pole)) for pole in LOOP_POLES_HZ)
     assert found["cm_pm_deg"] == pytest.approx(margin, abs=0.3)
     assert found["cm_error_mv"] == pytest.approx(5.1, abs=1e-6)
+    assert found["net_conductance_us"] == pytest.approx(NODE_US, rel=1e-6)
+    assert found["node_capacitance_ff"] == pytest.approx(NODE_FF, rel=1e-6)
+    assert found["net_conductance_pct"] == pytest.approx(100 * NODE_US * 1e-6 / (2 * math.pi * 40e6 * NODE_FF * 1e-15),
+                                                         rel=1e-5)
 
 
 def test_ac_post_reads_a_low_common_mode_as_a_positive_error(tmp_path):
@@ -158,7 +171,8 @@ def test_ac_post_reads_a_low_common_mode_as_a_positive_error(tmp_path):
     assert figures(done.stdout)["cm_error_mv"] == pytest.approx(9.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("name", ["integrator_diff.txt", "integrator_cm.txt", "integrator_op.txt"])
+@pytest.mark.parametrize("name", ["integrator_diff.txt", "integrator_cm.txt", "integrator_op.txt",
+                                  "integrator_node.txt"])
 def test_ac_post_missing_file(tmp_path, name):
     response_files(tmp_path)
     (tmp_path / name).unlink()

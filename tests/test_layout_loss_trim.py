@@ -53,7 +53,7 @@ def test_drawn_gates_follow_the_sizing(tmp_path, fingers):
 
 
 def test_missing_table_fails(tmp_path, capsys):
-    path = sizing_with(tmp_path, r"^\[loss_trim\][^\[]*", "")
+    path = sizing_with(tmp_path, r"^\[loss_trim\]\n(?:[^\[\n].*\n|\n)*", "")
     with pytest.raises(SizingError, match=r"missing table \[loss_trim\]"):
         loss_trim.read_sizing(path)
     assert loss_trim.main(["--sizing", str(path), "--out", str(tmp_path / "loss_trim.gds")]) == 1

@@ -17,10 +17,11 @@ def write(tmp_path, text):
 
 
 def sizing_text(**changes):
+    """The committed sizing with each key of [gm_unit], its first table, changed."""
     text = SIZING.read_text()
     for key, value in changes.items():
-        text, count = re.subn(rf"(?m)^{key} = .*$", f"{key} = {value}", text)
-        assert count == 1, key
+        assert re.search(rf"(?m)^{key} = ", text), key
+        text = re.sub(rf"(?m)^{key} = .*$", f"{key} = {value}", text, count=1)
     return text
 
 

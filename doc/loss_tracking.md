@@ -78,5 +78,5 @@ At the IABC ends the error is not budgeted and reaches 2.24 degrees at ss_hot_lo
 
 - The trim's describing function agrees to 0.001 at every corner. Its conductance at 160 mV stays within 2.5% of its small-signal value.
 - The quadrature deck is within 0.23 degree of int_quad at every corner.
-- The tool's table figure for the net conductance reads 0.73 to 0.89 points above the extracted bench, with the same sign at every corner. The sine drive shows the same offset (0.60 and 0.68 points). Its cause has not been found. These misses are listed in tests/test_acceptance.py and on signoff/pending.
+- The tool's table figure for the net conductance reads 0.73 to 0.89 points above the extracted bench, with the same sign at every corner. The sine drive shows the same offset (0.60 and 0.68 points). On the schematic the tool's figure agrees with int_ac within 0.10 uS at the same four corners, so the missing term, about 0.6 to 0.8 uS, lies in the extracted layout. Its cause has not been found. These misses are listed in tests/test_acceptance.py and on signoff/pending.
 - The bench's quadrature at ff_cold_high, -1.57 degrees, misses the +/-1.5 row, and its net conductance there, -4.18%, misses the +/-4% window. Both stand on signoff/pending. With five tail fingers the tool's deck gives -0.89 degree at ff_cold_high and +1.20 at ss_hot_low at balance, and ss_hot_low at 160 mV then exceeds the budget in the tool's estimate, so it chose six.

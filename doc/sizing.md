@@ -65,7 +65,9 @@ The common-mode window is counted from the replica level (the input VGS over the
 
 ## The sized integrators
 
-`nanoquad size` on the packaged specification at commit 4d70ad8 chose ratio 8 with 2 small fingers, 32 tail fingers, 52 load fingers of 4 um by 2 um, 3 units per integrator, 2.7 um phase MIMs and a floating MIM of 2.05 um. One unit cannot reach 40 MHz at tt, and two reach only 43.3 MHz at IABC max at ss_hot_low once the next integrator's input wiring (31.1 fF) and the phase MIMs are in the node, inside the 10% tuning margin. The 40 MHz tail currents are 6.15 uA at tt, 5.76 at ss_cold_low, 8.57 at ss_hot_low, 4.70 at ff_cold_high and 6.82 at ff_hot_low. The predicted extracted unit's phase is -0.19 to +0.19 degree over the corners. The rest of this section describes the earlier two-unit sizing, made before the common sources were parted.
+`nanoquad size` on the packaged specification at the commit that adds doc/loss_tracking.md keeps ratio 8, 32 tail fingers, 52 load fingers of 4 um by 2 um, three units and 2.7 um phase MIMs, and adds a loss_trim of 3 um inputs and 6 tail fingers a pair on each node. The trim's gates and drains add about 19 fF to the node, so the 40 MHz tail currents rise to 7.02 uA at tt, 6.52 at ss_cold_low, 9.80 at ss_hot_low, 5.36 at ff_cold_high and 7.83 at ff_hot_low, and the tuning margin at ss_hot_low falls to 46.0 MHz at IABC max (2.0 MHz over the budget). The predicted supply is 189 uA at tt and 225 uA at ss_hot_low. The node's net conductance, its quadrature error and the trim's figures are in doc/loss_tracking.md. The run takes about 5 minutes on eight cores, most of it in the trim's scan.
+
+At commit 4d70ad8 it chose ratio 8 with 2 small fingers, 32 tail fingers, 52 load fingers of 4 um by 2 um, 3 units per integrator, 2.7 um phase MIMs and a floating MIM of 2.05 um. One unit cannot reach 40 MHz at tt, and two reach only 43.3 MHz at IABC max at ss_hot_low once the next integrator's input wiring (31.1 fF) and the phase MIMs are in the node, inside the 10% tuning margin. The 40 MHz tail currents are 6.15 uA at tt, 5.76 at ss_cold_low, 8.57 at ss_hot_low, 4.70 at ff_cold_high and 6.82 at ff_hot_low. The predicted extracted unit's phase is -0.19 to +0.19 degree over the corners. The rest of this section describes the earlier two-unit sizing, made before the common sources were parted.
 
 `nanoquad size` on the packaged specification, at the commit that adds this note, chose ratio 8 with 2 small fingers, 32 tail fingers, 36 load fingers of 4 um by 2 um, 2 units per integrator and the floating MIM at its least side of 2 um. One unit per integrator cannot reach 40 MHz at tt within the IABC range (10.7 to 37.0 MHz). The 40 MHz density at tt is 0.71 uA/um, set by the node's floor. Linearity alone would allow 0.66 uA/um.
 
