@@ -65,6 +65,20 @@ The loop-gain method was held against Tian's probe at G on the schematic at tt, 
 
 ## Results
 
+### With loss_trim, extracted
+
+`signoff sim signoff/vco.toml int_ac`, `int_quad` and `int_op` at each corner on the extracted cells of the commit that adds doc/loss_tracking.md (3 um trim inputs, 6 tail fingers a pair). The int_ac runs were made with the bench of commit 78607fe, before its sweeps started at 1 Hz and before its damping of the differential mode during the common-mode run; int_ac at tt with the final bench gave the same figures within 0.02 degree of phase margin. drc, lvs and pex passed for gm_unit, node_load, loss_trim and the integrator. The net conductance is the real part of the node's admittance at 40 MHz over its susceptance, and the quadrature figure is node A's phase with node B attached (int_quad).
+
+| corner | f_int (MHz) | DC gain (dB) | phase at 40 MHz (deg) | net conductance (%) | theta_A - phi1 (deg) | CM phase margin (deg) | CM error (mV) | headroom 40 MHz / IABC max (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 39.06 | 30.4 | -2.17 | -3.83 | -1.36 | 68.9 | 4.6 | 81.5 / 64.9 |
+| ss_cold_low | 38.90 | 35.4 | -1.55 | -2.48 | -0.81 | 74.5 | 4.8 | 71.6 / 55.0 |
+| ss_hot_low | 39.00 | 48.3 | -0.25 | -0.50 | +0.49 | 74.7 | 3.3 | 70.7 / 59.5 |
+| ff_cold_high | 39.09 | 29.5 | -2.44 | -4.18 | -1.57 | 65.9 | 6.9 | 91.4 / 66.8 |
+| ff_hot_low | 39.12 | 33.5 | -1.54 | -3.00 | -0.66 | 66.4 | 10.7 | 70.4 / 68.6 |
+
+The trim is sized for the loop's quadrature error, in which node B's pull through gm2 adds about half a degree of effective loss at node A (DR22). With node B held, as in int_ac, the node reads over-cancelled and the opened integrator lags. doc/loss_tracking.md gives the tool's figures beside these.
+
 ### Parted common sources, extracted
 
 `signoff sim signoff/vco.toml int_ac` at each corner on the extracted cells at commit 4d70ad8 (three units, 52 load fingers, 2.7 um phase MIMs), each output loaded by the next extracted integrator. The tool's figures are those of build/predictions/vco.json for the same sizing. drc, lvs and pex passed for gm_unit, node_load and the integrator.
