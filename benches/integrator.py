@@ -138,27 +138,7 @@ def deck_quad(sizing, corner, paths):
 .include "{paths['netlist']}"
 vdd vdd 0 {{vdd}}
 {bias(unit, corner, unit['tail_ua_40mhz'][corner])}
-* DRIVE
-* gm1's inputs sit at node B's own common-mode level, filtered so that it holds at DC only.
-ehalf half 0 qp 0 0.5
-ecm cmout half qn 0 0.5
-rcm cmout level 1g
-ccm level 0 1
-vd vd 0 dc 0 ac 1
-einp inp level vd 0 0.5
-einn inn level vd 0 -0.5
-
-* LOOP
-* gm2 takes node A and drives node B. The third integrator stands for gm1's inputs on node B,
-* crossed as the loop has them, with its outputs held at the reference.
-xgm1 inp inn ip in cm vbn vdd 0 integrator
-xgm2 ip in qp qn cm vbn vdd 0 integrator
-ehold hold 0 cm 0 1
-xinputs qn qp hold hold cm vbn vdd 0 integrator
-cloadip ip 0 {LOAD_FF}f
-cloadin in 0 {LOAD_FF}f
-cloadqp qp 0 {LOAD_FF}f
-cloadqn qn 0 {LOAD_FF}f
+{bench.opened_loop(LOAD_FF)}
 {balance("ip", "in", "hold_a")}
 {balance("qp", "qn", "hold_b")}
 .control

@@ -43,6 +43,33 @@ eservo vbn 0 tail_drain target 200
 """
 
 
+def opened_loop(pin_ff):
+    """Node A driven by gm1 from source vd, with gm2 and node B attached as the loop has them: gm2 takes
+    node A (ip, in) and drives node B (qp, qn), and a third integrator stands for gm1's inputs on node B,
+    crossed, with its outputs held at the reference. Each pin carries pin_ff."""
+    return f"""
+* DRIVE
+* gm1's inputs sit at node B's own common-mode level, filtered so that it holds at DC only.
+ehalf half 0 qp 0 0.5
+ecm cmout half qn 0 0.5
+rcm cmout level 1g
+ccm level 0 1
+vd vd 0 dc 0 ac 1
+einp inp level vd 0 0.5
+einn inn level vd 0 -0.5
+
+* LOOP
+xgm1 inp inn ip in cm vbn vdd 0 integrator
+xgm2 ip in qp qn cm vbn vdd 0 integrator
+ehold hold 0 cm 0 1
+xinputs qn qp hold hold cm vbn vdd 0 integrator
+cloadip ip 0 {pin_ff:g}f
+cloadin in 0 {pin_ff:g}f
+cloadqp qp 0 {pin_ff:g}f
+cloadqn qn 0 {pin_ff:g}f
+"""
+
+
 def currents(unit, corner, bench="the"):
     """The pair's tail current at the 40 MHz point and at IABC max for this corner, in uA."""
     for table in ("tail_ua_40mhz", "tail_ua_max"):

@@ -79,21 +79,26 @@ def write_cells(sizing, folder, extracted=False):
 
 # SIMULATIONS
 
-def _deck(sizing, corner, conditions, kit, cell):
-    """The unit or the integrator with its outputs held at the common-mode level, so that its output
-    current is the units' own transconductance."""
+def _header(sizing, corner, conditions, kit):
+    """Models at the corner, the rendered cells, the supply and the benches' bias at the 40 MHz current."""
     unit = sizing["gm_unit"]
-    instance = ("xdut inp inn outp outn cm vbn vdd 0 integrator" if cell == "integrator"
-                else "xdut inp inn outp outn vbn 0 gm_unit")
-    return f"""* {cell} transconductance phase, corner {corner}
-{spice.model_library(kit, conditions['process'], conditions['cap'])}
+    return f"""{spice.model_library(kit, conditions['process'], conditions['cap'])}
 .temp {conditions['temp']:g}
 .include gm_unit.spice
 .include node_load.spice
 .include loss_trim.spice
 .include integrator.spice
 vdd vdd 0 {conditions['vdd']:g}
-{bench.bias(unit, corner, unit['tail_ua_40mhz'][corner])}
+{bench.bias(unit, corner, unit['tail_ua_40mhz'][corner])}"""
+
+
+def _deck(sizing, corner, conditions, kit, cell):
+    """The unit or the integrator with its outputs held at the common-mode level, so that its output
+    current is the units' own transconductance."""
+    instance = ("xdut inp inn outp outn cm vbn vdd 0 integrator" if cell == "integrator"
+                else "xdut inp inn outp outn vbn 0 gm_unit")
+    return f"""* {cell} transconductance phase, corner {corner}
+{_header(sizing, corner, conditions, kit)}
 * DRIVE AND HELD OUTPUTS
 vd vd 0 dc 0 ac 1
 ebuffer level 0 cm 0 1
@@ -193,35 +198,12 @@ def quadrature(sizing, corner, conditions, kit, folder, frequency_hz, extracted=
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_cells(sizing, folder, extracted)
-    unit, figures = sizing["gm_unit"], sizing["wiring"]
+    figures = sizing["wiring"]
     wire = figures["node_ff"] + figures["input_ff"] if extracted else 0.0
     deck = f"""* node A with node B attached, corner {corner}
-{spice.model_library(kit, conditions['process'], conditions['cap'])}
-.temp {conditions['temp']:g}
-.include gm_unit.spice
-.include node_load.spice
-.include loss_trim.spice
-.include integrator.spice
-vdd vdd 0 {conditions['vdd']:g}
-{bench.bias(unit, corner, unit['tail_ua_40mhz'][corner])}
-* DRIVE AND LOOP
-ehalf half 0 qp 0 0.5
-ecm cmout half qn 0 0.5
-rcm cmout level 1g
-ccm level 0 1
-vd vd 0 dc 0 ac 1
-einp inp level vd 0 0.5
-einn inn level vd 0 -0.5
-xgm1 inp inn ip in cm vbn vdd 0 integrator
-xgm2 ip in qp qn cm vbn vdd 0 integrator
-ehold hold 0 cm 0 1
-xinputs qn qp hold hold cm vbn vdd 0 integrator
+{_header(sizing, corner, conditions, kit)}{bench.opened_loop(PIN_FF)}
 cwirea ip in {wire:.6g}f
 cwireb qp qn {wire:.6g}f
-cpins ip 0 {PIN_FF:g}f
-cpinn in 0 {PIN_FF:g}f
-cpqp qp 0 {PIN_FF:g}f
-cpqn qn 0 {PIN_FF:g}f
 .control
 ac lin 1 {frequency_hz:g} {frequency_hz:g}
 let node_a = v(ip) - v(in)
