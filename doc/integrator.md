@@ -149,7 +149,7 @@ The cells measure 31.4 um by 95.6 um for the integrator (2933 um2), of which nod
 
 ### Parasitic capacitance
 
-The layout adds about 96 fF to each wire. node_load accounts for 58 fF of it (25 fF to G, 25 fF to VDD), the two wires couple by 19 fF, and the rest is the units and the routing. The OUTP and OUTN totals agree within 0.2%. With the 4.2 um integrating capacitors sized on the schematic, the extracted integrator ran at 30.2 MHz at tt, so they were cut to 2 um. The node is therefore mostly device and wiring capacitance, well above the 25 to 40% that the architecture's capacitance budget assumed. The 25 fF from each wire to G acts as extra Miller capacitance. Smaller Miller capacitors (5.8 um) still gave only 58.7 degrees at the ff corners, so they stay at 6.8 um.
+The layout adds about 96 fF to each wire. node_load accounts for 58 fF of it (25 fF to G, 25 fF to VDD), the two wires couple by 19 fF, and the rest is the units and the routing. That extraction's OUTP and OUTN totals agreed within 0.2%. In the extraction of the commit that adds doc/loss_tracking.md they do not: node_load's own extraction puts 80.4 fF on OUTP and 68.3 fF on OUTN (39.1 against 29.5 fF to VDD and 32.2 against 29.0 fF to G), and the integrator's 144.5 against 132.8 fF. When the node_load layout changed was not traced. With the 4.2 um integrating capacitors sized on the schematic, the extracted integrator ran at 30.2 MHz at tt, so they were cut to 2 um. The node is therefore mostly device and wiring capacitance, well above the 25 to 40% that the architecture's capacitance budget assumed. The 25 fF from each wire to G acts as extra Miller capacitance. Smaller Miller capacitors (5.8 um) still gave only 58.7 degrees at the ff corners, so they stay at 6.8 um.
 
 The extracted phase at 40 MHz leads the schematic by about 5 degrees. A one-off ngspice trial on the extracted tt deck of the run with the 4.2 um capacitors removed classes of extracted capacitors one at a time (its script was not kept). Taking out every capacitor on the gm_units' common-source nodes (s1 and s2) brought the lead from +5.45 to +1.06 degrees, and taking out only the 9 fF between each unit's s1 and s2 tracks brought it to +2.89. The wiring of the node itself moved it by less than 0.5 degree. In a doublet the two common sources swing against each other, so capacitance between them changes the unit's transconductance with frequency. Parting those tracks in the gm_unit layout, or shielding them, is the fix. It belongs with the excess-phase budget of the loop (DR17, DR22).
 
