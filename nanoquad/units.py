@@ -239,6 +239,12 @@ def _device(table, fingers, length, vgs, vds, vsb):
     return group
 
 
+def doublet_share(ratio, follow):
+    """Fingers' worth of a doublet pair's (R + 1) fingers that a wire feels when a share follow of the
+    pair's swing is taken up by its common source: a gate's cgs, or a drain's gds."""
+    return (ratio + 1) - follow * (ratio - 1) ** 2 / (ratio + 1)
+
+
 def _solve(function, low, high, what):
     if function(low) * function(high) > 0:
         raise PredictionError(f"{what}: no solution between {low:.3f} and {high:.3f} V")
@@ -338,7 +344,7 @@ class Node:
         ratio, small = unit["ratio"], unit["small_fingers"]
         fingers = (ratio + 1) * small
         follow = devices["input"]["gm"] / (devices["input"]["gm"] + devices["input"]["gmb"])
-        share = (ratio + 1) - follow * (ratio - 1) ** 2 / (ratio + 1)
+        share = doublet_share(ratio, follow)
         gate = fingers * (devices["input"]["cgg"] - devices["input"]["cgs"]) + small * share * devices["input"]["cgs"]
         # Each wire carries one phase MIM to the common source that follows it
         side = unit["phase_mim_um"]
@@ -373,7 +379,7 @@ class Node:
         # A drain's gds current lifts its common source, which the pair's other fingers feel back
         pulled = (devices["input"]["gm"] + devices["input"]["gmb"]) * (ratio + 1) * small
         follow = pulled / (pulled + unit["tail_fingers"] * devices["tail"]["gds"])
-        share = (ratio + 1) - follow * (ratio - 1) ** 2 / (ratio + 1)
+        share = doublet_share(ratio, follow)
         wire = self.units * small * share * devices["input"]["gds"] + load["load_fingers"] * devices["load"]["gds"]
         if self.trim:
             wire += self._trim_share(devices, "gds")
@@ -392,7 +398,7 @@ class Node:
             follow = device["gm"] / (device["gm"] + device["gmb"])
         else:
             follow = pulled / (pulled + trim["tail_fingers"] * tail["gds"])
-        share = (ratio + 1) - follow * (ratio - 1) ** 2 / (ratio + 1)
+        share = doublet_share(ratio, follow)
         found = small * share * device[name]
         if total:
             found += self._trim_fingers() * (device[total] - device[name])
