@@ -60,7 +60,8 @@ signoff: netlists layout
 
 # The fresh extraction's wiring against the figure that the sizing assumed
 wiring:
-	python3 -m nanoquad.cli wiring build/signoff/vco/netlists/integrator.spice build/signoff/vco/netlists/gm_unit.spice --check
+	python3 -m nanoquad.cli wiring build/signoff/vco/netlists/integrator.spice build/signoff/vco/netlists/gm_unit.spice \
+		build/signoff/vco/netlists/loss_trim.spice --check
 
 # What Magic counts between the plates over each capm, and the node and f_int without it
 mim:

@@ -1,8 +1,9 @@
+import re
+
 from nanoquad import bench
 from nanoquad.bench import bias
 
 LOAD_FF = 20  # per output pin, the gate of a small buffer plus its wire
-SERVO_S = 0.1  # transconductance of the current servo that holds the output difference at DC
 OPEN_OHM = 1e15
 DAMP_OHM = 1e5  # 10 uS across the node, several times any net conductance it has
 
@@ -12,51 +13,14 @@ def body(sizing, corner, current, paths):
     return f""".include "{paths['header']}"
 .include "{paths['netlist']}"
 vdd vdd 0 {{vdd}}
-{bias(unit, corner, current)}
-* REFERENCE
-* The replica feeds VCM through a zero source, which carries the common-mode loop's test signal.
-vcmac vcm cm dc 0 ac 0
-
-* DRIVE
-* The inputs sit at the output's own common-mode level, filtered so that it holds at DC only.
-ehalf half 0 outp 0 0.5
-ecm cmout half outn 0 0.5
-rcm cmout level 1g
-ccm level 0 1
-vd vd 0 dc 0 ac 0
-iy outn outp dc 0 ac 0
-einp inp level vd 0 0.5
-einn inn level vd 0 -0.5
-xdut inp inn outp outn vcm vbn vdd 0 integrator
-
-* LOAD
-* The next integrator, as extracted when the DUT is, loads the node with its inputs and their wiring.
-* Its outputs are held at the reference, and each pin carries its load.
-ehold hold 0 cm 0 1
-xnext outp outn hold hold vcm vbn vdd 0 integrator
-cloadp outp 0 {LOAD_FF}f
-cloadn outn 0 {LOAD_FF}f
-"""
-
-
-def balance(node_p, node_n, name):
-    """A servo that holds a node's difference at zero at DC only. With its loss_trim a node's net
-    conductance may be negative, and an open node would then latch on its offset."""
-    return f"""* BALANCE
-* A current servo holds the difference of {node_p} and {node_n} at zero, through a filter that leaves every
-* analysed frequency alone.
-e{name}_sense {name}_sense 0 {node_p} {node_n} 1
-r{name}_filter {name}_sense {name}_filtered 1g
-c{name}_filter {name}_filtered 0 1
-g{name} {node_p} {node_n} {name}_filtered 0 {SERVO_S}
-"""
+{bias(unit, corner, current)}{bench.loaded_node(LOAD_FF)}"""
 
 
 def deck_ac(sizing, corner, paths):
     current = sizing["gm_unit"]["tail_ua_40mhz"][corner]
     return f"""* integrator small-signal response at the 40 MHz tail current, corner {corner}
 {body(sizing, corner, current, paths)}
-{balance("outp", "outn", "hold_out")}
+{bench.balance("outp", "outn", "hold_out")}
 * A floating resistor carries no common-mode current. It damps the differential mode while the
 * common-mode loop is measured, because under mismatch a node with a negative net conductance
 * mixes its runaway differential mode into the common-mode response.
@@ -97,7 +61,7 @@ def deck_op(sizing, corner, paths):
 * HOLD
 * A current servo between the outputs holds their difference where a capacitor current would in the loop.
 vtarget_out held 0 0
-bservo outn outp i = {SERVO_S}*(v(held) - (v(outp) - v(outn)))
+bservo outn outp i = {bench.SERVO_S}*(v(held) - (v(outp) - v(outn)))
 .control
 {control}
 .endc
@@ -139,8 +103,8 @@ def deck_quad(sizing, corner, paths):
 vdd vdd 0 {{vdd}}
 {bias(unit, corner, unit['tail_ua_40mhz'][corner])}
 {bench.opened_loop(LOAD_FF)}
-{balance("ip", "in", "hold_a")}
-{balance("qp", "qn", "hold_b")}
+{bench.balance("ip", "in", "hold_a")}
+{bench.balance("qp", "qn", "hold_b")}
 .control
 ac lin 3 39.9meg 40.1meg
 let node_a = v(ip) - v(in)
@@ -150,8 +114,57 @@ wrdata integrator_quad.txt node_a
 """
 
 
+EN_NS = 20       # EN rises here, over EN_RISE_NS
+EN_RISE_NS = 10
+EN_RECORD_NS = 3000
+EN_STEP_NS = 2   # largest step of the transient
+
+
+def deck_en(sizing, corner, paths):
+    """The node from EN: the bias that the bias cell will gate follows EN up from zero, and the node's
+    common-mode loop brings the outputs to the reference."""
+    unit = sizing["gm_unit"]
+    held = re.sub(r"\bvbn\b", "vbn_on", bias(unit, corner, unit["tail_ua_40mhz"][corner]))
+    held = re.sub(r"\bcm\b", "cm_on", held)
+    return f"""* integrator from EN at the 40 MHz tail current, corner {corner}
+.include "{paths['header']}"
+.include "{paths['netlist']}"
+vdd vdd 0 {{vdd}}
+{held}
+* The tail servo rings through the tail finger's gate-drain capacitance in a transient without this
+ctail tail_drain 0 1p
+
+* ENABLE
+* EN rises at {EN_NS} ns; the tails' gate and the reference come up with it from zero.
+ven en 0 pwl(0 0 {EN_NS}n 0 {EN_NS + EN_RISE_NS}n 1)
+bvbn vbn 0 v = v(vbn_on) * v(en)
+bcm cm 0 v = v(cm_on) * v(en)
+
+* NODE
+* The inputs sit at the reference, the next integrator's inputs load the node, and a current servo
+* holds the outputs' difference at zero as the loop's other node would.
+vcmac vcm cm dc 0
+vinp inp cm dc 0
+vinn inn cm dc 0
+xdut inp inn outp outn vcm vbn vdd 0 integrator
+ehold hold 0 cm 0 1
+xnext outp outn hold hold vcm vbn vdd 0 integrator
+cloadp outp 0 {LOAD_FF}f
+cloadn outn 0 {LOAD_FF}f
+bservo outn outp i = {bench.SERVO_S} * (0 - (v(outp) - v(outn)))
+.control
+tran {EN_STEP_NS}n {EN_RECORD_NS}n 0 {EN_STEP_NS}n
+let common = (v(outp) + v(outn)) / 2
+let reference = v(cm)
+wrdata integrator_en.txt common reference
+.endc
+.end
+"""
+
+
 def main(argv=None):
-    bench.main("integrator", {"ac": deck_ac, "op": deck_op, "quad": deck_quad, "sine": deck_sine}, argv)
+    bench.main("integrator", {"ac": deck_ac, "op": deck_op, "quad": deck_quad, "sine": deck_sine, "en": deck_en},
+               argv)
 
 
 if __name__ == "__main__":

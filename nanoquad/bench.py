@@ -4,6 +4,7 @@ import os
 from . import render, spice
 
 SWING_V = 0.16  # peak differential swing of a node at 320 mVpp, the top of the amplitude design window
+SERVO_S = 0.1   # transconductance of the current servos that hold a node's difference at DC
 NAMES = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 
 
@@ -67,6 +68,50 @@ cloadip ip 0 {pin_ff:g}f
 cloadin in 0 {pin_ff:g}f
 cloadqp qp 0 {pin_ff:g}f
 cloadqn qn 0 {pin_ff:g}f
+"""
+
+
+def loaded_node(pin_ff):
+    """One integrator's node as int_ac measures it: the DUT's inputs held at its output's common-mode level,
+    its outputs loaded by the next integrator's inputs and pin_ff a pin, and sources that a deck switches
+    on with alter: vd (input difference), iy (current into the node) and vcmac (in the reference)."""
+    return f"""
+* REFERENCE
+* The replica feeds VCM through a zero source, which carries the common-mode loop's test signal.
+vcmac vcm cm dc 0 ac 0
+
+* DRIVE
+* The inputs sit at the output's own common-mode level, filtered so that it holds at DC only.
+ehalf half 0 outp 0 0.5
+ecm cmout half outn 0 0.5
+rcm cmout level 1g
+ccm level 0 1
+vd vd 0 dc 0 ac 0
+iy outn outp dc 0 ac 0
+einp inp level vd 0 0.5
+einn inn level vd 0 -0.5
+xdut inp inn outp outn vcm vbn vdd 0 integrator
+
+* LOAD
+* The next integrator, as extracted when the DUT is, loads the node with its inputs and their wiring.
+* Its outputs are held at the reference, and each pin carries its load.
+ehold hold 0 cm 0 1
+xnext outp outn hold hold vcm vbn vdd 0 integrator
+cloadp outp 0 {pin_ff:g}f
+cloadn outn 0 {pin_ff:g}f
+"""
+
+
+def balance(node_p, node_n, name):
+    """A servo that holds a node's difference at zero at DC only. With its loss_trim a node's net
+    conductance may be negative, and an open node would then latch on its offset."""
+    return f"""* BALANCE
+* A current servo holds the difference of {node_p} and {node_n} at zero, through a filter that leaves every
+* analysed frequency alone.
+e{name}_sense {name}_sense 0 {node_p} {node_n} 1
+r{name}_filter {name}_sense {name}_filtered 1g
+c{name}_filter {name}_filtered 0 1
+g{name} {node_p} {node_n} {name}_filtered 0 {SERVO_S}
 """
 
 

@@ -29,6 +29,7 @@ def main(argv=None):
     reading = commands.add_parser("wiring", help="the wiring figures of an extraction, against the specification's")
     reading.add_argument("netlist", help="the extracted integrator")
     reading.add_argument("unit", help="the extracted gm_unit")
+    reading.add_argument("trim", help="the extracted loss_trim")
     reading.add_argument("--check", action="store_true",
                          help="fail when a figure differs from the specification's by more than 15%%")
     reading.add_argument("--spec", default=None)
@@ -60,14 +61,14 @@ def main(argv=None):
             print(f"wrote {arguments.sizing} and {arguments.predictions}")
         elif arguments.command == "wiring":
             texts = []
-            for path in (Path(arguments.netlist), Path(arguments.unit)):
+            for path in (Path(arguments.netlist), Path(arguments.unit), Path(arguments.trim)):
                 if not path.is_file():
                     raise units.PredictionError(f"{path}: no such netlist")
                 texts.append(path.read_text())
-            found = wiring.figures(*texts, arguments.netlist, arguments.unit)
+            found = wiring.figures(*texts, arguments.netlist, arguments.unit, arguments.trim)
             specification = spec.load(arguments.spec)
             lines, failed = wiring.compare(found, specification["wiring"])
-            print(f"wiring of {arguments.netlist} and {arguments.unit}, against the specification's "
+            print(f"wiring of {arguments.netlist}, {arguments.unit} and {arguments.trim}, against the specification's "
                   f"({specification['wiring']['source']}):")
             print("\n".join(lines))
             if arguments.check and failed:

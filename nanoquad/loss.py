@@ -1,13 +1,17 @@
 import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import bench, measure, spice, tables
+from .extracted import header, write_cells
 from .units import PredictionError, SizingRefused, worst
 
 LEAST_TRIM_FINGERS = 2  # the layout splits each tail over two rows
 RESCAN = 2
 CURVE_POINTS = 201
+PIN_FF = 20  # each output pin's load, as int_ac has it
 
 
 def amplitudes(spec):
@@ -46,10 +50,12 @@ def net_conductance(node, current_ua, amplitude=None, devices=None, trim=None):
     return {"loads": loads, "drains": drains, "trim": trim, "net": loads + drains + trim}
 
 
-def node_figures(node, points, spec, excess_phase_deg=0.0):
+def node_figures(node, points, spec, excess_phase_deg=0.0, layout=None):
     """At each point (pair tail current in uA, integrator transconductance in S): the node's net conductance
     at balance and at both ends of the amplitude window, in uS and in % of the transconductance, and the
-    quadrature error theta_A - phi1 that it leaves with the integrator's excess phase phi1."""
+    quadrature error theta_A - phi1 that it leaves with the integrator's excess phase phi1. layout maps a
+    point to what the extracted layout adds there in S (layout_conductances), the same at every amplitude."""
+    layout = layout or {}
     found = {}
     for point, (tail, transconductance) in points.items():
         devices = node.operating_point(tail)[0]
@@ -57,6 +63,8 @@ def node_figures(node, points, spec, excess_phase_deg=0.0):
         for name, amplitude in (("balance", None),) + tuple(
                 (f"{round(value * 1e3):d}mv", value) for value in amplitudes(spec)):
             parts = net_conductance(node, tail, amplitude, devices, trims.get(amplitude, 0.0))
+            share = layout.get(point, 0.0)
+            parts = dict(parts, layout=share, net=parts["net"] + share)
             percent = 100 * parts["net"] / transconductance
             found[point, name] = {**{key: value * 1e6 for key, value in parts.items()},
                                   "pct": percent, "g_us": transconductance * 1e6,
@@ -120,10 +128,12 @@ def trim_sizing(spec, unit, fingers, length=None):
             "tail_fingers": fingers}
 
 
-def size_trim(sizing, nodes, points, spec, excess_phase, around=None):
+def size_trim(sizing, nodes, points, spec, excess_phase, around=None, layout=None):
     """The trim's input length and tail fingers for the least quadrature error, and each corner's node
-    figures with them; nodes and points map each corner to its Node and to node_figures' points, and
-    excess_phase to phi1. around, a finger count, keeps the scan within RESCAN fingers of it."""
+    figures with them; nodes and points map each corner to its Node and to node_figures' points, excess_phase
+    to phi1 and layout to the layout's conductance. around, a finger count, keeps the scan within RESCAN
+    fingers of it."""
+    layout = layout or {}
     budget = spec["budget"]["quadrature"]["error_deg"]
     least, most = LEAST_TRIM_FINGERS, spec["loss_trim"]["most_tail_fingers"]
     if around:
@@ -135,7 +145,8 @@ def size_trim(sizing, nodes, points, spec, excess_phase, around=None):
         rising, held = 0, False
         for fingers in range(least, most + 1):
             trial = dict(sizing, loss_trim=dict(sizing["loss_trim"], input_l_um=length, tail_fingers=fingers))
-            found = {corner: node_figures(node.with_sizing(trial), points[corner], spec, excess_phase[corner])
+            found = {corner: node_figures(node.with_sizing(trial), points[corner], spec, excess_phase[corner],
+                                          layout.get(corner))
                      for corner, node in nodes.items()}
             held = held or worst_error(found, "40mhz") <= budget
             if (length, fingers - 1) in trims:
@@ -145,3 +156,55 @@ def size_trim(sizing, nodes, points, spec, excess_phase, around=None):
                 break
     choice = choose_fingers(trims, spec)
     return choice, trims[choice]
+
+
+# THE LAYOUT'S SHARE
+
+def node_conductance(sizing, corner, conditions, kit, folder, frequency_hz, extracted=True, cells=True, edit=None):
+    """The real part in S of one node's differential admittance at this frequency, from int_ac's node
+    (bench.loaded_node) held at balance. Extracted, the gm_unit and loss_trim are the models of their layout
+    and the node carries its own and the next integrator's input wiring as one floating capacitor. cells
+    writes the cells into folder, else they are there; edit, given, rewrites the deck's header."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if cells:
+        write_cells(sizing, folder, extracted)
+    figures = sizing["wiring"]
+    wire = figures["node_ff"] + figures["input_ff"] if extracted else 0.0
+    opening = header(sizing, corner, conditions, kit)
+    deck = f"""* one node's admittance, corner {corner}
+{edit(opening) if edit else opening}{bench.loaded_node(PIN_FF)}
+cwire outp outn {wire:.6g}f
+{bench.balance("outp", "outn", "hold_out")}
+.control
+alter iy acmag = 1
+ac lin 1 {frequency_hz:g} {frequency_hz:g}
+let admittance = 1 / (v(outp) - v(outn))
+let real_y = real(admittance)
+echo "real_y = $&real_y"
+.endc
+.end
+"""
+    text = spice.run(deck, folder, "node")
+    return spice.values(text, ["real_y"], f"{folder}/node.sp")["real_y"]
+
+
+def layout_conductances(sizing, conditions, kit, folder, points, workers=None):
+    """At every corner and point, in S: the node's conductance on the extracted model less that on the
+    rendered cells, at the point's tail current and frequency. points maps each corner to {point: (pair tail
+    current in uA, frequency in Hz)}. The layout adds what the wiring and drawn diffusion on the units' and
+    the trim's common sources make of the node, which the tables' figures of the rendered node lack."""
+    jobs = [(corner, point, view) for corner in conditions for point in points[corner] for view in (True, False)]
+
+    def one(job):
+        corner, point, view = job
+        tail, frequency_hz = points[corner][point]
+        unit = dict(sizing["gm_unit"], tail_ua_40mhz=dict(sizing["gm_unit"]["tail_ua_40mhz"], **{corner: tail}))
+        name = f"{corner}_{point}_{'extracted' if view else 'rendered'}"
+        return node_conductance(dict(sizing, gm_unit=unit), corner, conditions[corner], kit, Path(folder) / name,
+                                frequency_hz, view)
+
+    with ThreadPoolExecutor(max_workers=tables.workers_allowed(workers)) as pool:
+        found = dict(zip(jobs, pool.map(one, jobs)))
+    return {corner: {point: found[corner, point, True] - found[corner, point, False] for point in points[corner]}
+            for corner in conditions}

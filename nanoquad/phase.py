@@ -1,13 +1,12 @@
 import math
-import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from . import bench, render, spice, tables, units
+from .extracted import header, write_cells
 from .units import PredictionError, SizingRefused, worst
-from .wiring import FEEDTHROUGH, PAIRS
 
 REFERENCE_HZ = 1e3    # the DC reference of every phase
 PIN_FF = 20           # each output pin's load, as the benches have it
@@ -15,82 +14,7 @@ SIDE_GRID_UM = 0.05
 TRIAL_SIDES_UM = (1.5, 2.5)
 
 
-# COMMON-SOURCE WIRING
-
-def extracted_unit(text, sizing, wiring, junction, feedthrough):
-    """The rendered gm_unit as the layout extracts it: the specification's wiring on the common sources
-    (fF by class), their drawn diffusion (junction area and perimeter of each, shared evenly by the
-    fingers on it) and the wiring from the inputs to the outputs; every other strip has the tables'
-    junctions."""
-    unit = sizing["gm_unit"]
-    grids = tables.grids()
-    pattern = re.compile(r"^x\S+\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s+sky130_fd_pr__(\S+)\s.*\bl=(\S+)")
-    fingers = {name: 0 for name in PAIRS}
-    for line in text.splitlines():
-        match = pattern.match(line)
-        if match:
-            for net in match.group(1, 2):
-                if net in fingers:
-                    fingers[net] += 1
-    if not all(fingers.values()):
-        raise PredictionError("the rendered gm_unit has a common source with no finger on it")
-
-    lines = []
-    written = False
-    for line in text.splitlines():
-        match = pattern.match(line)
-        if match and match.group(3) in (unit["device"], unit["tail_device"]):
-            grid = grids[tables.find(match.group(3), unit["finger_w_um"])]
-            strips = []
-            for net in match.group(1, 2):
-                if net in fingers:
-                    strips.append((junction["area_um2"] / fingers[net], junction["perimeter_um"] / fingers[net]))
-                else:
-                    strips.append(grid.junctions(float(match.group(4)), unit["finger_w_um"]))
-            (drain_area, drain_edge), (source_area, source_edge) = strips
-            line += (f" ad={drain_area:.6g} as={source_area:.6g} pd={drain_edge:.6g} ps={source_edge:.6g}")
-        elif line.startswith(".ends"):
-            for name, ports in PAIRS.items():
-                lines.append(f"cw_{name}_ground {name} VSS {wiring['ground']:.6g}f")
-                for kind, net in ports.items():
-                    lines.append(f"cw_{name}_{kind} {name} {net} {wiring[kind]:.6g}f")
-            lines.append(f"cw_between s1 s2 {wiring['between']:.6g}f")
-            for kind, pairs in FEEDTHROUGH.items():
-                for gate, drain in pairs:
-                    lines.append(f"cw_{gate}_{drain} {gate} {drain} {feedthrough[kind]:.6g}f")
-            written = True
-        lines.append(line)
-    if not written:
-        raise PredictionError("the rendered gm_unit has no .ends line")
-    return "\n".join(lines) + "\n"
-
-
-def write_cells(sizing, folder, extracted=False):
-    """The rendered cells in folder; extracted makes the gm_unit the model of its layout, from the sizing's
-    [wiring] figures."""
-    for template in ("gm_unit", "node_load", "loss_trim", "integrator"):
-        text = render.render(Path("cells") / f"{template}.spice.j2", sizing)
-        if template == "gm_unit" and extracted:
-            figures = sizing["wiring"]
-            text = extracted_unit(text, sizing, figures["common_source_ff"], figures["common_source_junction"],
-                                  figures["feedthrough_ff"])
-        (Path(folder) / f"{template}.spice").write_text(text)
-
-
 # SIMULATIONS
-
-def _header(sizing, corner, conditions, kit):
-    """Models at the corner, the rendered cells, the supply and the benches' bias at the 40 MHz current."""
-    unit = sizing["gm_unit"]
-    return f"""{spice.model_library(kit, conditions['process'], conditions['cap'])}
-.temp {conditions['temp']:g}
-.include gm_unit.spice
-.include node_load.spice
-.include loss_trim.spice
-.include integrator.spice
-vdd vdd 0 {conditions['vdd']:g}
-{bench.bias(unit, corner, unit['tail_ua_40mhz'][corner])}"""
-
 
 def _deck(sizing, corner, conditions, kit, cell):
     """The unit or the integrator with its outputs held at the common-mode level, so that its output
@@ -98,7 +22,7 @@ def _deck(sizing, corner, conditions, kit, cell):
     instance = ("xdut inp inn outp outn cm vbn vdd 0 integrator" if cell == "integrator"
                 else "xdut inp inn outp outn vbn 0 gm_unit")
     return f"""* {cell} transconductance phase, corner {corner}
-{_header(sizing, corner, conditions, kit)}
+{header(sizing, corner, conditions, kit)}
 * DRIVE AND HELD OUTPUTS
 vd vd 0 dc 0 ac 1
 ebuffer level 0 cm 0 1
@@ -201,7 +125,7 @@ def quadrature(sizing, corner, conditions, kit, folder, frequency_hz, extracted=
     figures = sizing["wiring"]
     wire = figures["node_ff"] + figures["input_ff"] if extracted else 0.0
     deck = f"""* node A with node B attached, corner {corner}
-{_header(sizing, corner, conditions, kit)}{bench.opened_loop(PIN_FF)}
+{header(sizing, corner, conditions, kit)}{bench.opened_loop(PIN_FF)}
 cwirea ip in {wire:.6g}f
 cwireb qp qn {wire:.6g}f
 .control

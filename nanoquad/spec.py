@@ -34,6 +34,8 @@ SCHEMA = {
     "wiring.common_source_ff": dict.fromkeys(wiring.CLASSES, NUMBER),
     "wiring.common_source_junction": {"area_um2": NUMBER, "perimeter_um": NUMBER},
     "wiring.feedthrough_ff": dict.fromkeys(wiring.FEEDTHROUGH, NUMBER),
+    "wiring.trim_source_ff": dict.fromkeys(wiring.TRIM_CLASSES, NUMBER),
+    "wiring.trim_source_junction": {"area_um2": NUMBER, "perimeter_um": NUMBER},
 }
 
 

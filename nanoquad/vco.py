@@ -7,7 +7,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
-from . import loss, phase, render, spice, tables, units
+from . import loss, mismatch, phase, render, spice, tables, units
 from .units import PredictionError, SizingRefused, worst
 
 LAW_POINTS = 9        # IABC points at which h_c is characterised, spaced evenly in log IABC
@@ -17,6 +17,7 @@ PHASE_FREQUENCY = 1e3  # Hz, the reference of the excess phase
 SIDE_GRID_UM = 0.01
 CURRENT_GRID_UA = 0.01
 COUPLING_PASSES = 4   # deck runs that the trim's choice may take to settle
+MISMATCH_CORNER = "tt"  # where the node's mismatch line is found, as the Monte Carlo rows are held
 
 
 # LOOP EQUATIONS
@@ -125,6 +126,7 @@ class Sizer:
         self.tail_per_iabc = spec["gm_unit"]["tail_per_iabc"]
         self.tail_max = self.iabc_range[1] * self.tail_per_iabc
         self.wiring = spec["wiring"]
+        self.layout = {}  # at each corner and point, the conductance in S that the extracted layout adds
         self.notes = []
 
     def node(self, sizing, corner):
@@ -250,18 +252,27 @@ class Sizer:
                              for point, iabc in currents.items()}
         return found
 
+    def layout_points(self, sizing, laws):
+        """Each corner's pair tail current and oscillation frequency at IABC min, 40 MHz and IABC max."""
+        tails = {corner: sizing["gm_unit"]["tail_ua_40mhz"][corner] for corner in laws}
+        return {corner: {"min": (law.tail_ua(law.range[0]), law.frequency(law.range[0])),
+                         "40mhz": (tails[corner], self.frequency),
+                         "max": (law.tail_ua(law.range[1]), law.frequency(law.range[1]))}
+                for corner, law in laws.items()}
+
     def size_trim(self, sizing, laws, excess_phase, around=None):
         """The trim, with the 40 MHz currents found again when it moves; the node figures."""
         nodes = {corner: law.node for corner, law in laws.items()}
         (length, fingers), figures = loss.size_trim(sizing, nodes, self.node_points(sizing, laws), self.spec,
-                                                    excess_phase, around)
+                                                    excess_phase, around, self.layout)
         trim = sizing["loss_trim"]
         if (length, fingers) != (trim["input_l_um"], trim["tail_fingers"]):
             trim["input_l_um"], trim["tail_fingers"] = length, fingers
             laws, points = self._points(sizing)
             self._currents(sizing, laws, points)
             found = self.node_points(sizing, laws)
-            figures = {corner: loss.node_figures(law.node, found[corner], self.spec, excess_phase[corner])
+            figures = {corner: loss.node_figures(law.node, found[corner], self.spec, excess_phase[corner],
+                                                 self.layout.get(corner))
                        for corner, law in laws.items()}
         trim["window_pct"] = [round(value, 2) for value in loss.check_window(figures, self.spec)]
         return laws, figures
@@ -304,8 +315,9 @@ class Sizer:
             schematic = extracted - parts["wiring"] - parts["input_wiring"]
             net = node.loss(tail, devices=devices) + (node.trim.conductance(tail) if node.trim else 0.0)
             transconductance = integrator_gm(node.units, law.gm(iabc))
-            angle = {name: math.degrees(math.atan(net / (2 * math.pi * self.frequency * capacitance)))
-                     for name, capacitance in (("schematic", schematic), ("extracted", extracted))}
+            layout = self.layout.get(corner, {}).get("40mhz", 0.0)
+            angle = {name: math.degrees(math.atan((net + share) / (2 * math.pi * self.frequency * capacitance)))
+                     for name, capacitance, share in (("schematic", schematic, 0.0), ("extracted", extracted, layout))}
             ends = {}
             for end, point in (("min", law.range[0]), ("max", law.range[1])):
                 ends[end] = {"iabc_ua": point * 1e6, "tail_ua": law.tail_ua(point), "hc_us_per_sqrt_ua": law.hc(point) * 1e3,
@@ -344,6 +356,7 @@ class Sizer:
                 "f_int_mhz": {"schematic": frequency(transconductance, transconductance, schematic, schematic) / 1e6,
                               "extracted": frequency(transconductance, transconductance, extracted, extracted) / 1e6},
                 "loss_us": net * 1e6,
+                "layout_us": layout * 1e6,
                 "dc_gain_db": 20 * math.log10(transconductance / abs(net)),
                 "loss_angle_deg": angle,
                 "window": windows,
@@ -475,13 +488,13 @@ def report(spec, sizing, predictions, notes=()):
             f"{p['phase_40mhz_deg']['extracted']:+5.2f}  {p['window']['min']['window_mv']:5.0f} {p['window']['40mhz']['window_mv']:5.0f} "
             f"{p['window']['max']['window_mv']:5.0f}  "
             f"{p['supply_ua']['vco']:6.1f}")
-    lines += ["", "corner        net conductance, % of the integrator's gm (balance / 160 mV)         quadrature (deg)",
-              "              IABC min        40 MHz          IABC max                             deck   node B  160 mV"]
+    lines += ["", "corner        net conductance, % of the integrator's gm (balance / 160 mV)  layout   quadrature (deg)",
+              "              IABC min        40 MHz          IABC max                      (uS)     deck   node B  160 mV"]
     for corner, p in predictions.items():
         node = p["node"]
         lines.append(f"{corner:<13} " + "  ".join(f"{node[point]['balance']['pct']:+6.2f} / {node[point]['160mv']['pct']:+6.2f}"
                                                 for point in ("min", "40mhz", "max"))
-                     + f"                    {p['quadrature_deg']['balance']:+5.2f}  {p['node_b_coupling_deg']:+5.2f}  "
+                     + f"             {p['layout_us']:+5.2f}    {p['quadrature_deg']['balance']:+5.2f}  {p['node_b_coupling_deg']:+5.2f}  "
                        f"{p['quadrature_deg']['160mv']:+5.2f}")
     lines += ["", "budget       figure                                          worst                 margin"]
 
@@ -535,6 +548,13 @@ def report(spec, sizing, predictions, notes=()):
             for point, names in p["node"].items() if point != "40mhz" for name, found in names.items()}
     where, value = worst({key: abs(value) for key, value in ends.items()}, max)
     lines.append(f"{'':<12} {'theta_A - phi1 at the IABC ends (deg), not budgeted':<47} {where:<21} {value:.2f}")
+    spread = predictions[MISMATCH_CORNER].get("node_mismatch")
+    if spread:
+        largest = ", ".join(f"{name} {value:.2f}" for name, value in list(spread["shares_us"].items())[:4])
+        lines.append(f"{'mismatch':<12} {'net conductance at 40 MHz, 3 sigma (% of gm)':<47} {MISMATCH_CORNER:<21} "
+                     f"{spread['low_pct']:+.2f} to {spread['high_pct']:+.2f} (sigma {spread['sigma_pct']:.2f}), "
+                     f"not budgeted")
+        lines.append(f"{'':<12} largest shares (uS): {largest}")
     lines.append("net_excess   waits for gm3 and gm4, which this sizing does not hold yet")
     return "\n".join(lines)
 
@@ -554,13 +574,16 @@ def size(spec, limits=None, folder=tables.FOLDER, run_folder=Path("build/size"),
         predictions = sizer.predict(sizing, laws)
         sizer.check_budgets(predictions)
         leads = phase.leads(sizing, sizer.conditions, sizer.kit, Path(run_folder) / "phase", sizer.frequency, workers)
-        # Node B's pull on node A through gm2 (DR22) comes from the deck and is held as an offset while the
-        # trim is chosen; the deck runs again at each choice until the choice stands.
+        # Node B's pull on node A through gm2 (DR22) comes from the quadrature deck, and what the layout adds
+        # to the node's conductance from the node's deck; both are held as offsets while the trim is chosen,
+        # and the decks run again at each choice until the choice stands.
         excess = {corner: -found["integrator"]["extracted"] for corner, found in leads.items()}
         chosen = []
         for attempt in range(COUPLING_PASSES):
             quadrature = phase.quadratures(sizing, sizer.conditions, sizer.kit,
                                            Path(run_folder) / f"quadrature_{attempt}", sizer.frequency, workers)
+            sizer.layout = loss.layout_conductances(sizing, sizer.conditions, sizer.kit, Path(run_folder) / f"layout_{attempt}",
+                                                    sizer.layout_points(sizing, laws), workers)
             trim = (sizing["loss_trim"]["input_l_um"], sizing["loss_trim"]["tail_fingers"])
             if trim in chosen:
                 break
@@ -568,7 +591,8 @@ def size(spec, limits=None, folder=tables.FOLDER, run_folder=Path("build/size"),
             points = sizer.node_points(sizing, laws)
             coupling = {}
             for corner, law in laws.items():
-                start = loss.node_figures(law.node, {"40mhz": points[corner]["40mhz"]}, spec, excess[corner])
+                start = loss.node_figures(law.node, {"40mhz": points[corner]["40mhz"]}, spec, excess[corner],
+                                          {"40mhz": sizer.layout[corner]["40mhz"]})
                 coupling[corner] = quadrature[corner] - start["40mhz", "balance"]["quadrature_deg"]
             laws, nodes = sizer.size_trim(sizing, laws, {corner: excess[corner] - coupling[corner]
                                                          for corner in excess}, trim[1] if attempt else None)
@@ -599,6 +623,16 @@ def size(spec, limits=None, folder=tables.FOLDER, run_folder=Path("build/size"),
         raise SizingRefused("quadrature", f"theta_A - phi1 from the deck is {errors[corner, name]:+.2f} degrees at "
                                           f"{corner} ({name}) with the chosen trim, against at most +/-{budget:g}; "
                                           f"{value - budget:.2f} degrees over")
+    try:
+        sigma, shares = mismatch.line(sizing, MISMATCH_CORNER, sizer.conditions[MISMATCH_CORNER], sizer.kit,
+                                      Path(run_folder) / "mismatch", sizer.frequency, workers)
+    except spice.SpiceError as error:
+        raise PredictionError(f"mismatch: {error}") from None
+    node = predictions[MISMATCH_CORNER]["node"]["40mhz"]["balance"]
+    predictions[MISMATCH_CORNER]["node_mismatch"] = {
+        "sigma_us": sigma * 1e6, "sigma_pct": 100 * sigma * 1e6 / node["g_us"],
+        "low_pct": node["pct"] - 300 * sigma * 1e6 / node["g_us"], "high_pct": node["pct"] + 300 * sigma * 1e6 / node["g_us"],
+        "shares_us": {name: value * 1e6 for name, value in sorted(shares.items(), key=lambda item: -item[1])}}
     predictions = _rounded(predictions)
     sizing["source"] = spec["path"]
     return sizing, predictions, report(spec, sizing, predictions, sizer.notes)

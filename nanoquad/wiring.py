@@ -12,6 +12,10 @@ PAIRS = {"s1": {"own_gate": "INP", "other_gate": "INN", "own_drain": "OUTN", "ot
 GROUNDS = ("VSS", "VBN")
 FEEDTHROUGH = {"same": (("INP", "OUTP"), ("INN", "OUTN")), "crossed": (("INP", "OUTN"), ("INN", "OUTP"))}
 CLASSES = ("ground", "between", "own_gate", "other_gate", "own_drain", "other_drain")
+# loss_trim's tails: each pair's big devices take their gates from one wire and drain the other
+TRIM_PAIRS = {"s1": {"big_gate": "OUTP", "big_drain": "OUTN"}, "s2": {"big_gate": "OUTN", "big_drain": "OUTP"}}
+TRIM_CLASSES = ("ground", "between", "big_gate", "big_drain")
+SMALL_CLASSES = ("common_source_ff", "trim_source_ff")  # whose figures may also move by LEAST_CHANGE_FF
 
 
 def spice_number(text):
@@ -56,33 +60,34 @@ def node(text, plus="OUTP", minus="OUTN", source="netlist"):
     return coupling + grounded / 4
 
 
-def common_sources(text, source="netlist"):
-    """Wiring capacitance in fF on the common sources of an extracted gm_unit, by class, each the mean of
-    s1 and s2; between is the capacitance from s1 to s2."""
-    found = {name: dict.fromkeys(CLASSES, 0.0) for name in PAIRS}
+def common_sources(text, source="netlist", pairs=PAIRS, classes=CLASSES, cell="unit"):
+    """Wiring capacitance in fF on the common sources of an extracted gm_unit, or with TRIM_PAIRS and
+    TRIM_CLASSES of a loss_trim, by class, each the mean of s1 and s2; between is the capacitance from s1
+    to s2."""
+    found = {name: dict.fromkeys(classes, 0.0) for name in pairs}
     seen = set()
     for number, first, second, value in capacitors(text, source):
         ends = {first, second}
-        sources = ends & set(PAIRS)
+        sources = ends & set(pairs)
         if not sources or len(ends) != 2:
             continue
         seen |= sources
-        if sources == set(PAIRS):
-            for name in PAIRS:
+        if sources == set(pairs):
+            for name in pairs:
                 found[name]["between"] += value * 1e15
             continue
         (name,), (other,) = sources, ends - sources
-        kinds = [kind for kind, net in PAIRS[name].items() if net == other]
+        kinds = [kind for kind, net in pairs[name].items() if net == other]
         if kinds:
             found[name][kinds[0]] += value * 1e15
         elif other in GROUNDS:
             found[name]["ground"] += value * 1e15
         else:
-            raise PredictionError(f"{source}:{number}: {name} couples to {other}, which is none of the unit's ports")
-    missing = set(PAIRS) - seen
+            raise PredictionError(f"{source}:{number}: {name} couples to {other}, which is none of the {cell}'s ports")
+    missing = set(pairs) - seen
     if missing:
         raise PredictionError(f"{source}: no capacitor touches {', '.join(sorted(missing))}")
-    return {kind: sum(found[name][kind] for name in PAIRS) / len(PAIRS) for kind in CLASSES}
+    return {kind: sum(found[name][kind] for name in pairs) / len(pairs) for kind in classes}
 
 
 def feedthrough(text, source="netlist"):
@@ -101,10 +106,10 @@ def feedthrough(text, source="netlist"):
     return found
 
 
-def junction(text, source="netlist"):
-    """Drawn diffusion of each common source of an extracted gm_unit: the mean over s1 and s2 of the AD or
-    AS (um2) and PD or PS (um) of every device strip on it."""
-    found = {name: [0.0, 0.0] for name in PAIRS}
+def junction(text, source="netlist", pairs=PAIRS):
+    """Drawn diffusion of each common source of an extracted gm_unit or loss_trim: the mean over s1 and s2
+    of the AD or AS (um2) and PD or PS (um) of every device strip on it."""
+    found = {name: [0.0, 0.0] for name in pairs}
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if not fields or fields[0][0] not in "xX" or "cap_mim" in line:
@@ -127,13 +132,17 @@ def junction(text, source="netlist"):
             "perimeter_um": sum(edge for _, edge in found.values()) / len(found)}
 
 
-def figures(integrator_text, unit_text, integrator_source="integrator", unit_source="gm_unit"):
+def figures(integrator_text, unit_text, trim_text, integrator_source="integrator", unit_source="gm_unit",
+            trim_source="loss_trim"):
     """Every wiring figure that the sizing specification takes from an extraction, by its [wiring] key."""
     found = {"node_ff": node(integrator_text, "OUTP", "OUTN", integrator_source) * 1e15,
              "input_ff": node(integrator_text, "INP", "INN", integrator_source) * 1e15}
     for table, values in (("common_source_ff", common_sources(unit_text, unit_source)),
                           ("common_source_junction", junction(unit_text, unit_source)),
-                          ("feedthrough_ff", feedthrough(unit_text, unit_source))):
+                          ("feedthrough_ff", feedthrough(unit_text, unit_source)),
+                          ("trim_source_ff", common_sources(trim_text, trim_source, TRIM_PAIRS, TRIM_CLASSES,
+                                                            "loss_trim")),
+                          ("trim_source_junction", junction(trim_text, trim_source, TRIM_PAIRS))):
         found.update({f"{table}.{key}": value for key, value in values.items()})
     return found
 
@@ -151,7 +160,8 @@ def flat(table):
 
 def compare(found, assumed):
     """Lines that compare each fresh figure with the specification's, and the names of those that differ by
-    more than the tolerance. A class of the common sources may also move by LEAST_CHANGE_FF."""
+    more than the tolerance. A class of the common sources, the units' or the trim's, may also move by
+    LEAST_CHANGE_FF."""
     assumed = flat(assumed)
     lines, failed = [], []
     for name, value in found.items():
@@ -159,7 +169,7 @@ def compare(found, assumed):
             raise PredictionError(f"the specification's [wiring] has no figure for {name}")
         expected = assumed[name]
         change = value - expected
-        allowed = max(TOLERANCE * abs(expected), LEAST_CHANGE_FF if name.startswith("common_source_ff") else 0.0)
+        allowed = max(TOLERANCE * abs(expected), LEAST_CHANGE_FF if name.split(".")[0] in SMALL_CLASSES else 0.0)
         share = f"{change / expected:+.1%}" if expected else "new"
         lines.append(f"{name:<36} {value:9.4g} against {expected:9.4g} ({share})")
         if abs(change) > allowed:

@@ -1,6 +1,7 @@
 import csv
 import json
 import re
+import statistics
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -33,19 +34,6 @@ GROUPS = {
 
 # Listed misses: each case with the figure it gave, kept in and expected to fail until the design changes
 MISSES = {
-    "phase-layout-tt": "tool -1.72 deg against the extracted bench's -2.17 deg (signoff/pending)",
-    "phase-layout-ss_hot_low": "tool +0.16 deg against the extracted bench's -0.25 deg (signoff/pending)",
-    "phase-layout-ff_cold_high": "tool -1.98 deg against the extracted bench's -2.44 deg (signoff/pending)",
-    "conductance-layout-tt": "tool -2.25 uS against the extracted bench's -2.93 uS, 0.37 uS allowed (signoff/pending)",
-    "conductance-layout-ss_cold_low": "tool -1.25 uS against the extracted bench's -2.01 uS, 0.39 uS allowed "
-                                      "(signoff/pending)",
-    "conductance-layout-ss_hot_low": "tool +0.19 uS against the extracted bench's -0.41 uS, 0.39 uS allowed "
-                                     "(signoff/pending)",
-    "conductance-layout-ff_cold_high": "tool -2.36 uS against the extracted bench's -3.04 uS, 0.35 uS allowed "
-                                       "(signoff/pending)",
-    "fundamental-tt": "tool -2.21 uS against the extracted sine drive's -2.76 uS, 0.37 uS allowed (signoff/pending)",
-    "fundamental-ss_hot_low": "tool +0.72 uS against the extracted sine drive's +0.19 uS, 0.39 uS allowed "
-                              "(signoff/pending)",
     "headroom-load-ff_hot_low": "tool 126.2 mV against the bench's 113.5 mV at IABC max (signoff/pending)",
 }
 
@@ -152,8 +140,25 @@ def test_net_conductance_at_40mhz_within_half_a_percent_of_gm(predictions, simul
     frequency, (admittance,) = measure.read_ac(simulated["int_ac", netlist, corner][1] / "integrator_node.txt")
     measured = measure.node_admittance(frequency, admittance, 40e6)[0] * 1e6
     found = predictions[corner]["node"]["40mhz"]["balance"]
-    assert found["net"] == pytest.approx(measured, abs=0.005 * found["g_us"]), \
-        f"the tool's net conductance {found['net']:+.2f} uS against the bench's {measured:+.2f} uS"
+    # The schematic node has none of what the layout adds
+    tool = found["net"] - (found["layout"] if netlist == "schematic" else 0.0)
+    assert tool == pytest.approx(measured, abs=0.005 * found["g_us"]), \
+        f"the tool's net conductance {tool:+.2f} uS against the bench's {measured:+.2f} uS"
+
+
+def test_the_mismatch_line_against_the_monte_carlo_of_int_ac(predictions, simulated):
+    folder = simulated["int_ac", "layout", "tt"][1].parent
+    samples = sorted(folder.glob("tt_sample_*/integrator_node.txt"))
+    assert len(samples) == 40, f"{len(samples)} Monte Carlo samples of int_ac at tt, against 40"
+    values = []
+    for path in samples:
+        frequency, (admittance,) = measure.read_ac(path)
+        values.append(measure.node_admittance(frequency, admittance, 40e6)[0] * 1e6)
+    sigma = statistics.stdev(values)
+    tool = predictions["tt"]["node_mismatch"]["sigma_us"]
+    # 19 times in 20 a 40-sample sigma lies within 1.96 / sqrt(2 * 39), 22%, of the one it samples
+    assert sigma == pytest.approx(tool, rel=0.22), \
+        f"the 40 samples' sigma {sigma:.3f} uS against the tool's mismatch line of {tool:.3f} uS"
 
 
 @pytest.mark.parametrize("name", [case(f"fundamental-{corner}") for corner in ("tt", "ss_hot_low")])

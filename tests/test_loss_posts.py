@@ -108,3 +108,72 @@ def test_sine_post_refuses_a_missing_file(tmp_path):
     done = post("integrator_sine_post.py", tmp_path)
     assert done.returncode != 0
     assert done.stdout == ""
+
+
+# SETTLING FROM EN
+
+def first_order(tau, start=20e-9, step=-0.45, record=3e-6, points=3001, level=1.2):
+    time = np.linspace(0, record, points)
+    signal = level + step * (1 - np.exp(-np.clip(time - start, 0, None) / tau))
+    return time, signal
+
+
+@pytest.mark.parametrize("tau", [50e-9, 120e-9])
+def test_settling_of_a_first_order_step_against_its_closed_form(tau):
+    time, signal = first_order(tau)
+    # |step| exp(-t / tau) = tolerance
+    expected = tau * math.log(0.45 / 0.005)
+    assert measure.settling_time(time, signal, 20e-9, 0.005, 200e-9) == pytest.approx(expected, abs=2e-9)
+
+
+def test_a_signal_still_moving_at_the_end_is_given_the_whole_record():
+    time, signal = first_order(2e-6)
+    assert measure.settling_time(time, signal, 20e-9, 0.005, 200e-9) == pytest.approx(3e-6 - 20e-9)
+
+
+def test_a_late_excursion_counts_against_settling():
+    time, signal = first_order(50e-9)
+    signal[(time > 1.0e-6) & (time < 1.1e-6)] += 0.01
+    assert measure.settling_time(time, signal, 20e-9, 0.005, 200e-9) == pytest.approx(1.1e-6 - 20e-9, abs=2e-9)
+
+
+@pytest.mark.parametrize("start, tolerance, span", [(2.9e-6, 0.005, 200e-9), (20e-9, 0.0, 200e-9),
+                                                    (20e-9, 0.005, -1e-9), (float("nan"), 0.005, 200e-9)])
+def test_settling_refuses_a_window_it_cannot_judge(start, tolerance, span):
+    time, signal = first_order(50e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, signal, start, tolerance, span)
+
+
+def write_en(folder, tau, offset=0.004):
+    time, common = first_order(tau)
+    reference = np.full_like(time, 0.75 - offset)
+    (folder / "integrator_en.txt").write_text("\n".join(f"{t:.9e} {c:.9e} {t:.9e} {r:.9e}"
+                                                        for t, c, r in zip(time, common, reference)) + "\n")
+
+
+@pytest.mark.parametrize("tau, code", [(100e-9, "met"), (115e-9, "missed")])
+def test_en_post_just_inside_and_just_past_the_500_ns_row(tmp_path, tau, code):
+    # 500 ns after EN at 5 mV of a 450 mV step: tau = 500 ns / ln(90) = 111 ns
+    write_en(tmp_path, tau)
+    done = post("integrator_en_post.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert (found["en_settle_ns"] <= 500) == (code == "met")
+    assert found["en_settle_ns"] == pytest.approx(tau * math.log(90) * 1e9, abs=2)
+    assert found["en_cm_error_mv"] == pytest.approx(4.0, abs=0.01)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "one column short"])
+def test_en_post_refuses_a_damaged_record(tmp_path, damage):
+    if damage != "missing":
+        write_en(tmp_path, 100e-9)
+        lines = (tmp_path / "integrator_en.txt").read_text().splitlines()
+        if damage == "garbled":
+            lines[500] = "1e-7 x 1e-7 0.75"
+        else:
+            lines = [" ".join(line.split()[:3]) for line in lines]
+        (tmp_path / "integrator_en.txt").write_text("\n".join(lines) + "\n")
+    done = post("integrator_en_post.py", tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""

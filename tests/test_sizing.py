@@ -306,9 +306,11 @@ def test_the_wiring_check_fails_on_a_missing_netlist(tmp_path, capsys):
     from nanoquad import cli
     unit = tmp_path / "gm_unit.spice"
     unit.write_text(UNIT)
-    assert cli.main(["wiring", str(tmp_path / "absent.spice"), str(unit), "--check"]) == 1
+    absent = str(tmp_path / "absent.spice")
+    assert cli.main(["wiring", absent, str(unit), str(unit), "--check"]) == 1
     assert "no such netlist" in capsys.readouterr().err
-    assert cli.main(["wiring", str(unit), str(tmp_path / "absent.spice"), "--check"]) == 1
+    assert cli.main(["wiring", str(unit), absent, str(unit), "--check"]) == 1
+    assert cli.main(["wiring", str(unit), str(unit), absent, "--check"]) == 1
 
 
 def figures_netlists(tmp_path, assumed, scale=None):
@@ -326,8 +328,18 @@ def figures_netlists(tmp_path, assumed, scale=None):
     unit += [f"X1 OUTN INP s1 VSS sky130_fd_pr__nfet_01v8_lvt ad=0 as={area} pd=0 ps={edge} w=0.5 l=1",
              f"X2 OUTP INN s2 VSS sky130_fd_pr__nfet_01v8_lvt ad=0 as={area} pd=0 ps={edge} w=0.5 l=1"]
     (tmp_path / "gm_unit.spice").write_text("\n".join(unit) + "\n")
+    ts = {key.split(".")[1]: value for key, value in scaled.items() if key.startswith("trim_source_ff.")}
+    trim = [f"C1 s1 s2 {ts['between']}f"]
+    for number, (name, ports) in enumerate(wiring.TRIM_PAIRS.items()):
+        trim.append(f"Cg{number} {name} VBN {ts['ground']}f")
+        trim += [f"C{kind}{number} {name} {net} {ts[kind]}f" for kind, net in ports.items()]
+    area, edge = scaled["trim_source_junction.area_um2"], scaled["trim_source_junction.perimeter_um"]
+    trim += [f"X1 OUTN OUTP s1 VSS sky130_fd_pr__nfet_01v8_lvt ad=0 as={area / 2} pd=0 ps={edge / 2} w=0.5 l=3",
+             f"X2 s1 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt ad={area / 2} as=0 pd={edge / 2} ps=0 w=0.5 l=0.5",
+             f"X3 OUTP OUTN s2 VSS sky130_fd_pr__nfet_01v8_lvt ad=0 as={area} pd=0 ps={edge} w=0.5 l=3"]
+    (tmp_path / "loss_trim.spice").write_text("\n".join(trim) + "\n")
     (tmp_path / "integrator.spice").write_text(f"C1 OUTP OUTN {scaled['node_ff']}f\nC2 INP INN {scaled['input_ff']}f\n")
-    return [str(tmp_path / "integrator.spice"), str(tmp_path / "gm_unit.spice")]
+    return [str(tmp_path / name) for name in ("integrator.spice", "gm_unit.spice", "loss_trim.spice")]
 
 
 def test_the_wiring_figures_of_the_specification_read_back_exactly(tmp_path):
@@ -339,7 +351,8 @@ def test_the_wiring_figures_of_the_specification_read_back_exactly(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["node_ff", "input_ff", "common_source_ff.ground",
-                                  "common_source_junction.area_um2", "feedthrough_ff.crossed"])
+                                  "common_source_junction.area_um2", "feedthrough_ff.crossed",
+                                  "trim_source_ff.ground", "trim_source_junction.perimeter_um"])
 @pytest.mark.parametrize("scale, code", [(1.14, 0), (1.16, 1), (0.86, 0), (0.84, 1)])
 def test_the_wiring_check_holds_each_figure_within_15_percent(tmp_path, name, scale, code):
     from nanoquad import cli
@@ -354,6 +367,38 @@ def test_a_small_common_source_class_may_move_by_a_tenth_of_a_femtofarad(tmp_pat
     for change, code in ((0.099, 0), (0.101, 1)):
         names = figures_netlists(tmp_path, assumed, ("common_source_ff.other_gate", (small + change) / small))
         assert cli.main(["wiring", *names, "--check"]) == code, change
+
+
+def test_a_small_trim_class_may_move_by_a_tenth_of_a_femtofarad(tmp_path):
+    from nanoquad import cli
+    assumed = specs.load()["wiring"]
+    small = assumed["trim_source_ff"]["between"]
+    for change, code in ((0.099, 0), (0.101, 1)):
+        names = figures_netlists(tmp_path, assumed, ("trim_source_ff.between", (small + change) / small))
+        assert cli.main(["wiring", *names, "--check"]) == code, change
+
+
+@pytest.mark.parametrize("first, second", [("big_gate", "big_drain"), ("big_drain", "big_gate")])
+def test_the_trim_classes_follow_the_wire_of_the_big_devices_gates(first, second):
+    # s1's big devices take OUTP and drain OUTN, s2's the other way round; unequal values in both orders
+    values = {first: 2.0, second: 0.5}
+    nets = {"s1": {"big_gate": "OUTP", "big_drain": "OUTN"}, "s2": {"big_gate": "OUTN", "big_drain": "OUTP"}}
+    text = "C0 s1 s2 0.1f\n" + "".join(f"C{name}{kind} {name} {net} {values[kind]}f\n"
+                                       for name, ports in nets.items() for kind, net in ports.items())
+    found = wiring.common_sources(text, "trim", wiring.TRIM_PAIRS, wiring.TRIM_CLASSES, "loss_trim")
+    assert found[first] == pytest.approx(2.0) and found[second] == pytest.approx(0.5)
+
+
+def test_a_trim_tail_coupled_to_an_input_fails():
+    with pytest.raises(units.PredictionError, match="s1 couples to INP, which is none of the loss_trim's ports"):
+        wiring.common_sources("C1 s1 s2 1f\nC2 s2 VSS 1f\nC3 s1 INP 1f\n", "trim", wiring.TRIM_PAIRS,
+                              wiring.TRIM_CLASSES, "loss_trim")
+
+
+def test_a_trim_without_a_strip_on_its_second_tail_fails():
+    with pytest.raises(units.PredictionError, match="no device strip lies on s2"):
+        wiring.junction("X1 OUTN OUTP s1 VSS sky130_fd_pr__nfet_01v8_lvt ad=0 as=1 pd=0 ps=4 w=0.5 l=3\n", "trim",
+                        wiring.TRIM_PAIRS)
 
 
 def test_a_common_source_coupled_to_an_unknown_net_fails():

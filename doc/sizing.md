@@ -39,7 +39,7 @@ The node's differential capacitance C is the floating MIM pair plus half of each
 - The next integrator's gates are counted with cgd and cgb whole but cgs only in part. In a doublet the common source follows the big device's gate, so the big device's cgs sees a share 1 - k(R-1)/(R+1) of its gate swing and the small device's 1 + k(R-1)/(R+1), where R is the ratio and k = gm/(gm + gmb). Counting cgg whole would overstate the gates by about three quarters (85 fF a wire against 48 fF at tt).
 - The MIM values come from the kit's cap_mim_m3_1 parameters at the corner's capacitor corner.
 - Each wire also carries the next units' phase MIMs in the share 1 - k(R-1)/(R+1), as the big device's cgs.
-- The extracted node adds the node's and the next integrator's input wiring. `nanoquad wiring INTEGRATOR GM_UNIT` reads every [wiring] figure from the two extracted netlists, a node's figure being the coupling between its wires plus a quarter of their capacitance to every other net, and `make wiring` fails when one of them differs from the specification's by more than 15% (a common-source class may also move by 0.1 fF).
+- The extracted node adds the node's and the next integrator's input wiring. `nanoquad wiring INTEGRATOR GM_UNIT LOSS_TRIM` reads every [wiring] figure from the three extracted netlists, a node's figure being the coupling between its wires plus a quarter of their capacitance to every other net, and `make wiring` fails when one of them differs from the specification's by more than 15% (a class of the units' or the trim's common sources may also move by 0.1 fF).
 
 The node's loss is half of each wire's conductance. The loads count their gds whole. A unit's drain conductance is mostly cancelled by its own pair, because the big and small drains of a pair swing apart and move the common source, so each wire sees N*s*((R+1) - k'(R-1)^2/(R+1)) fingers' gds, where s is the small device's finger count and k' is the share of the common source's current that the pair's own fingers take from the tail. For ratio 8 that is 7.1 fingers' worth of the 18 on the wire. The DC gain is g/G.
 
@@ -57,7 +57,9 @@ The excess phase phi of an integrator is the lag of its output current behind it
 8. **Phase MIMs.** The extracted unit's phase at tt is simulated with MIMs of 1.5 and 2.5 um, and the side on a 0.05 um grid where the line through them crosses zero is chosen. The unit's phase with that side is then simulated at every corner, and a lead or lag past the phase budget (0.5 degree) at any corner is refused with budget phase. The 40 MHz points are found again with the chosen MIMs, because they load the driving node.
 9. **Excess phase.** The .ac runs give phi and the unit's phase.
 10. **loss_trim.** For each candidate input length the tail fingers are scanned from 2 upward. At each corner and at IABC min, the 40 MHz point and IABC max the tool takes the node's net conductance at balance and at 115 and 160 mV peak, and the error theta_A - phi1 that it leaves with node B's pull on node A. The trim that holds the quadrature budget at every 40 MHz point with the least error over the whole range is chosen, and the 40 MHz points are found again with it. A specification whose budget no trim holds is refused with budget quadrature, and one whose net conductance leaves the window anywhere with budget loss.
-11. **Quadrature.** node A is run with gm1 driven and gm2 and node B attached, as the int_quad bench has them, on the extracted unit's model with the node's wiring as floating capacitors. Its phase against an ideal integrator is theta_A - phi1 at balance, and node B's pull is that phase less the tool's own estimate from the node's conductance. The deck runs again at each new choice of trim until the choice stands, and its figure, moved by node A's change of conductance from balance to the fundamental, is held to the budget once more before the files are written.
+11. **Quadrature.** node A is run with gm1 driven and gm2 and node B attached, as the int_quad bench has them, on the extracted models of the unit and the trim with the node's wiring as floating capacitors. Its phase against an ideal integrator is theta_A - phi1 at balance, and node B's pull is that phase less the tool's own estimate from the node's conductance. The deck runs again at each new choice of trim until the choice stands, and its figure, moved by node A's change of conductance from balance to the fundamental, is held to the budget once more before the files are written.
+12. **The layout's share of the node's conductance.** The node of int_ac (one integrator, the next one's inputs and the pin loads, its difference held at DC) is run at 40 MHz at each corner, once on the rendered cells and once on the extracted models with the node's wiring, and again at IABC min and IABC max at the law's frequency there. The difference is what the layout adds to the node's conductance at the fundamental, and it is added to the tables' figure at every amplitude of that point. It comes from the wiring and drawn diffusion on the units' and the trim's common sources, which the tables do not see, and it runs from -0.63 to -0.72 uS at the 40 MHz points. The trim's model takes its tails' wiring in four classes (to ground, to the other tail, to the wire of its big devices' gates and to the wire they drain) and their drawn diffusion from the [wiring] figures, read from the extracted loss_trim by `nanoquad wiring`. Both decks run again at each new choice of trim, with the quadrature deck.
+13. **Mismatch line.** At tt, the node's deck on the extracted models is run once for each group of fingers that share every net, with the group's vth0 raised and then lowered by one group sigma, and half the difference is that group's share of the net conductance's sigma; the shares add in quadrature. The kit's continuous models vary only vth0 under mismatch, by sw_mm_vth0 of the device over sqrt(W*L) for each finger (5.456 mV um for nfet_01v8_lvt and 10.89 mV um for pfet_01v8_lvt, read from the kit's models_global.spice), and the oxide term is commented out there. A group of n fingers moves by that over sqrt(n), and a shift of vth0 is applied as a source in series with the fingers' gates, the gate voltage that it costs. The benches' own replica fingers are groups too, because the Monte Carlo of a bench varies them. The next integrator's fingers move with the DUT's, since they share its cells, which only its inputs see. The line is reported, not budgeted (issue 18 budgets the net excess's).
 
 loss_trim is a gm_unit variant on its own node: the gates and drains of both pairs sit on the node with each big device draining the opposite wire, so it adds a negative conductance of half its transconductance. Its tails are fingers of the units' tail on VBN. The tool takes its transfer from the tables at the units' level and tail gate, and its conductance at the fundamental from that transfer's describing function. The loads' conductance at the fundamental comes from their current against the wire's voltage at G's operating point, through the same describing function, since G holds still for a differential swing. The units' drains are taken at balance. The trim's gates and drains are added to the node's capacitance with the same share as the next integrator's gates, and its current to the loads' and the supply's.
 
@@ -65,7 +67,9 @@ The common-mode window is counted from the replica level (the input VGS over the
 
 ## The sized integrators
 
-`nanoquad size` on the packaged specification at the commit that adds doc/loss_tracking.md keeps ratio 8, 32 tail fingers, 52 load fingers of 4 um by 2 um, three units and 2.7 um phase MIMs, and adds a loss_trim of 3 um inputs and 6 tail fingers a pair on each node. The trim's gates and drains add about 19 fF to the node, so the 40 MHz tail currents rise to 7.02 uA at tt, 6.52 at ss_cold_low, 9.80 at ss_hot_low, 5.36 at ff_cold_high and 7.83 at ff_hot_low, and the tuning margin at ss_hot_low falls to 46.0 MHz at IABC max (2.0 MHz over the budget). The predicted supply is 189 uA at tt and 225 uA at ss_hot_low. The node's net conductance, its quadrature error and the trim's figures are in doc/loss_tracking.md. The run takes about 5 minutes on eight cores, most of it in the trim's scan.
+`nanoquad size` on the packaged specification at the commit that adds the layout's share (step 12) and the mismatch line (step 13) keeps every size below but the trim, which falls to 5 tail fingers a pair, because the layout's share moves every corner's net conductance by about -0.7 uS. The 40 MHz tail currents and the tuning margin move by at most 0.01 uA and 0.01 MHz. The net conductance window is -3.63 to +2.60% of gm and the quadrature error from the deck -1.13 to +0.83 degree at balance (-1.23 to +1.18 at 160 mV). The mismatch line at tt is 0.31 uS, 0.42% of gm, so the 3-sigma range is -4.41 to -1.91%; the bench's tail replica (0.20 uS) and the trim's tails (0.14 uS each) carry most of it. These figures are that run's build/predictions/vco.json and report; it took 5 minutes on eight cores.
+
+Before that, at the commit that adds doc/loss_tracking.md, it kept ratio 8, 32 tail fingers, 52 load fingers of 4 um by 2 um, three units and 2.7 um phase MIMs, and adds a loss_trim of 3 um inputs and 6 tail fingers a pair on each node. The trim's gates and drains add about 19 fF to the node, so the 40 MHz tail currents rise to 7.02 uA at tt, 6.52 at ss_cold_low, 9.80 at ss_hot_low, 5.36 at ff_cold_high and 7.83 at ff_hot_low, and the tuning margin at ss_hot_low falls to 46.0 MHz at IABC max (2.0 MHz over the budget). The predicted supply is 189 uA at tt and 225 uA at ss_hot_low. The node's net conductance, its quadrature error and the trim's figures are in doc/loss_tracking.md. The run takes about 5 minutes on eight cores, most of it in the trim's scan.
 
 At commit 4d70ad8 it chose ratio 8 with 2 small fingers, 32 tail fingers, 52 load fingers of 4 um by 2 um, 3 units per integrator, 2.7 um phase MIMs and a floating MIM of 2.05 um. One unit cannot reach 40 MHz at tt, and two reach only 43.3 MHz at IABC max at ss_hot_low once the next integrator's input wiring (31.1 fF) and the phase MIMs are in the node, inside the 10% tuning margin. The 40 MHz tail currents are 6.15 uA at tt, 5.76 at ss_cold_low, 8.57 at ss_hot_low, 4.70 at ff_cold_high and 6.82 at ff_hot_low. The predicted extracted unit's phase is -0.19 to +0.19 degree over the corners. The rest of this section describes the earlier two-unit sizing, made before the common sources were parted.
 
