@@ -221,8 +221,8 @@ The rows below are those of the review that the loss_trim and the tool's node fi
    * - DR22
      - The quadrature error from node A's loss alone left out gm1's excess phase and node B's pull on node A through gm2's gate-drain capacitance.
      - medium
-     - The tool runs node A with gm1 driven and gm2 and node B attached (the deck of ``nanoquad.phase.quadrature``, on the extracted unit's model and the node's wiring), takes node B's pull from it (+0.46 to +0.67 degree) while it chooses the trim, and adds node A's change of conductance from balance to the fundamental.
-     - int_quad bench and the integrator_quadrature_deg row at the five corners, *present*; ff_cold_high misses at -1.57 degrees and is on signoff/pending. tests/test_acceptance.py holds the tool within 0.3 degree of int_quad (0.20 to 0.23 in the run of doc/loss_tracking.md), *present*. osc phase_error_deg, *to be built*.
+     - The tool runs node A with gm1 driven and gm2 and node B attached (the deck of ``nanoquad.phase.quadrature``, on the extracted models of the unit and the trim and the node's wiring), takes node B's pull from it (+0.73 to +0.93 degree) while it chooses the trim, and adds node A's change of conductance from balance to the fundamental.
+     - int_quad bench and the integrator_quadrature_deg row at the five corners, *present*; every corner holds it (-1.11 to +0.86 degrees). tests/test_acceptance.py holds the tool within 0.3 degree of int_quad (0.03 in the run of doc/loss_tracking.md), *present*. osc phase_error_deg, *to be built*.
    * - DR24
      - The two nodes' common-mode loops are coupled through the tails that each node's level sets.
      - medium
@@ -231,13 +231,13 @@ The rows below are those of the review that the loss_trim and the tool's node fi
    * - DR25
      - A bias loop without compensation oscillates in a transient, as the benches' gain-200 tail servo did.
      - medium
-     - The loss_trim's tails sit on VBN and add no loop. The benches that run a transient (int_sine) put 1 pF on the servo's replica drain.
-     - int_sine at tt and ss_hot_low, *present*. The EN transient of the bias cell, *to be built*.
+     - The loss_trim's tails sit on VBN and add no loop. The benches that run a transient (int_sine, int_en) put 1 pF on the servo's replica drain.
+     - int_sine at tt and ss_hot_low, *present*. int_en and the integrator_en_settle_ns row at the five corners, *present*; the node's common-mode loop misses it (DR34). The EN transient of the bias cell, *to be built*.
    * - DR26
      - The node's loss moves over the corners and the IABC range (2.65 to 8.17% of g on this sizing), so no fixed net excess survives.
      - high
      - A loss_trim on each node, its conductance following IABC, sized for the least quadrature error. The measures of the architecture were tried in order (doc/loss_tracking.md): the common-mode reference at the present current gains nothing at IABC max and was not adopted; longer loads narrow the spread but need 9 um Miller capacitors and a fourth unit; a trim bias that follows the loads was studied and not built.
-     - integrator_net_conductance_pct at the five corners, *present*; ff_cold_high misses at -4.18% and is on signoff/pending. The window of -3.65 to +2.93% is still too wide for the net-excess window, which waits for a tracking bias (build:measure:loss_bias_tracking).
+     - integrator_net_conductance_pct at the five corners, *present*; every corner holds it since the tool takes the layout's share of the node (-3.37% at ff_cold_high). The window of -3.63 to +2.60% is still too wide for the net-excess window, which waits for a tracking bias (build:measure:loss_bias_tracking).
    * - DR27
      - A DC replica servo is set by its offset current, not by the conductance it is to measure.
      - high
@@ -261,10 +261,10 @@ The rows below are those of the review that the loss_trim and the tool's node fi
    * - DR33
      - A simple cross-coupled pair in weak inversion keeps only half to two thirds of its conductance at 115 to 160 mV peak.
      - high
-     - loss_trim is a ratio-8 doublet with 3 um inputs, and the tool takes every conductance on the node at the fundamental from the DC transfer's describing function. The extracted trim keeps 0.976 to 1.025 of its small-signal conductance at 160 mV.
-     - loss_trim_g_ratio_160mv within 0.95 to 1.05 at the five corners, *present*. tests/test_acceptance.py holds the tool within 0.02 of trim_dc (0.001 in the run) and the node's conductance at 160 mV within 0.5% of gm of int_sine at tt and ss_hot_low; both sine-drive cases miss by 0.60 and 0.68 points and are listed, *present*.
+     - loss_trim is a ratio-8 doublet with 3 um inputs, and the tool takes every conductance on the node at the fundamental from the DC transfer's describing function. The extracted trim keeps 0.984 to 1.035 of its small-signal conductance at 160 mV.
+     - loss_trim_g_ratio_160mv within 0.95 to 1.05 at the five corners, *present*. tests/test_acceptance.py holds the tool within 0.02 of trim_dc (0.001 in the run) and the node's conductance at 160 mV within 0.5% of gm of int_sine at tt and ss_hot_low (0.15 and 0.18 uS in the run), *present*.
    * - DR34
      - The common-mode amplifier runs on about 0.2 uA a branch and slews G at about 0.1 V/us, so its start from EN takes microseconds.
      - medium
      - The node_load is unchanged here. benches/sweeps/cm_amplifier_trade.md measured the trade: with the present loads more amplifier current costs phase margin at ff_cold_high, and with long loads only larger Miller capacitors hold it. G is to be held near its operating point while EN is low.
-     - The EN-step transient of the bias cell, *to be built*.
+     - int_en and the integrator_en_settle_ns row (500 ns) at the five corners, *present*; the loop takes 0.9 to 2.5 us and has not settled inside the 3 us record at ss_cold_low and ff_hot_low, so the row is on signoff/pending until G is preset at EN. The EN-step transient of the bias cell, *to be built*.

@@ -517,22 +517,27 @@ def in_phase_conductance(time, drive, current, frequency, periods):
 
 # SETTLING
 
-def settling_time(time, signal, start, tolerance, final_span):
+def settling_time(time, signal, start, tolerance, final_span, flatness):
     """Time in s from start after which the signal stays within tolerance of its final value, the mean over
-    the last final_span s of the record. A signal that is still outside at the end of the record, or that
-    has not settled before final_span begins, is given the whole record after start: a measured result,
-    never an error."""
+    the last final_span s of the record. A signal that still moves by more than flatness over that span, that
+    is still outside at the end of the record, or that has not settled before the span begins, is given the
+    whole record after start: a measured result, never an error. flatness keeps a slow drift from passing
+    for a final value."""
     time, signal = _samples(("time", "signal"), time, signal)
     _ascending("time", time)
-    for name, value in (("start", start), ("tolerance", tolerance), ("final_span", final_span)):
+    for name, value in (("start", start), ("tolerance", tolerance), ("final_span", final_span),
+                        ("flatness", flatness)):
         if not isinstance(value, numbers.Real) or not math.isfinite(value):
             raise MeasureError(f"{name} {value!r} is not a number")
-    if tolerance <= 0 or final_span <= 0:
-        raise MeasureError("the tolerance and the final span must be positive")
+    if tolerance <= 0 or final_span <= 0 or flatness <= 0:
+        raise MeasureError("the tolerance, the final span and the flatness must be positive")
     if not time[0] <= start < time[-1] - final_span:
         raise MeasureError(f"start {start:.6g} s leaves no settling before the final {final_span:.4g} s of a "
                            f"record from {time[0]:.6g} to {time[-1]:.6g} s")
-    final = float(np.mean(signal[time >= time[-1] - final_span]))
+    tail = signal[time >= time[-1] - final_span]
+    if np.ptp(tail) > flatness:
+        return float(time[-1] - start)
+    final = float(np.mean(tail))
     outside = np.nonzero((np.abs(signal - final) > tolerance) & (time >= start))[0]
     if outside.size == 0:
         return 0.0

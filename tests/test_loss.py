@@ -161,3 +161,43 @@ def test_a_specification_without_loss_trim_is_refused(tmp_path):
     path.write_text(text.replace("[loss_trim]", "[loss_trim_missing]"))
     with pytest.raises(specs.SpecError, match=r"missing table \[loss_trim\]"):
         specs.load(path)
+
+
+# THE LAYOUT'S SHARE
+
+def test_the_layout_share_is_the_extracted_node_less_the_rendered_one_at_each_point(monkeypatch):
+    seen = []
+
+    def fake(sizing, corner, conditions, kit, folder, frequency_hz, extracted=True, cells=True, edit=None):
+        tail = sizing["gm_unit"]["tail_ua_40mhz"][corner]
+        seen.append((corner, tail, frequency_hz, extracted))
+        return (-3e-6 if extracted else -2e-6) * tail
+
+    monkeypatch.setattr(loss, "node_conductance", fake)
+    sizing = {"gm_unit": {"tail_ua_40mhz": {"tt": 7.0, "ff_cold_high": 5.0}}}
+    points = {"tt": {"min": (2.5, 17e6), "40mhz": (7.0, 40e6)}, "ff_cold_high": {"40mhz": (5.0, 40e6)}}
+    found = loss.layout_conductances(sizing, {"tt": {}, "ff_cold_high": {}}, "sky130", "unused", points, workers=1)
+    assert found["tt"]["min"] == pytest.approx(-1e-6 * 2.5)
+    assert found["tt"]["40mhz"] == pytest.approx(-1e-6 * 7.0)
+    assert found["ff_cold_high"]["40mhz"] == pytest.approx(-1e-6 * 5.0)
+    # each point runs at its own tail current and frequency, on both views
+    assert ("tt", 2.5, 17e6, True) in seen and ("tt", 2.5, 17e6, False) in seen
+
+
+def test_the_layout_share_moves_the_net_conductance_and_its_angle(default, monkeypatch):
+    class Plain:
+        trim = None
+
+        def operating_point(self, tail):
+            return {}, {}
+
+    monkeypatch.setattr(loss, "net_conductance", lambda node, tail, amplitude, devices, trim: {
+        "loads": 2e-6, "drains": 1e-6, "trim": 0.0, "net": 3e-6})
+    points = {"40mhz": (7.0, 70e-6)}
+    plain = loss.node_figures(Plain(), points, default)
+    moved = loss.node_figures(Plain(), points, default, layout={"40mhz": -0.7e-6})
+    for name in ("balance", "160mv"):
+        assert moved["40mhz", name]["net"] == pytest.approx(plain["40mhz", name]["net"] - 0.7)
+        assert moved["40mhz", name]["layout"] == pytest.approx(-0.7)
+        assert moved["40mhz", name]["pct"] == pytest.approx(100 * 2.3 / 70)
+        assert moved["40mhz", name]["quadrature_deg"] < plain["40mhz", name]["quadrature_deg"]

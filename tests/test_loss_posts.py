@@ -123,26 +123,44 @@ def test_settling_of_a_first_order_step_against_its_closed_form(tau):
     time, signal = first_order(tau)
     # |step| exp(-t / tau) = tolerance
     expected = tau * math.log(0.45 / 0.005)
-    assert measure.settling_time(time, signal, 20e-9, 0.005, 200e-9) == pytest.approx(expected, abs=2e-9)
+    assert measure.settling_time(time, signal, 20e-9, 0.005, 300e-9, 0.001) == pytest.approx(expected, abs=2e-9)
 
 
 def test_a_signal_still_moving_at_the_end_is_given_the_whole_record():
     time, signal = first_order(2e-6)
-    assert measure.settling_time(time, signal, 20e-9, 0.005, 200e-9) == pytest.approx(3e-6 - 20e-9)
+    assert measure.settling_time(time, signal, 20e-9, 0.005, 300e-9, 0.001) == pytest.approx(3e-6 - 20e-9)
+
+
+@pytest.mark.parametrize("drift, settled", [(0.9e-3, True), (1.1e-3, False)])
+def test_a_drift_just_inside_and_just_past_the_flatness_over_the_final_span(drift, settled):
+    # settled at 0.52 us, then a ramp that moves the signal by drift over the last 300 ns
+    time, signal = first_order(100e-9)
+    signal = signal - drift * np.clip((time - 2.7e-6) / 300e-9, 0, None)
+    found = measure.settling_time(time, signal, 20e-9, 0.005, 300e-9, 0.001)
+    assert (found < 1e-6) == settled
+    if not settled:
+        assert found == pytest.approx(3e-6 - 20e-9)
+
+
+def test_a_slow_drift_that_never_reaches_its_level_is_not_settled():
+    # ff_hot_low's kind of start: 24 mV in 3 us towards a level 380 mV away
+    time = np.linspace(0, 3e-6, 3001)
+    signal = 1.08 - 0.008 * time / 1e-6
+    assert measure.settling_time(time, signal, 20e-9, 0.005, 300e-9, 0.001) == pytest.approx(3e-6 - 20e-9)
 
 
 def test_a_late_excursion_counts_against_settling():
     time, signal = first_order(50e-9)
     signal[(time > 1.0e-6) & (time < 1.1e-6)] += 0.01
-    assert measure.settling_time(time, signal, 20e-9, 0.005, 200e-9) == pytest.approx(1.1e-6 - 20e-9, abs=2e-9)
+    assert measure.settling_time(time, signal, 20e-9, 0.005, 300e-9, 0.001) == pytest.approx(1.1e-6 - 20e-9, abs=2e-9)
 
 
-@pytest.mark.parametrize("start, tolerance, span", [(2.9e-6, 0.005, 200e-9), (20e-9, 0.0, 200e-9),
-                                                    (20e-9, 0.005, -1e-9), (float("nan"), 0.005, 200e-9)])
+@pytest.mark.parametrize("start, tolerance, span", [(2.8e-6, 0.005, 300e-9), (20e-9, 0.0, 300e-9),
+                                                    (20e-9, 0.005, -1e-9), (float("nan"), 0.005, 300e-9)])
 def test_settling_refuses_a_window_it_cannot_judge(start, tolerance, span):
     time, signal = first_order(50e-9)
     with pytest.raises(measure.MeasureError):
-        measure.settling_time(time, signal, start, tolerance, span)
+        measure.settling_time(time, signal, start, tolerance, span, 0.001)
 
 
 def write_en(folder, tau, offset=0.004):

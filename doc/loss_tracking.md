@@ -60,23 +60,42 @@ Not tried. A servo on a DC replica is set by its offset current (DR27), must set
 
 ## The choice
 
-Each node carries a loss_trim whose tails are counted fingers on VBN, so its conductance follows IABC and the units' gm. `nanoquad size` chooses its input length (3 or 4 um) and its tail fingers so that theta_A - phi1 stays within +/-1.5 degrees at every corner's 40 MHz point, at balance and at 115 and 160 mV peak, and is least over the IABC range. theta_A is taken with node B's pull through gm2 from the opened-loop deck (DR22). It chose 3 um inputs and 6 tail fingers a pair. The node's net conductance then spans -3.65 to +2.93% of g over the corners, both ends of the range and the amplitude window. The window of the specification is +/-4%.
+Each node carries a loss_trim whose tails are counted fingers on VBN, so its conductance follows IABC and the units' gm. `nanoquad size` chooses its input length (3 or 4 um) and its tail fingers so that theta_A - phi1 stays within +/-1.5 degrees at every corner's 40 MHz point, at balance and at 115 and 160 mV peak, and is least over the IABC range. theta_A is taken with node B's pull through gm2 from the opened-loop deck (DR22), and the node's conductance carries what the extracted layout adds to it (doc/sizing.md, step 12). It chose 3 um inputs and 5 tail fingers a pair. The node's net conductance then spans -3.63 to +2.60% of g over the corners, both ends of the range and the amplitude window. The window of the specification is +/-4%.
 
-At the IABC ends the error is not budgeted and reaches 2.24 degrees at ss_hot_low at IABC max (160 mV). The tune bench will judge it against its own rows once the VCO exists. Tighter tracking waits for measure 2.
+An earlier sizing, made before the tool took the layout's share, chose 6 tail fingers; its node read 0.73 to 0.89 points below the tool's figure on the extracted benches, and ff_cold_high missed both the quadrature row (-1.57 degrees) and the conductance window (-4.18%). The layout's share is -0.63 to -0.70 uS at the 40 MHz points. It comes from the wiring and drawn diffusion on the common sources: on the extracted integrator at tt, taking every wiring capacitor off moved the node by +0.49 uS (+0.27 of it on the units' common sources and +0.21 on the trim's tails), and taking the drawn diffusion off as well moved it by +0.67 uS in all (scratch runs of int_ac's deck on edited copies of the extracted netlist, not committed).
+
+At the IABC ends the error is not budgeted and reaches 2.31 degrees at ss_hot_low at IABC max (160 mV). The tune bench will judge it against its own rows once the VCO exists. Tighter tracking waits for measure 2.
 
 ## Results
 
-`signoff sim signoff/vco.toml BENCH` on the extracted cells of this commit, against build/predictions/vco.json of the same sizing:
+The benches are `signoff sim signoff/vco.toml BENCH` on the extracted cells of the commit that adds the layout's share, as tests/test_acceptance.py runs them, against build/predictions/vco.json of the same sizing:
 
-| corner | net conductance at 40 MHz (%) bench / tool | at 160 mV (%) bench / tool | theta_A - phi1 (deg) bench / tool | trim Gm(160 mV)/gm bench / tool |
+| corner | net conductance at 40 MHz (uS) bench / tool | at 160 mV (uS) bench / tool | theta_A - phi1 (deg) bench / tool | trim Gm(160 mV)/gm bench / tool |
 |---|---|---|---|---|
-| tt | -3.83 / -3.02 | -3.58 / -2.98 | -1.36 / -1.14 | 0.997 / 0.997 |
-| ss_cold_low | -2.48 / -1.59 | | -0.81 / -0.61 | 1.002 / 1.002 |
-| ss_hot_low | -0.50 / +0.23 | +0.23 / +0.91 | +0.49 / +0.70 | 0.976 / 0.976 |
-| ff_cold_high | -4.18 / -3.35 | | -1.57 / -1.34 | 1.025 / 1.025 |
-| ff_hot_low | -3.00 / -2.25 | | -0.66 / -0.45 | 0.997 / 0.998 |
+| tt | -2.36 / -2.35 | -2.21 / -2.36 | -0.93 / -0.95 | 1.008 / 1.008 |
+| ss_cold_low | -1.42 / -1.36 | | -0.39 / -0.42 | 1.013 / 1.012 |
+| ss_hot_low | +0.11 / +0.01 | +0.67 / +0.49 | +0.86 / +0.83 | 0.984 / 0.984 |
+| ff_cold_high | -2.45 / -2.42 | | -1.11 / -1.13 | 1.035 / 1.035 |
+| ff_hot_low | | | -0.24 / -0.27 | 1.008 / 1.009 |
 
-- The trim's describing function agrees to 0.001 at every corner. Its conductance at 160 mV stays within 2.5% of its small-signal value.
-- The quadrature deck is within 0.23 degree of int_quad at every corner.
-- The tool's table figure for the net conductance reads 0.73 to 0.89 points above the extracted bench, with the same sign at every corner. The sine drive shows the same offset (0.60 and 0.68 points). On the schematic the tool's figure agrees with int_ac within 0.10 uS at the same four corners, so the missing term, about 0.6 to 0.8 uS, lies in the extracted layout. Its cause has not been found. These misses are listed in tests/test_acceptance.py and on signoff/pending.
-- The bench's quadrature at ff_cold_high, -1.57 degrees, misses the +/-1.5 row, and its net conductance there, -4.18%, misses the +/-4% window. Both stand on signoff/pending. With five tail fingers the tool's deck gives -0.89 degree at ff_cold_high and +1.20 at ss_hot_low at balance, and ss_hot_low at 160 mV then exceeds the budget in the tool's estimate, so it chose six.
+- The node's conductance at 40 MHz is within 0.10 uS of the bench at the four corners, against half a percent of gm (0.35 to 0.39 uS). On the schematic, less the layout's share, it is within 0.10 uS too (-1.68 against -1.69 uS at tt).
+- At 160 mV the sine drive reads 0.15 and 0.18 uS above the tool at tt and ss_hot_low.
+- The quadrature deck is within 0.03 degree of int_quad at every corner, and every corner holds the +/-1.5 degree row.
+- The trim's describing function agrees to 0.001 at every corner. Its conductance at 160 mV stays within 3.5% of its small-signal value.
+- The opened integrator's phase at 40 MHz is within 0.2 degree of int_ac at tt, ss_hot_low and ff_cold_high.
+
+## Mismatch
+
+The tool's mismatch line at tt (doc/sizing.md, step 13) is 0.31 uS, 0.42% of gm. Its largest shares are the benches' tail replica (0.20 uS, one finger that sets every tail), the trim's two tails (0.14 uS each) and the trim's small input fingers (0.07 uS each); the units and the common-mode amplifier give 0.02 uS or less a group.
+
+The 40-sample Monte Carlo of int_ac at tt in the acceptance run of this commit gave a sigma of 0.32 uS, so the integrator_net_conductance_mc_pct row reads -4.39 to -1.94% at 3 sigma about a mean of -3.16%, and misses its -4% end. Scratch runs of the tool's own node deck on this sizing, with the kit's Monte Carlo switched on, checked the line further:
+
+- seeds 1 to 40 gave 0.43 uS and seeds 101 to 140 gave 0.31 uS;
+- for seeds 1 to 40 the line's group slopes, applied to every finger's vth0 shift as ngspice reported it (`show m : delvto`), gave 0.43 uS as well, and each group's spread agreed with its share, so the high run is a draw whose groups happened to move together, not a missing term;
+- each finger's reported shift had the spread of the kit's constant over sqrt(W*L) (for example 12.1 mV against 10.9 mV for a trim tail finger, over 40 draws).
+
+The line is therefore held as the tool's figure, and tests/test_acceptance.py holds the bench's 40-sample sigma within 22% of it, the band that a 40-sample sigma stays in 19 times in 20.
+
+## From EN
+
+int_en starts the node with its tails' gate and the reference at zero and brings them up with EN in 10 ns, with the next integrator's inputs on the node and its difference held. The outputs sit at the supply at first, because the loads are fully on while G sits low, and the common-mode amplifier slews G up on about 0.2 uA a branch into the loads' gates and the Miller capacitors, about 0.1 V/us (DR34). In the int_en runs of `signoff run` on this commit (2 ns steps, a 3 us record) the common mode came within 5 mV of its final level 1.69 us after EN at tt, 2.51 us at ss_hot_low and 0.91 us at ff_cold_high. At ss_cold_low it settled only 2.56 us after EN, inside the last 300 ns over which the final level is taken, and at ff_hot_low it had moved 24 mV of its 380 mV in 3 us, with G rising at 0.09 V/us from 0.29 V, so both read as the whole record, 2.98 us. The row asks 500 ns, a quarter of the 2 us budget from EN, which the loop's own settling from the kick shares, so it stands on signoff/pending. The fix is to hold G near its operating point while EN is low, with the bias cell's EN gating, rather than to buy slew with amplifier current, which costs the common-mode loop its phase margin (benches/sweeps/cm_amplifier_trade.md).
