@@ -76,9 +76,9 @@ The benches are `signoff sim signoff/vco.toml BENCH` on the extracted cells of t
 | ss_cold_low | -1.42 / -1.36 | | -0.39 / -0.42 | 1.013 / 1.012 |
 | ss_hot_low | +0.11 / +0.01 | +0.67 / +0.49 | +0.86 / +0.83 | 0.984 / 0.984 |
 | ff_cold_high | -2.45 / -2.42 | | -1.11 / -1.13 | 1.035 / 1.035 |
-| ff_hot_low | | | -0.24 / -0.27 | 1.008 / 1.009 |
+| ff_hot_low | -1.65 / -1.69 | | -0.24 / -0.27 | 1.008 / 1.009 |
 
-- The node's conductance at 40 MHz is within 0.10 uS of the bench at the four corners, against half a percent of gm (0.35 to 0.39 uS). On the schematic, less the layout's share, it is within 0.10 uS too (-1.68 against -1.69 uS at tt).
+- The node's conductance at 40 MHz is within 0.10 uS of the bench at the five corners (ff_hot_low from the int_ac run of `signoff run` on the same commit), against half a percent of gm (0.35 to 0.39 uS). On the schematic, less the layout's share, it is within 0.10 uS too (-1.68 against -1.69 uS at tt).
 - At 160 mV the sine drive reads 0.15 and 0.18 uS above the tool at tt and ss_hot_low.
 - The quadrature deck is within 0.03 degree of int_quad at every corner, and every corner holds the +/-1.5 degree row.
 - The trim's describing function agrees to 0.001 at every corner. Its conductance at 160 mV stays within 3.5% of its small-signal value.
