@@ -267,4 +267,4 @@ The rows below are those of the review that the loss_trim and the tool's node fi
      - The common-mode amplifier runs on about 0.2 uA a branch and slews G at about 0.1 V/us, so its start from EN takes microseconds.
      - medium
      - The node_load is unchanged here. benches/sweeps/cm_amplifier_trade.md measured the trade: with the present loads more amplifier current costs phase margin at ff_cold_high, and with long loads only larger Miller capacitors hold it. G is to be held near its operating point while EN is low.
-     - int_en and the integrator_en_settle_ns row (500 ns) at the five corners, *present*; the loop takes 0.9 to 2.5 us and has not settled inside the 3 us record at ss_cold_low and ff_hot_low, so the row is on signoff/pending until G is preset at EN. The EN-step transient of the bias cell, *to be built*.
+     - int_en and the integrator_en_settle_ns row (500 ns) at the five corners, *present*; the loop takes 0.9 to 2.5 us and has not settled inside the 3 us record at ss_cold_low and ff_hot_low, so the row is on signoff/pending until G is preset at EN; benches/sweeps/en_preset.py with an ideal switch brought every corner to 130 to 363 ns with a preset 50 to 100 mV above G's biased level. The EN-step transient of the bias cell, *to be built*.

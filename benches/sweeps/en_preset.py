@@ -15,8 +15,6 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 from nanoquad import measure, render, spice, tables
 from nanoquad.extracted import header, write_cells
 

@@ -99,3 +99,15 @@ The line is therefore held as the tool's figure, and tests/test_acceptance.py ho
 ## From EN
 
 int_en starts the node with its tails' gate and the reference at zero and brings them up with EN in 10 ns, with the next integrator's inputs on the node and its difference held. The outputs sit at the supply at first, because the loads are fully on while G sits low, and the common-mode amplifier slews G up on about 0.2 uA a branch into the loads' gates and the Miller capacitors, about 0.1 V/us (DR34). In the int_en runs of `signoff run` on this commit (2 ns steps, a 3 us record) the common mode came within 5 mV of its final level 1.69 us after EN at tt, 2.51 us at ss_hot_low and 0.91 us at ff_cold_high. At ss_cold_low it settled only 2.56 us after EN, inside the last 300 ns over which the final level is taken, and at ff_hot_low it had moved 24 mV of its 380 mV in 3 us, with G rising at 0.09 V/us from 0.29 V, so both read as the whole record, 2.98 us. The row asks 500 ns, a quarter of the 2 us budget from EN, which the loop's own settling from the kick shares, so it stands on signoff/pending. The fix is to hold G near its operating point while EN is low, with the bias cell's EN gating, rather than to buy slew with amplifier current, which costs the common-mode loop its phase margin (benches/sweeps/cm_amplifier_trade.md).
+
+benches/sweeps/en_preset.py measured how far such a preset goes, at commit 83f89af with the script as committed after it (one unused import dropped). It runs int_en's deck on the tool's models of the extracted cells, with G held by an ideal switch at a preset while EN is low and let go as EN rises; the preset is G's level with the node biased (an operating point of the same deck) moved by an offset. The ideal switch and source stand for the bias cell, which is not drawn. Settling is int_en's measure (5 mV, final level over the last 300 ns):
+
+| corner | G biased (V) | no preset | preset -50 mV | preset +0 mV | preset +50 mV | preset +100 mV |
+|---|---|---|---|---|---|---|
+| tt | 0.689 | 1503 ns | 925 ns | 583 ns | 291 ns | 363 ns |
+| ss_cold_low | 0.369 | 2413 ns | 815 ns | 479 ns | 217 ns | 355 ns |
+| ss_hot_low | 0.624 | 2980 ns | 844 ns | 526 ns | 130 ns | 334 ns |
+| ff_cold_high | 0.790 | 911 ns | 1039 ns | 663 ns | 352 ns | 341 ns |
+| ff_hot_low | 0.810 | 2980 ns | 839 ns | 474 ns | 195 ns | 320 ns |
+
+Without a preset the models read within 0.2 us of int_en where both settle (1.50 against 1.69 us at tt, 0.91 against 0.91 at ff_cold_high). A preset at G's own level is not enough, because the outputs still start at the supply and the tails pull them down against loads that are fully on. A preset 50 to 100 mV above it, with the loads a little weak, brings every corner to 130 to 363 ns, inside the 500 ns row. G's biased level moves from 0.37 to 0.81 V over the corners, so the preset must track it: a diode-connected load finger in the bias cell carrying somewhat less than a load finger's share of the tail current would give such a level. That is for the bias cell to size and show.
