@@ -109,7 +109,7 @@ def tuning_ratio_row(limits):
 
 
 class Sizer:
-    """Sizes the gm_unit, node_load and integrators of a specification and predicts them at every corner."""
+    """Sizes the gm_unit, node_load, integrators and loss_trim of a specification at every corner."""
 
     def __init__(self, spec, limits=None, folder=tables.FOLDER):
         self.spec = spec
@@ -224,7 +224,7 @@ class Sizer:
     def _points(self, sizing):
         laws = {corner: self.law(sizing, corner) for corner in self.conditions}
         points = {corner: law.iabc_for(self.frequency) for corner, law in laws.items()}
-        self._check_tuning(laws)
+        check_tuning(self.spec, self.limits, self.frequency, laws)
         return laws, points
 
     def _currents(self, sizing, laws, points):
@@ -277,20 +277,39 @@ class Sizer:
         trim["window_pct"] = [round(value, 2) for value in loss.check_window(figures, self.spec)]
         return laws, figures
 
-    def _check_tuning(self, laws):
-        margin = 1 + self.spec["budget"]["tuning"]["margin_pct"] / 100
-        least_ratio = tuning_ratio_row(self.limits)
-        for corner, law in laws.items():
-            low, high = law.frequency(law.range[0]), law.frequency(law.range[1])
-            if high < self.frequency * margin or low > self.frequency / margin:
-                raise SizingRefused("tuning", f"{corner}: the IABC range reaches {low / 1e6:.1f} to {high / 1e6:.1f} "
-                                              f"MHz, which does not hold {self.frequency / 1e6:g} MHz with "
-                                              f"{margin - 1:.0%} to spare at each end")
-            if least_ratio and high / low < least_ratio * margin:
-                raise SizingRefused("tuning", f"{corner}: tuning ratio {high / low:.2f} against at least "
-                                              f"{least_ratio * margin:.2f}; {least_ratio * margin - high / low:.2f} short")
 
-    # PREDICTIONS
+# TUNING
+
+def check_tuning(spec, limits, frequency_hz, laws):
+    """Refuses a tuning range that does not hold the design frequency with the margin at each end, or a
+    tuning ratio under the limits file's with the same margin."""
+    margin = 1 + spec["budget"]["tuning"]["margin_pct"] / 100
+    least_ratio = tuning_ratio_row(limits)
+    for corner, law in laws.items():
+        low, high = law.frequency(law.range[0]), law.frequency(law.range[1])
+        if high < frequency_hz * margin or low > frequency_hz / margin:
+            raise SizingRefused("tuning", f"{corner}: the IABC range reaches {low / 1e6:.1f} to {high / 1e6:.1f} "
+                                          f"MHz, which does not hold {frequency_hz / 1e6:g} MHz with "
+                                          f"{margin - 1:.0%} to spare at each end")
+        if least_ratio and high / low < least_ratio * margin:
+            raise SizingRefused("tuning", f"{corner}: tuning ratio {high / low:.2f} against at least "
+                                          f"{least_ratio * margin:.2f}; {least_ratio * margin - high / low:.2f} short")
+
+
+# PREDICTIONS
+
+class Predictor:
+    """Every predicted figure of a sizing at each corner, from the sizer's tables, conditions and the
+    layout's share of the node that its trim step found."""
+
+    def __init__(self, sizer):
+        self.spec = sizer.spec
+        self.conditions = sizer.conditions
+        self.found = sizer.found
+        self.frequency = sizer.frequency
+        self.tail_max = sizer.tail_max
+        self.tail_per_iabc = sizer.tail_per_iabc
+        self.layout = sizer.layout
 
     def window(self, sizing, corner, node, tail_ua):
         """Common-mode window in V at one current: from the replica level (input VGS over the tail target)
@@ -383,29 +402,30 @@ class Sizer:
             found[corner]["supply_ua"]["vco"] = found[corner]["supply_ua"]["integrators"] + allowance
         return found
 
-    def check_budgets(self, predictions):
-        """Refuses the sizing when the common-mode window, the common-mode amplifier's headroom or the supply
-        current misses its budget."""
-        least = self.spec["budget"]["headroom"]["window_min_mv"]
-        windows = {(corner, point): figures["window"][point]["window_mv"]
-                   for corner, figures in predictions.items() for point in ("min", "40mhz", "max")}
-        (corner, point), value = worst(windows)
-        if value < least:
-            raise SizingRefused("headroom", f"the common-mode window at {corner} ({point}) is {value:.1f} mV "
-                                            f"against at least {least:g} mV; {least - value:.1f} mV short")
-        margin = self.spec["budget"]["headroom"]["margin_mv"]
-        (corner, point), value = worst({(corner, point): figures["amplifier_headroom"][point]["headroom_mv"]
-                                        for corner, figures in predictions.items() for point in ("40mhz", "max")})
-        if value < margin:
-            device = predictions[corner]["amplifier_headroom"][point]["device"]
-            raise SizingRefused("headroom", f"the common-mode amplifier's {device} keeps {value:.1f} mV over vdsat at "
-                                            f"{corner} ({point}) against at least {margin:g} mV; "
-                                            f"{margin - value:.1f} mV short")
-        limit = self.spec["budget"]["current"]["limit_ua"]
-        corner, value = worst({corner: figures["supply_ua"]["vco"] for corner, figures in predictions.items()}, max)
-        if value > limit:
-            raise SizingRefused("current", f"the supply current at {corner} is {value:.1f} uA against at most "
-                                           f"{limit:g} uA; {value - limit:.1f} uA over")
+
+def check_budgets(spec, predictions):
+    """Refuses the sizing when the common-mode window, the common-mode amplifier's headroom or the supply
+    current misses its budget."""
+    least = spec["budget"]["headroom"]["window_min_mv"]
+    windows = {(corner, point): figures["window"][point]["window_mv"]
+               for corner, figures in predictions.items() for point in ("min", "40mhz", "max")}
+    (corner, point), value = worst(windows)
+    if value < least:
+        raise SizingRefused("headroom", f"the common-mode window at {corner} ({point}) is {value:.1f} mV "
+                                        f"against at least {least:g} mV; {least - value:.1f} mV short")
+    margin = spec["budget"]["headroom"]["margin_mv"]
+    (corner, point), value = worst({(corner, point): figures["amplifier_headroom"][point]["headroom_mv"]
+                                    for corner, figures in predictions.items() for point in ("40mhz", "max")})
+    if value < margin:
+        device = predictions[corner]["amplifier_headroom"][point]["device"]
+        raise SizingRefused("headroom", f"the common-mode amplifier's {device} keeps {value:.1f} mV over vdsat at "
+                                        f"{corner} ({point}) against at least {margin:g} mV; "
+                                        f"{margin - value:.1f} mV short")
+    limit = spec["budget"]["current"]["limit_ua"]
+    corner, value = worst({corner: figures["supply_ua"]["vco"] for corner, figures in predictions.items()}, max)
+    if value > limit:
+        raise SizingRefused("current", f"the supply current at {corner} is {value:.1f} uA against at most "
+                                       f"{limit:g} uA; {value - limit:.1f} uA over")
 
 
 # FILES AND REPORT
@@ -571,8 +591,8 @@ def size(spec, limits=None, folder=tables.FOLDER, run_folder=Path("build/size"),
     sizer = Sizer(spec, limits, folder)
     try:
         sizing, laws, _ = sizer.size(run_folder, workers)
-        predictions = sizer.predict(sizing, laws)
-        sizer.check_budgets(predictions)
+        predictions = Predictor(sizer).predict(sizing, laws)
+        check_budgets(spec, predictions)
         leads = phase.leads(sizing, sizer.conditions, sizer.kit, Path(run_folder) / "phase", sizer.frequency, workers)
         # Node B's pull on node A through gm2 (DR22) comes from the quadrature deck, and what the layout adds
         # to the node's conductance from the node's deck; both are held as offsets while the trim is chosen,
@@ -598,8 +618,8 @@ def size(spec, limits=None, folder=tables.FOLDER, run_folder=Path("build/size"),
                                                          for corner in excess}, trim[1] if attempt else None)
         else:
             raise PredictionError(f"the trim's choice did not settle in {COUPLING_PASSES} passes: {chosen}")
-        predictions = sizer.predict(sizing, laws)
-        sizer.check_budgets(predictions)
+        predictions = Predictor(sizer).predict(sizing, laws)
+        check_budgets(spec, predictions)
     except spice.SpiceError as error:
         raise PredictionError(f"phase: {error}") from None
     for corner, found in leads.items():

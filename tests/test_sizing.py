@@ -26,7 +26,7 @@ def sized(default):
     sizing["loss_trim"].update(input_l_um=trim["input_l_um"], tail_fingers=trim["tail_fingers"])
     laws, points = sizer._points(sizing)
     sizer._currents(sizing, laws, points)
-    return sizer, sizing, laws, draft, sizer.predict(sizing, laws)
+    return sizer, sizing, laws, draft, vco.Predictor(sizer).predict(sizing, laws)
 
 
 def with_budget(sizer, section, key, value):
@@ -160,27 +160,27 @@ def test_the_mim_sits_at_its_least_side_only_when_the_node_sets_the_current(size
 def test_a_current_budget_just_past_the_worst_corner_is_refused(sized):
     sizer, _, _, _, predictions = sized
     worst = max(figures["supply_ua"]["vco"] for figures in predictions.values())
-    with_budget(sizer, "current", "limit_ua", worst + 0.5).check_budgets(predictions)
+    vco.check_budgets(with_budget(sizer, "current", "limit_ua", worst + 0.5).spec, predictions)
     with pytest.raises(units.SizingRefused, match=r"budget current: the supply current at ss_hot_low"):
-        with_budget(sizer, "current", "limit_ua", worst - 0.5).check_budgets(predictions)
+        vco.check_budgets(with_budget(sizer, "current", "limit_ua", worst - 0.5).spec, predictions)
 
 
 def test_a_headroom_window_just_past_the_least_is_refused(sized):
     sizer, _, _, _, predictions = sized
     least = min(figures["window"][point]["window_mv"] for figures in predictions.values()
                 for point in ("min", "40mhz", "max"))
-    with_budget(sizer, "headroom", "window_min_mv", least - 0.5).check_budgets(predictions)
+    vco.check_budgets(with_budget(sizer, "headroom", "window_min_mv", least - 0.5).spec, predictions)
     with pytest.raises(units.SizingRefused, match=r"budget headroom: the common-mode window .* 0.5 mV short"):
-        with_budget(sizer, "headroom", "window_min_mv", least + 0.5).check_budgets(predictions)
+        vco.check_budgets(with_budget(sizer, "headroom", "window_min_mv", least + 0.5).spec, predictions)
 
 
 def test_an_amplifier_margin_just_past_its_least_device_is_refused(sized):
     sizer, _, _, _, predictions = sized
     least = min(figures["amplifier_headroom"][point]["headroom_mv"] for figures in predictions.values()
                 for point in ("40mhz", "max"))
-    with_budget(sizer, "headroom", "margin_mv", least - 0.5).check_budgets(predictions)
+    vco.check_budgets(with_budget(sizer, "headroom", "margin_mv", least - 0.5).spec, predictions)
     with pytest.raises(units.SizingRefused, match=r"budget headroom: the common-mode amplifier's .* 0.5 mV short"):
-        with_budget(sizer, "headroom", "margin_mv", least + 0.5).check_budgets(predictions)
+        vco.check_budgets(with_budget(sizer, "headroom", "margin_mv", least + 0.5).spec, predictions)
 
 
 def test_a_linearity_budget_just_past_every_ratio_is_refused(sized):
@@ -199,9 +199,9 @@ def test_a_tuning_margin_just_past_the_tightest_end_is_refused(sized):
         low, high = law.frequency(law.range[0]), law.frequency(law.range[1])
         room[corner] = min(high / 40e6, 40e6 / low, high / low / least_ratio) - 1
     tightest = min(room.values()) * 100
-    with_budget(sizer, "tuning", "margin_pct", tightest - 0.1)._check_tuning(laws)
+    vco.check_tuning(with_budget(sizer, "tuning", "margin_pct", tightest - 0.1).spec, LIMITS, 40e6, laws)
     with pytest.raises(units.SizingRefused, match="budget tuning: "):
-        with_budget(sizer, "tuning", "margin_pct", tightest + 0.1)._check_tuning(laws)
+        vco.check_tuning(with_budget(sizer, "tuning", "margin_pct", tightest + 0.1).spec, LIMITS, 40e6, laws)
 
 
 def sizer_unit(sizer):
@@ -223,11 +223,11 @@ def test_the_worst_corner_is_named_whichever_comes_first(default, order):
     windows = {order[0]: 40.0, order[1]: 45.0}
     supplies = {order[0]: 310.0, order[1]: 320.0}
     with pytest.raises(units.SizingRefused, match=rf"window at {order[0]} \(min\) is 40.0 mV"):
-        sizer.check_budgets(fake(windows, {corner: 0.0 for corner in order}))
+        vco.check_budgets(sizer.spec, fake(windows, {corner: 0.0 for corner in order}))
     with pytest.raises(units.SizingRefused, match=rf"supply current at {order[1]} is 320.0 uA"):
-        sizer.check_budgets(fake({corner: 100.0 for corner in order}, supplies))
+        vco.check_budgets(sizer.spec, fake({corner: 100.0 for corner in order}, supplies))
     with pytest.raises(units.SizingRefused, match=rf"sense keeps 30.0 mV over vdsat at {order[0]}"):
-        sizer.check_budgets(fake({corner: 100.0 for corner in order}, {corner: 0.0 for corner in order},
+        vco.check_budgets(sizer.spec, fake({corner: 100.0 for corner in order}, {corner: 0.0 for corner in order},
                                  {order[0]: 30.0, order[1]: 40.0}))
 
 
