@@ -602,12 +602,13 @@ def size(spec, limits=None, folder=tables.FOLDER, run_folder=Path("build/size"),
         for attempt in range(COUPLING_PASSES):
             quadrature = phase.quadratures(sizing, sizer.conditions, sizer.kit,
                                            Path(run_folder) / f"quadrature_{attempt}", sizer.frequency, workers)
-            sizer.layout = loss.layout_conductances(sizing, sizer.conditions, sizer.kit, Path(run_folder) / f"layout_{attempt}",
-                                                    sizer.layout_points(sizing, laws), workers)
             trim = (sizing["loss_trim"]["input_l_um"], sizing["loss_trim"]["tail_fingers"])
             if trim in chosen:
                 break
             chosen.append(trim)
+            # A trim that stands keeps the layout's share found for it in the pass before
+            sizer.layout = loss.layout_conductances(sizing, sizer.conditions, sizer.kit, Path(run_folder) / f"layout_{attempt}",
+                                                    sizer.layout_points(sizing, laws), workers)
             points = sizer.node_points(sizing, laws)
             coupling = {}
             for corner, law in laws.items():
