@@ -360,21 +360,13 @@ def test_the_wiring_check_holds_each_figure_within_15_percent(tmp_path, name, sc
     assert cli.main(["wiring", *names, "--check"]) == code
 
 
-def test_a_small_common_source_class_may_move_by_a_tenth_of_a_femtofarad(tmp_path):
+@pytest.mark.parametrize("table, key", [("common_source_ff", "other_gate"), ("trim_source_ff", "between")])
+def test_a_small_source_class_may_move_by_a_tenth_of_a_femtofarad(tmp_path, table, key):
     from nanoquad import cli
     assumed = specs.load()["wiring"]
-    small = assumed["common_source_ff"]["other_gate"]
+    small = assumed[table][key]
     for change, code in ((0.099, 0), (0.101, 1)):
-        names = figures_netlists(tmp_path, assumed, ("common_source_ff.other_gate", (small + change) / small))
-        assert cli.main(["wiring", *names, "--check"]) == code, change
-
-
-def test_a_small_trim_class_may_move_by_a_tenth_of_a_femtofarad(tmp_path):
-    from nanoquad import cli
-    assumed = specs.load()["wiring"]
-    small = assumed["trim_source_ff"]["between"]
-    for change, code in ((0.099, 0), (0.101, 1)):
-        names = figures_netlists(tmp_path, assumed, ("trim_source_ff.between", (small + change) / small))
+        names = figures_netlists(tmp_path, assumed, (f"{table}.{key}", (small + change) / small))
         assert cli.main(["wiring", *names, "--check"]) == code, change
 
 
