@@ -1,9 +1,6 @@
-import re
-
 from nanoquad import bench
 from nanoquad.bench import bias
 
-LOAD_FF = 20  # per output pin, the gate of a small buffer plus its wire
 OPEN_OHM = 1e15
 DAMP_OHM = 1e5  # 10 uS across the node, several times any net conductance it has
 
@@ -13,7 +10,7 @@ def body(sizing, corner, current, paths):
     return f""".include "{paths['header']}"
 .include "{paths['netlist']}"
 vdd vdd 0 {{vdd}}
-{bias(unit, corner, current)}{bench.loaded_node(LOAD_FF)}"""
+{bias(unit, corner, current)}{bench.loaded_node(bench.PIN_FF)}"""
 
 
 def deck_ac(sizing, corner, paths):
@@ -102,7 +99,7 @@ def deck_quad(sizing, corner, paths):
 .include "{paths['netlist']}"
 vdd vdd 0 {{vdd}}
 {bias(unit, corner, unit['tail_ua_40mhz'][corner])}
-{bench.opened_loop(LOAD_FF)}
+{bench.opened_loop(bench.PIN_FF)}
 {bench.balance("ip", "in", "hold_a")}
 {bench.balance("qp", "qn", "hold_b")}
 .control
@@ -124,8 +121,7 @@ def deck_en(sizing, corner, paths):
     """The node from EN: the bias that the bias cell will gate follows EN up from zero, and the node's
     common-mode loop brings the outputs to the reference."""
     unit = sizing["gm_unit"]
-    held = re.sub(r"\bvbn\b", "vbn_on", bias(unit, corner, unit["tail_ua_40mhz"][corner]))
-    held = re.sub(r"\bcm\b", "cm_on", held)
+    held = bias(unit, corner, unit["tail_ua_40mhz"][corner], level="cm_on", gate="vbn_on")
     return f"""* integrator from EN at the 40 MHz tail current, corner {corner}
 .include "{paths['header']}"
 .include "{paths['netlist']}"
@@ -149,8 +145,8 @@ vinn inn cm dc 0
 xdut inp inn outp outn vcm vbn vdd 0 integrator
 ehold hold 0 cm 0 1
 xnext outp outn hold hold vcm vbn vdd 0 integrator
-cloadp outp 0 {LOAD_FF}f
-cloadn outn 0 {LOAD_FF}f
+cloadp outp 0 {bench.PIN_FF}f
+cloadn outn 0 {bench.PIN_FF}f
 bservo outn outp i = {bench.SERVO_S} * (0 - (v(outp) - v(outn)))
 .control
 tran {EN_STEP_NS}n {EN_RECORD_NS}n 0 {EN_STEP_NS}n

@@ -5,6 +5,7 @@ from . import render, spice
 
 SWING_V = 0.16  # peak differential swing of a node at 320 mVpp, the top of the amplitude design window
 SERVO_S = 0.1   # transconductance of the current servos that hold a node's difference at DC
+PIN_FF = 20     # each output pin's load, the gate of a small buffer plus its wire
 NAMES = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 
 
@@ -23,8 +24,9 @@ def bias_currents(unit, current_ua):
     return current_ua * 1e-6 * width / pair_width, current_ua * 1e-6 / unit["tail_fingers"]
 
 
-def bias(unit, corner, current_ua):
-    """Bench bias: a common-mode replica at node cm and a servoed tail replica on vbn, both at the unit's own densities."""
+def bias(unit, corner, current_ua, level="cm", gate="vbn"):
+    """Bench bias: a common-mode replica at node level (cm) and a servoed tail replica on node gate (vbn),
+    both at the unit's own densities."""
     width = unit["finger_w_um"]
     replica, tail_finger = bias_currents(unit, current_ua)
     finger = f"sky130_fd_pr__{unit['device']} w={width} l={unit['input_l_um']}"
@@ -36,11 +38,11 @@ def bias(unit, corner, current_ua):
 * finger at the tail's density whose drain is servoed to the same target, so the tails
 * carry their current without the drain-voltage error of a plain diode mirror.
 vtarget target 0 {unit['tail_vds_v'][corner]}
-ireplica vdd cm {replica:.6e}
-xreplica cm cm target 0 {finger}
+ireplica vdd {level} {replica:.6e}
+xreplica {level} {level} target 0 {finger}
 itail vdd tail_drain {tail_finger:.6e}
-xtail tail_drain vbn 0 0 {tail}
-eservo vbn 0 tail_drain target 200
+xtail tail_drain {gate} 0 0 {tail}
+eservo {gate} 0 tail_drain target 200
 """
 
 

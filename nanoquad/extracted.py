@@ -91,6 +91,13 @@ def write_cells(sizing, folder, extracted=False):
         (Path(folder) / f"{template}.spice").write_text(text)
 
 
+def node_wire_ff(sizing, extracted):
+    """The floating capacitance in fF that a node carries: on the extracted model its own wiring and the
+    next integrator's input wiring, on the rendered cells none."""
+    figures = sizing["wiring"]
+    return figures["node_ff"] + figures["input_ff"] if extracted else 0.0
+
+
 def header(sizing, corner, conditions, kit):
     """Models at the corner, the rendered cells, the supply and the benches' bias at the 40 MHz current."""
     cell = sizing["gm_unit"]

@@ -5,13 +5,12 @@ from pathlib import Path
 import numpy as np
 
 from . import bench, measure, spice, tables
-from .extracted import header, write_cells
+from .extracted import header, node_wire_ff, write_cells
 from .units import PredictionError, SizingRefused, worst
 
 LEAST_TRIM_FINGERS = 2  # the layout splits each tail over two rows
 RESCAN = 2
 CURVE_POINTS = 201
-PIN_FF = 20  # each output pin's load, as int_ac has it
 
 
 def amplitudes(spec):
@@ -169,11 +168,10 @@ def node_conductance(sizing, corner, conditions, kit, folder, frequency_hz, extr
     folder.mkdir(parents=True, exist_ok=True)
     if cells:
         write_cells(sizing, folder, extracted)
-    figures = sizing["wiring"]
-    wire = figures["node_ff"] + figures["input_ff"] if extracted else 0.0
+    wire = node_wire_ff(sizing, extracted)
     opening = header(sizing, corner, conditions, kit)
     deck = f"""* one node's admittance, corner {corner}
-{edit(opening) if edit else opening}{bench.loaded_node(PIN_FF)}
+{edit(opening) if edit else opening}{bench.loaded_node(bench.PIN_FF)}
 cwire outp outn {wire:.6g}f
 {bench.balance("outp", "outn", "hold_out")}
 .control

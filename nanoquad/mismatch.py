@@ -14,7 +14,7 @@ from .extracted import write_cells
 from .units import PredictionError
 
 GLOBALS = "continuous/models_global.spice"  # beside the kit's model library
-COEFFICIENT = re.compile(r"^\+?\s*sw_mm_vth0_(sky130_fd_pr__\S+)\s*=\s*([-+0-9.eE]+)", re.M)
+COEFFICIENT = re.compile(r"^\+?\s*sw_mm_vth0_sky130_fd_pr__(\S+)\s*=\s*([-+0-9.eE]+)", re.M)
 DEVICE = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\S+)\s+(.*)$")
 CELLS = ("gm_unit", "node_load", "loss_trim")
 BENCH = "bench"  # the deck's own bias devices, which the Monte Carlo of the benches varies too
@@ -38,11 +38,10 @@ def coefficients(kit):
     path = spice.library_path(kit).parent / GLOBALS
     if not path.is_file():
         raise PredictionError(f"the {kit} models lack {path}, which holds their matching constants")
-    found = {f"sky130_fd_pr__{name}" if not name.startswith("sky130") else name: float(value)
-             for name, value in COEFFICIENT.findall(path.read_text())}
+    found = {name: float(value) for name, value in COEFFICIENT.findall(path.read_text())}
     if not found:
         raise PredictionError(f"{path}: no sw_mm_vth0 matching constant could be read")
-    return {name.removeprefix("sky130_fd_pr__"): value for name, value in found.items()}
+    return found
 
 
 def _size(rest, key):

@@ -5,11 +5,10 @@ from pathlib import Path
 import numpy as np
 
 from . import bench, render, spice, tables, units
-from .extracted import header, write_cells
+from .extracted import header, node_wire_ff, write_cells
 from .units import PredictionError, SizingRefused, worst
 
 REFERENCE_HZ = 1e3    # the DC reference of every phase
-PIN_FF = 20           # each output pin's load, as the benches have it
 SIDE_GRID_UM = 0.05
 TRIAL_SIDES_UM = (1.5, 2.5)
 
@@ -122,10 +121,9 @@ def quadrature(sizing, corner, conditions, kit, folder, frequency_hz, extracted=
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_cells(sizing, folder, extracted)
-    figures = sizing["wiring"]
-    wire = figures["node_ff"] + figures["input_ff"] if extracted else 0.0
+    wire = node_wire_ff(sizing, extracted)
     deck = f"""* node A with node B attached, corner {corner}
-{header(sizing, corner, conditions, kit)}{bench.opened_loop(PIN_FF)}
+{header(sizing, corner, conditions, kit)}{bench.opened_loop(bench.PIN_FF)}
 cwirea ip in {wire:.6g}f
 cwireb qp qn {wire:.6g}f
 .control
