@@ -9,7 +9,7 @@ from .extracted import header, node_wire_ff, write_cells
 from .units import PredictionError, SizingRefused, worst
 
 LEAST_TRIM_FINGERS = 2  # the layout splits each tail over two rows
-RESCAN = 2
+RESCAN = 2  # fingers either side of the previous choice that a later coupling pass scans
 CURVE_POINTS = 201
 
 

@@ -1,5 +1,8 @@
 import copy
+import importlib.util
 import math
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -143,6 +146,69 @@ def test_a_count_that_misses_the_budget_at_40mhz_is_passed_over(default):
 def test_nothing_to_choose_from_fails(default):
     with pytest.raises(units.PredictionError):
         loss.choose_fingers({1: {}}, default)
+
+
+# THE SCAN'S WINDOW ON A LATER PASS
+
+class ScanNode:
+    def __init__(self, sizing=None):
+        self.sizing = sizing
+
+    def with_sizing(self, sizing):
+        return ScanNode(sizing)
+
+
+def scan(module, monkeypatch, spec, best, around):
+    """size_trim's choice about a previous choice of `around` fingers, on a scan whose error is least at
+    `best` fingers and whose 4 um input is a little worse than the 3 um one."""
+    def figures_of(node, points, spec, excess_phase_deg=0.0, layout=None):
+        trim = node.sizing["loss_trim"]
+        error = 0.1 * abs(trim["tail_fingers"] - best) + (0.05 if trim["input_l_um"] == 4.0 else 0.0)
+        return {("40mhz", "balance"): {"pct": 0.0, "quadrature_deg": error}}
+
+    monkeypatch.setattr(module, "node_figures", figures_of)
+    sizing = {"loss_trim": {"input_l_um": 3.0, "tail_fingers": around}}
+    corners = ("tt", "ss_hot_low")
+    choice, _ = module.size_trim(sizing, {corner: ScanNode() for corner in corners},
+                                 {corner: {} for corner in corners}, spec, {corner: 0.0 for corner in corners},
+                                 around)
+    return choice
+
+
+def window_holds(module, monkeypatch, spec):
+    """A later pass about 8 fingers scans 6 to 10: the least error there is found, one just outside is not,
+    and a window one finger wider reaches it."""
+    for best in (6, 8, 10):
+        assert scan(module, monkeypatch, spec, best, 8) == (3.0, best)
+    assert scan(module, monkeypatch, spec, 11, 8) == (3.0, 10)
+    assert scan(module, monkeypatch, spec, 5, 8) == (3.0, 6)
+    monkeypatch.setattr(module, "RESCAN", module.RESCAN + 1)
+    assert scan(module, monkeypatch, spec, 11, 8) == (3.0, 11)
+    assert scan(module, monkeypatch, spec, 5, 8) == (3.0, 5)
+
+
+def test_a_later_pass_keeps_to_its_window_about_the_previous_choice(default, monkeypatch):
+    window_holds(loss, monkeypatch, default)
+
+
+def test_a_first_pass_scans_every_count(default, monkeypatch):
+    assert scan(loss, monkeypatch, default, 14, None) == (3.0, 14)
+
+
+@pytest.mark.parametrize("name", ["rescan_wide", "rescan_narrow"])
+def test_the_window_test_fails_on_a_planted_width(default, monkeypatch, tmp_path, name):
+    source = Path(loss.__file__)
+    (tmp_path / "nanoquad").mkdir()
+    (tmp_path / "nanoquad" / "loss.py").write_text(source.read_text())
+    planted = Path(__file__).parent / "faults" / f"{name}.patch"
+    # No fuzz, so a patch that has gone stale against loss.py fails here rather than landing elsewhere
+    subprocess.run(["patch", "-p1", "-F0", "--quiet", "-i", str(planted)], cwd=tmp_path, check=True)
+    found = importlib.util.spec_from_file_location("nanoquad.planted_loss", tmp_path / "nanoquad" / "loss.py")
+    module = importlib.util.module_from_spec(found)
+    found.loader.exec_module(module)
+    assert module.RESCAN != loss.RESCAN
+    with pytest.raises(AssertionError):
+        window_holds(module, monkeypatch, default)
 
 
 # SPECIFICATION
