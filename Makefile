@@ -4,6 +4,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 SIZING := design/vco.sizing.toml
+REPORT := build/signoff/vco/report.json
 CELLS := gm_unit node_load loss_trim integrator
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
@@ -12,8 +13,8 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 # MAIN COMMANDS
 run: setup tables size netlists layout signoff wiring mim
 
-# The acceptance tests simulate the rendered and the drawn integrator against build/predictions
-test: setup tables size netlists layout
+# The acceptance tests simulate the rendered integrator and read the drawn one from the sign-off run
+test: setup tables size netlists layout $(REPORT)
 	python3 -m pytest -q
 
 # SET-UP
@@ -56,6 +57,10 @@ build/gds/%.gds: layout/%.py layout/primitives.py $(SIZING)
 
 # SIGN-OFF
 signoff: netlists layout
+	signoff run signoff/vco.toml
+
+# The run that the acceptance tests read, made again when what it simulated has changed
+$(REPORT): $(PREDICTIONS) $(LAYOUTS) cells/*.spice benches/*.py nanoquad/*.py signoff/*.toml tests/faults/*.patch | netlists layout
 	signoff run signoff/vco.toml
 
 # The fresh extraction's wiring against the figure that the sizing assumed

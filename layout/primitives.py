@@ -443,7 +443,10 @@ def command(name, draw, argv=None):
         return 1
     out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
+    # No timestamps, so a rebuild from the same sizing gives the same bytes as the one signoff hashed
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(str(out), options)
     box = layout.top_cell().dbbox()
     print(f"wrote {arguments.out} ({box.width():.2f} x {box.height():.2f} um)")
     return 0

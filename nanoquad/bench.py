@@ -1,5 +1,7 @@
 import argparse
+import hashlib
 import os
+from pathlib import Path
 
 from . import render, spice
 
@@ -7,6 +9,7 @@ SWING_V = 0.16  # peak differential swing of a node at 320 mVpp, the top of the 
 SERVO_S = 0.1   # transconductance of the current servos that hold a node's difference at DC
 PIN_FF = 20     # each output pin's load, the gate of a small buffer plus its wire
 NAMES = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+STAMP = "sizing.sha256"  # written into each run folder, so a reader can tell which sizing the run simulated
 
 
 def environment(bench):
@@ -142,6 +145,10 @@ def swing_extremes(unit, corner, output_source):
     return "\n".join(lines)
 
 
+def sizing_digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
 def main(name, decks, argv=None):
     """A command bench: decks maps each analysis to a deck maker taking (sizing, corner, paths)."""
     parser = argparse.ArgumentParser()
@@ -152,6 +159,7 @@ def main(name, decks, argv=None):
     sizing = render.load(arguments.sizing)
     corner = paths["corner"]
     currents(sizing["gm_unit"], corner, name)
+    Path(paths["dir"], STAMP).write_text(sizing_digest(arguments.sizing) + "\n")
     deck = decks[arguments.analysis](sizing, corner, paths)
     try:
         spice.run(deck, paths["dir"], f"{name}_{arguments.analysis}")

@@ -136,7 +136,10 @@ def render_all(sizing_path="design/vco.sizing.toml", cells="cells"):
     written = []
     for template in sorted(Path(cells).glob("*.spice.j2")):
         target = template.with_suffix("")
-        target.write_text(render(template, sizing, sizing_path))
+        text = render(template, sizing, sizing_path)
+        # An unchanged netlist keeps its time, so make does not take the sign-off run for stale
+        if not target.is_file() or target.read_text() != text:
+            target.write_text(text)
         written.append(target)
     if not written:
         raise SizingError(f"{cells}: no netlist templates (*.spice.j2)")

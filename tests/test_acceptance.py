@@ -1,4 +1,3 @@
-import csv
 import json
 import re
 import statistics
@@ -8,17 +7,18 @@ from pathlib import Path
 
 import pytest
 
-from nanoquad import measure, spice
+from nanoquad import measure, spice, tables
+from nanoquad.signoff_run import RunError, SignoffRun, printed
 
 ROOT = Path(__file__).resolve().parents[1]
 PREDICTIONS = ROOT / "build/predictions/vco.json"
-RUNS = [(bench, netlist, corner) for bench in ("int_ac",) for netlist in ("schematic", "layout")
-        for corner in ("tt", "ss_cold_low", "ss_hot_low", "ff_cold_high")]
-RUNS += [("int_op", "schematic", corner) for corner in ("ss_cold_low", "ss_hot_low", "ff_hot_low")]
-RUNS += [("gm_ac", netlist, corner) for netlist in ("schematic", "layout") for corner in ("tt", "ss_hot_low", "ff_cold_high")]
-RUNS += [("int_quad", "layout", corner) for corner in ("tt", "ss_cold_low", "ss_hot_low", "ff_cold_high", "ff_hot_low")]
-RUNS += [("int_sine", "layout", corner) for corner in ("tt", "ss_hot_low")]
-RUNS += [("trim_dc", "layout", corner) for corner in ("tt", "ss_cold_low", "ss_hot_low", "ff_cold_high", "ff_hot_low")]
+# The schematic runs, which `signoff run` does not make; the extracted figures are read from that run
+SCHEMATIC = {"int_ac": ("tt", "ss_cold_low", "ss_hot_low", "ff_cold_high"),
+             "int_op": ("ss_cold_low", "ss_hot_low", "ff_hot_low"),
+             "gm_ac": ("tt", "ss_hot_low", "ff_cold_high")}
+EXTRACTED = {"int_ac": ("tt", "ss_cold_low", "ss_hot_low", "ff_cold_high"), "gm_ac": ("tt", "ss_hot_low", "ff_cold_high"),
+             "int_quad": ("tt", "ss_cold_low", "ss_hot_low", "ff_cold_high", "ff_hot_low"), "int_sine": ("tt", "ss_hot_low"),
+             "trim_dc": ("tt", "ss_cold_low", "ss_hot_low", "ff_cold_high", "ff_hot_low")}
 CONDUCTANCE_CORNERS = ("tt", "ss_cold_low", "ss_hot_low", "ff_cold_high")
 FREQUENCY_CORNERS = ("tt", "ss_cold_low", "ss_hot_low")
 PHASE_CORNERS = ("tt", "ss_hot_low", "ff_cold_high")
@@ -44,19 +44,23 @@ def case(name):
     return name
 
 
-def simulate(bench, netlist, corner, folder):
-    command = ["signoff", "sim", "signoff/vco.toml", bench, "--corner", corner, "--out", str(folder)]
-    if netlist == "schematic":
-        command.append("--schematic")
+def simulate(bench, corners, folder, workers=1):
+    """One bench on the schematic netlists at these corners, without its Monte Carlo rows; the figures that
+    it printed and the run folder at each corner."""
+    command = ["signoff", "sim", "signoff/vco.toml", bench, "--schematic", "--corner", ",".join(corners),
+               "--samples", "0", "-j", str(workers), "--out", str(folder)]
     # signoff sim exits non-zero when a row misses, which the integrator's pending rows do, so the
     # run is judged by the figures it left
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    values = folder / "spec" / "values.csv"
-    if not values.is_file():
-        raise AssertionError(f"{' '.join(command)} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    with values.open() as handle:
-        found = {row["row"]: float(row["value"]) for row in csv.DictReader(handle) if row["where"] == corner}
-    return found, folder / "spec" / bench / corner
+    found = {}
+    for corner in corners:
+        run = folder / "spec" / bench / corner
+        try:
+            found[corner] = printed(run / "command.log"), run
+        except RunError as error:
+            raise AssertionError(f"{' '.join(command)} failed ({error}):\n{done.stdout[-2000:]}"
+                                 f"{done.stderr[-2000:]}") from None
+    return found
 
 
 @pytest.fixture(scope="module")
@@ -67,17 +71,29 @@ def predictions():
 
 
 @pytest.fixture(scope="module")
-def simulated(tmp_path_factory):
+def signed():
+    return SignoffRun(ROOT)
+
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory, signed):
+    """(bench, netlist, corner) -> the figures printed and the run folder: the schematic runs of this
+    module, and the extracted ones of the same commit's `signoff run`."""
     folder = tmp_path_factory.mktemp("acceptance")
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = {run: pool.submit(simulate, *run, folder / "_".join(run)) for run in RUNS}
-        return {run: future.result() for run, future in runs.items()}
+    with ThreadPoolExecutor(max_workers=tables.workers_allowed(2)) as pool:
+        runs = {(bench, "schematic", corner): pool.submit(simulate, bench, (corner,), folder / f"{bench}_{corner}")
+                for bench, corners in SCHEMATIC.items() for corner in corners}
+        found = {run: future.result()[run[2]] for run, future in runs.items()}
+    for bench, corners in EXTRACTED.items():
+        for corner in corners:
+            found[bench, "layout", corner] = signed.printed(bench, corner), signed.run_folder(bench, corner)
+    return found
 
 
-# Each figure of int_ac: the bench's row, the tool's figure, the tolerance and the corners it is held at
+# Each figure of int_ac: the bench's figure, the tool's figure, the tolerance and the corners it is held at
 FIGURES = {
-    "frequency": ("integrator_f_int_mhz", "f_int_mhz", {"rel": 0.10}, FREQUENCY_CORNERS),
-    "phase": ("integrator_phase_40mhz_deg", "phase_40mhz_deg", {"abs": 0.2}, PHASE_CORNERS),
+    "frequency": ("f_int_mhz", "f_int_mhz", {"rel": 0.10}, FREQUENCY_CORNERS),
+    "phase": ("phase_40mhz_deg", "phase_40mhz_deg", {"abs": 0.2}, PHASE_CORNERS),
 }
 
 
@@ -94,7 +110,7 @@ def test_integrator_against_int_ac(predictions, simulated, name):
 
 @pytest.mark.parametrize("corner", FREQUENCY_CORNERS)
 def test_extracted_integration_frequency_within_3_percent(predictions, simulated, corner):
-    measured = simulated["int_ac", "layout", corner][0]["integrator_f_int_mhz"]
+    measured = simulated["int_ac", "layout", corner][0]["f_int_mhz"]
     predicted = predictions[corner]["f_int_mhz"]["extracted"]
     assert predicted == pytest.approx(measured, rel=0.03), \
         f"the tool's f_int {predicted:.2f} MHz against the loaded extracted bench's {measured:.2f} MHz"
@@ -103,7 +119,7 @@ def test_extracted_integration_frequency_within_3_percent(predictions, simulated
 @pytest.mark.parametrize("netlist", ["schematic", "layout"])
 @pytest.mark.parametrize("corner", PHASE_CORNERS)
 def test_gm_unit_phase_against_gm_ac(predictions, simulated, netlist, corner):
-    measured = simulated["gm_ac", netlist, corner][0]["gm_unit_phase_40mhz_deg"]
+    measured = simulated["gm_ac", netlist, corner][0]["phase_40mhz_deg"]
     predicted = predictions[corner]["gm_unit"]["phase_40mhz_deg"]["schematic" if netlist == "schematic" else "extracted"]
     assert predicted == pytest.approx(measured, abs=0.2), \
         f"the tool's gm_unit phase {predicted:+.3f} against the bench's {measured:+.3f} degrees"
@@ -146,13 +162,12 @@ def test_net_conductance_at_40mhz_within_half_a_percent_of_gm(predictions, simul
         f"the tool's net conductance {tool:+.2f} uS against the bench's {measured:+.2f} uS"
 
 
-def test_the_mismatch_line_against_the_monte_carlo_of_int_ac(predictions, simulated):
-    folder = simulated["int_ac", "layout", "tt"][1].parent
-    samples = sorted(folder.glob("tt_sample_*/integrator_node.txt"))
+def test_the_mismatch_line_against_the_monte_carlo_of_int_ac(predictions, signed):
+    samples = signed.samples("int_ac", "tt")
     assert len(samples) == 40, f"{len(samples)} Monte Carlo samples of int_ac at tt, against 40"
     values = []
     for path in samples:
-        frequency, (admittance,) = measure.read_ac(path)
+        frequency, (admittance,) = measure.read_ac(path / "integrator_node.txt")
         values.append(measure.node_admittance(frequency, admittance, 40e6)[0] * 1e6)
     sigma = statistics.stdev(values)
     tool = predictions["tt"]["node_mismatch"]["sigma_us"]
@@ -176,7 +191,7 @@ def test_net_conductance_at_160mv_within_half_a_percent_of_gm(predictions, simul
                                   ("tt", "ss_cold_low", "ss_hot_low", "ff_cold_high", "ff_hot_low")])
 def test_quadrature_against_int_quad(predictions, simulated, name):
     corner = name.split("-")[1]
-    measured = simulated["int_quad", "layout", corner][0]["integrator_quadrature_deg"]
+    measured = simulated["int_quad", "layout", corner][0]["quadrature_deg"]
     predicted = predictions[corner]["quadrature_deg"]["balance"]
     assert predicted == pytest.approx(measured, abs=0.3), \
         f"the tool's theta_A - phi1 {predicted:+.2f} against the bench's {measured:+.2f} degrees"
@@ -184,14 +199,14 @@ def test_quadrature_against_int_quad(predictions, simulated, name):
 
 @pytest.mark.parametrize("corner", ("tt", "ss_cold_low", "ss_hot_low", "ff_cold_high", "ff_hot_low"))
 def test_trim_describing_function_within_2_percent(predictions, simulated, corner):
-    measured = simulated["trim_dc", "layout", corner][0]["loss_trim_g_ratio_160mv"]
+    measured = simulated["trim_dc", "layout", corner][0]["g_ratio_160mv"]
     predicted = predictions[corner]["loss_trim"]["g_ratio_160mv"]
     assert predicted == pytest.approx(measured, abs=0.02), \
         f"the tool's Gm(160 mV)/gm {predicted:.3f} against the bench's {measured:.3f}"
 
 
 def test_node_loss_against_the_dc_gain(predictions, simulated):
-    measured = simulated["int_ac", "schematic", "tt"][0]["integrator_dc_gain_db"]
+    measured = simulated["int_ac", "schematic", "tt"][0]["dc_gain_db"]
     predicted = predictions["tt"]["dc_gain_db"]
     # At the same transconductance the loss goes as the inverse of the gain
     assert 10 ** ((measured - predicted) / 20) == pytest.approx(1.0, rel=0.20)
