@@ -53,8 +53,10 @@ def main(argv=None):
                          arguments.workers, arguments.rebuild)
         elif arguments.command == "size":
             specification = spec.load(arguments.spec)
-            sized, predictions, text = vco.size(specification, arguments.limits, arguments.folder, arguments.runs,
-                                                arguments.workers)
+            with spice.cached() as decks:
+                sized, predictions, text = vco.size(specification, arguments.limits, arguments.folder, arguments.runs,
+                                                    arguments.workers)
+            print(f"{decks.hits} deck(s) already run were read back instead of simulated again")
             render.check(sized, arguments.sizing)
             vco.write(sized, predictions, specification, arguments.sizing, arguments.predictions)
             print(text)

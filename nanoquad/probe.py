@@ -14,37 +14,44 @@ def _finger(kit, device, conditions, width, length, vgs, vds, vsb, title):
 {spice.model_library(kit, conditions['process'])}
 .temp {conditions['temp']:g}
 vs s 0 {sign * vsb:.6g}
-vg g 0 dc {sign * (vgs + vsb):.6g} ac {{gate_ac}}
-vd d 0 dc {sign * (vds + vsb):.6g} ac {{drain_ac}}
+vg g 0 dc {sign * (vgs + vsb):.6g} ac 0
+vd d 0 dc {sign * (vds + vsb):.6g} ac 0
 x1 d g s 0 sky130_fd_pr__{device} w={width:g} l={length:g} ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}
 """
 
 
-def operating_point(kit, device, conditions, width, length, vgs, vds, vsb, folder):
-    """ID, gm, vth and the total gate capacitance of one finger from a direct .op; vth as ngspice gives it."""
+OP_FIGURES = ("id", "gm", "vth", "cgg", "cgso", "cgdo", "cgbo")
+
+
+def finger(kit, device, conditions, width, length, vgs, vds, vsb, folder):
+    """ID, gm, vth and the total gate capacitance of one finger from a direct .op, and its total gate and
+    drain capacitance from the imaginary part of an .ac current at each node in turn, in one deck, so
+    the models load once; vth as ngspice gives it."""
     name = f"@m.x1.msky130_fd_pr__{device}"
-    figures = ("id", "gm", "vth", "cgg", "cgso", "cgdo", "cgbo")
-    lines = "\n".join(f'echo "{figure} = $&{name}[{figure}]"' for figure in figures)
+    lines = [f'echo "{figure} = $&{name}[{figure}]"' for figure in OP_FIGURES]
+    for node, source in (("gate", "vg"), ("drain", "vd")):
+        lines += [f"alter {source} acmag = 1", f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+                  f"let {node}_susceptance = imag({source}#branch)",
+                  f'echo "{node}_susceptance = $&{node}_susceptance"', f"alter {source} acmag = 0"]
     deck = _finger(kit, device, conditions, width, length, vgs, vds, vsb, "one finger at its bias point")
-    deck += f".param gate_ac=0 drain_ac=0\n.control\nop\n{lines}\n.endc\n.end\n"
-    found = spice.values(spice.run(deck, folder, "finger_op"), figures, "finger_op")
-    return {"id": abs(found["id"]), "gm": found["gm"], "vth": found["vth"],
-            "cgg": found["cgg"] + found["cgso"] + found["cgdo"] + found["cgbo"]}
+    deck += ".control\nop\n" + "\n".join(lines) + "\n.endc\n.end\n"
+    names = OP_FIGURES + ("gate_susceptance", "drain_susceptance")
+    found = spice.values(spice.run(deck, folder, "finger"), names, "finger")
+    direct = {"id": abs(found["id"]), "gm": found["gm"], "vth": found["vth"],
+              "cgg": found["cgg"] + found["cgso"] + found["cgdo"] + found["cgbo"]}
+    # A source's branch current flows into its positive node, so the current into the finger is its negative
+    measured = {node: -found[f"{node}_susceptance"] / (2 * math.pi * AC_FREQUENCY) for node in ("gate", "drain")}
+    return direct, measured
+
+
+def operating_point(kit, device, conditions, width, length, vgs, vds, vsb, folder):
+    """ID, gm, vth and the total gate capacitance of one finger from a direct .op."""
+    return finger(kit, device, conditions, width, length, vgs, vds, vsb, folder)[0]
 
 
 def capacitances(kit, device, conditions, width, length, vgs, vds, vsb, folder):
     """Total gate and drain capacitance of one finger from the imaginary part of an .ac current."""
-    found = {}
-    for node, source in (("gate", "vg"), ("drain", "vd")):
-        deck = _finger(kit, device, conditions, width, length, vgs, vds, vsb, f"{node} capacitance")
-        deck += (f".param gate_ac={1 if node == 'gate' else 0} drain_ac={1 if node == 'drain' else 0}\n"
-                 f".control\nac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}\n"
-                 f"let susceptance = imag({source}#branch)\n"
-                 'echo "susceptance = $&susceptance"\n.endc\n.end\n')
-        text = spice.run(deck, folder, f"finger_ac_{node}")
-        # A source's branch current flows into its positive node, so the current into the finger is its negative
-        found[node] = -spice.values(text, ["susceptance"], f"finger_ac_{node}")["susceptance"] / (2 * math.pi * AC_FREQUENCY)
-    return found
+    return finger(kit, device, conditions, width, length, vgs, vds, vsb, folder)[1]
 
 
 # Bias points of the table checks: each device near where the cells use it, off every grid point
@@ -59,10 +66,8 @@ def against_table(table, kit, conditions, folder, point=None):
     """Each figure of one finger from the table and from direct .op and .ac runs, as (table, direct) pairs."""
     point = point or POINTS[table.device]
     bias = (point["length"], point["vds"], point["vsb"])
-    direct = operating_point(kit, table.model, conditions, table.width, point["length"], point["vgs"],
-                             point["vds"], point["vsb"], folder)
-    measured = capacitances(kit, table.model, conditions, table.width, point["length"], point["vgs"],
-                            point["vds"], point["vsb"], folder)
+    direct, measured = finger(kit, table.model, conditions, table.width, point["length"], point["vgs"],
+                              point["vds"], point["vsb"], folder)
     found = {name: (table.lookup(name, *bias, vgs=point["vgs"]), direct[name]) for name in ("id", "gm", "cgg", "vth")}
     found["id_w"] = (table.lookup("id_w", *bias, vgs=point["vgs"]), direct["id"] / table.width * 1e6)
     found["ft"] = (table.lookup("ft", *bias, vgs=point["vgs"]), direct["gm"] / (2 * math.pi * direct["cgg"]))

@@ -1,7 +1,10 @@
+import hashlib
 import os
 import re
 import shutil
 import subprocess
+import threading
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -69,11 +72,80 @@ def start_lines():
     return lines + [line for line in SPICEINIT if line not in lines]
 
 
+# DECK CACHE
+
+INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+\"?([^\"\s]+)\"?", re.I | re.M)
+_cache = None
+
+
+class DeckCache:
+    """Decks already run in this cache's lifetime, keyed by their text, start lines and the contents of
+    the project's files that they include, with what each printed and wrote."""
+
+    def __init__(self):
+        self.runs = {}
+        self.hits = 0
+        self.lock = threading.Lock()
+
+    def key(self, deck, folder, name, lines):
+        digest = hashlib.sha256("\0".join([name, "\n".join(lines), deck]).encode())
+        _include_digests(deck, Path(folder), digest, set())
+        return digest.hexdigest()
+
+
+def _include_digests(text, folder, digest, seen):
+    """Adds every included file of the project, and what it includes, to the digest; the kit's models are
+    named by their path alone, because they do not change while the tool runs."""
+    kit = os.environ.get("PDK_ROOT")
+    for name in INCLUDE.findall(text):
+        path = Path(name) if Path(name).is_absolute() else folder / name
+        resolved = str(path.resolve())
+        if resolved in seen or (kit and resolved.startswith(str(Path(kit).resolve()))):
+            continue
+        seen.add(resolved)
+        if not path.is_file():
+            digest.update(f"\0missing {resolved}".encode())
+            continue
+        content = path.read_bytes()
+        digest.update(f"\0{resolved}\0".encode() + content)
+        _include_digests(content.decode(errors="replace"), path.parent, digest, seen)
+
+
+@contextmanager
+def cached():
+    """Inside this, a deck run again with the same text, start lines and included files is not simulated
+    again: its printed text is returned and the files it wrote are written into the new folder."""
+    global _cache
+    previous, _cache = _cache, DeckCache()
+    try:
+        yield _cache
+    finally:
+        _cache = previous
+
+
+def _listing(folder):
+    return {path.name: path.stat().st_mtime_ns for path in folder.iterdir() if path.is_file()}
+
+
 def run(deck, folder, name="deck"):
     """Write the deck into its own folder, run ngspice in batch mode and return what it printed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(start_lines()) + "\n")
+    lines = start_lines()
+    cache = _cache
+    key = cache.key(deck, folder, name, lines) if cache else None
+    if cache:
+        with cache.lock:
+            hit = cache.runs.get(key)
+        if hit:
+            text, written = hit
+            for file_name, content in written.items():
+                (folder / file_name).write_bytes(content)
+            with cache.lock:
+                cache.hits += 1
+            return text
+    before = _listing(folder)
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     if shutil.which("ngspice") is None:
@@ -86,6 +158,12 @@ def run(deck, folder, name="deck"):
     if done.returncode != 0 or found:
         reason = found.group(0).strip() if found else f"exit code {done.returncode}"
         raise SpiceError(f"{path}: ngspice failed ({reason})")
+    if cache:
+        after = _listing(folder)
+        written = {file_name: (folder / file_name).read_bytes() for file_name, stamp in after.items()
+                   if before.get(file_name) != stamp}
+        with cache.lock:
+            cache.runs[key] = (text, written)
     return text
 
 

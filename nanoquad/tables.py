@@ -564,6 +564,7 @@ class Table:
         self.width = None
         self.model = meta["device"]
         self._slices = {}
+        self._neighbours = {}
 
     def __repr__(self):
         return f"Table({self.device}, {self.corner})"
@@ -579,18 +580,32 @@ class Table:
                 values = values / scale
             interpolator = RegularGridInterpolator((self.axes["vsb"], self.axes["vds"], self.axes["vgs"]), values,
                                                    method="cubic")
-            self._slices[quantity, index] = lambda points: scale * interpolator(points)
+            # The interpolator's own spline gives the same numbers without its per-call checks, which cost
+            # six times the evaluation; _inside has checked the points already
+            spline = getattr(interpolator, "_spline", None) or interpolator
+            self._slices[quantity, index] = lambda points: scale * spline(points)
         return self._slices[quantity, index]
 
     def _inside(self, name, values):
         axis = self.axes[name]
-        values = np.asarray(values, dtype=float)
-        low, high = values.min(), values.max()
-        if low < axis[0] - TOLERANCE or high > axis[-1] + TOLERANCE:
-            bad = low if low < axis[0] - TOLERANCE else high
+        first, last = float(axis[0]), float(axis[-1])
+        if np.ndim(values) == 0:
+            # Most lookups are of one point, which plain floats check in a fraction of the array path's time
+            low = high = float(values)
+            if not math.isfinite(low):
+                raise TableError(f"{self.device} at {self.corner}: {name.upper()} is not a finite number")
+        else:
+            values = np.asarray(values, dtype=float)
+            if not np.all(np.isfinite(values)):
+                raise TableError(f"{self.device} at {self.corner}: {name.upper()} is not a finite number")
+            low, high = values.min(), values.max()
+        if low < first - TOLERANCE or high > last + TOLERANCE:
+            bad = low if low < first - TOLERANCE else high
             raise TableError(f"{self.device} at {self.corner}: {name.upper()} {bad:.4g} V is outside the grid's "
-                             f"{axis[0]:g} to {axis[-1]:g} V")
-        return np.clip(values, axis[0], axis[-1])
+                             f"{first:g} to {last:g} V")
+        if np.ndim(values) == 0:
+            return min(max(low, first), last)
+        return np.clip(values, first, last)
 
     def check_length(self, length):
         if self.models and not self.models[0] - TOLERANCE <= length < self.models[1] - TOLERANCE:
@@ -612,6 +627,12 @@ class Table:
 
     def neighbours(self, length):
         """Indices of the tabled lengths that a lookup at L reads: L itself, or one on either side in its bin."""
+        if length not in self._neighbours:
+            self.check_length(length)
+            self._neighbours[length] = self._find_neighbours(length)
+        return self._neighbours[length]
+
+    def _find_neighbours(self, length):
         upper = int(np.searchsorted(self.lengths, length - TOLERANCE))
         if abs(self.lengths[upper] - length) <= TOLERANCE:
             return (upper,)
@@ -631,12 +652,11 @@ class Table:
                              f"build wider devices from that finger")
 
     def _stored(self, quantity, length, vds, vsb, vgs):
-        self.check_length(length)
+        found = self.neighbours(length)
         vsb, vds, vgs = np.broadcast_arrays(self._inside("vsb", vsb), self._inside("vds", vds),
                                             self._inside("vgs", vgs))
         points = np.stack([vsb.ravel(), vds.ravel(), vgs.ravel()], axis=-1)
         # Between two tabled lengths the figure is interpolated in log L, which the 1/L law follows
-        found = self.neighbours(length)
         if len(found) == 1:
             values = self._slice(quantity, found[0])(points)
         else:

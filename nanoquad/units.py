@@ -10,7 +10,7 @@ from . import bench, measure, spice, tables
 SWEEP_V = 0.25      # the gm_dc bench's input sweep, +/-
 STEP_V = 0.002
 DRIVE_V = 0.16      # peak differential drive of the describing-function figures
-BISECTIONS = 48
+FALSE_POSITION_STEPS = 16  # steps of the pair's common-source solution
 LEAST_EDGE_V = 0.03  # keeps the common source inside the tables' VDS and VSB grids
 DIODE_LOW_V = 0.03   # a diode this low still lies inside every VDS grid
 
@@ -67,14 +67,22 @@ class GmUnit:
                     + small * self._input(small_gate - source, drain, source)
                     - self.unit["tail_fingers"] * self._tail(gate, source))
 
-        if np.any(excess(low) < 0) or np.any(excess(high) > 0):
+        below, above = excess(low), excess(high)
+        if np.any(below < 0) or np.any(above > 0):
             raise PredictionError(f"{self.corner}: a pair's common source leaves {low[0]:g} to {high[0]:.3f} V")
-        for _ in range(BISECTIONS):
-            middle = (low + high) / 2
-            rising = excess(middle) > 0
-            low = np.where(rising, middle, low)
-            high = np.where(rising, high, middle)
-        source = (low + high) / 2
+        # False position with the Illinois halving keeps the bracket of bisection and meets its 1e-15 V in
+        # about 12 steps where bisection needs 48
+        kept = np.zeros(low.shape)
+        for _ in range(FALSE_POSITION_STEPS):
+            span = below - above
+            source = np.where(span > 0, (high * below - low * above) / np.where(span > 0, span, 1.0), (low + high) / 2)
+            found = excess(source)
+            rising = found > 0
+            low, below = np.where(rising, source, low), np.where(rising, found, below)
+            high, above = np.where(rising, high, source), np.where(rising, above, found)
+            above = np.where(rising & (kept > 0), above / 2, above)
+            below = np.where(~rising & (kept < 0), below / 2, below)
+            kept = np.where(rising, 1.0, -1.0)
         drain = level - source
         return source, big * self._input(big_gate - source, drain, source), \
             small * self._input(small_gate - source, drain, source)

@@ -86,3 +86,69 @@ def test_garbled_rawfiles_fail(tmp_path, content, reason):
 def test_missing_rawfile_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="absent.raw: the simulation wrote no rawfile"):
         spice.read_raw(tmp_path / "absent.raw")
+
+
+# DECK CACHE
+
+WRITER = DIVIDER.replace('echo "half = $&v(b)"', 'echo "half = $&v(b)"\nwrdata half.txt v(b)')
+
+
+def counted(monkeypatch):
+    calls = []
+    original = spice.subprocess.run
+
+    def counting(*arguments, **options):
+        calls.append(arguments[0])
+        return original(*arguments, **options)
+
+    monkeypatch.setattr(spice.subprocess, "run", counting)
+    return calls
+
+
+def test_a_deck_run_again_in_the_cache_is_read_back_with_its_files(tmp_path, monkeypatch):
+    calls = counted(monkeypatch)
+    with spice.cached() as cache:
+        first = spice.run(WRITER, tmp_path / "first", "divider")
+        second = spice.run(WRITER, tmp_path / "second", "divider")
+    assert len(calls) == 1 and cache.hits == 1
+    assert second == first
+    assert (tmp_path / "second/half.txt").read_text() == (tmp_path / "first/half.txt").read_text()
+
+
+def test_one_character_changed_gives_a_fresh_run(tmp_path, monkeypatch):
+    calls = counted(monkeypatch)
+    with spice.cached() as cache:
+        first = spice.run(WRITER, tmp_path / "first", "divider")
+        second = spice.run(WRITER.replace("r2 b 0 1k", "r2 b 0 3k"), tmp_path / "second", "divider")
+    assert len(calls) == 2 and cache.hits == 0
+    assert spice.values(first, ["half"])["half"] == pytest.approx(0.6)
+    assert spice.values(second, ["half"])["half"] == pytest.approx(0.9)
+
+
+def test_a_changed_include_gives_a_fresh_run(tmp_path, monkeypatch):
+    calls = counted(monkeypatch)
+    deck = DIVIDER.replace("r2 b 0 1k\n", ".include lower.spice\n")
+    with spice.cached():
+        for folder, lower in (("first", "1k"), ("second", "3k")):
+            (tmp_path / folder).mkdir()
+            (tmp_path / folder / "lower.spice").write_text(f"r2 b 0 {lower}\n")
+            text = spice.run(deck, tmp_path / folder, "divider")
+    assert len(calls) == 2
+    assert spice.values(text, ["half"])["half"] == pytest.approx(0.9)
+
+
+def test_without_a_cache_every_run_simulates(tmp_path, monkeypatch):
+    calls = counted(monkeypatch)
+    spice.run(DIVIDER, tmp_path / "first", "divider")
+    spice.run(DIVIDER, tmp_path / "second", "divider")
+    assert len(calls) == 2
+
+
+def test_a_failed_deck_is_not_kept(tmp_path, monkeypatch):
+    calls = counted(monkeypatch)
+    deck = DIVIDER.replace("r2 b 0 1k", "x2 b 0 no_such_model")
+    with spice.cached():
+        for folder in ("first", "second"):
+            with pytest.raises(spice.SpiceError, match="broken"):
+                spice.run(deck, tmp_path / folder, "broken")
+    assert len(calls) == 2
