@@ -164,45 +164,67 @@ def node_conductance(sizing, corner, conditions, kit, folder, frequency_hz, extr
     (bench.loaded_node) held at balance. Extracted, the gm_unit and loss_trim are the models of their layout
     and the node carries its own and the next integrator's input wiring as one floating capacitor. cells
     writes the cells into folder, else they are there; edit, given, rewrites the deck's header."""
+    runs = [{"frequency": frequency_hz}]
+    return node_conductances(sizing, corner, conditions, kit, folder, runs, extracted, cells, edit)[0]
+
+
+def node_conductances(sizing, corner, conditions, kit, folder, runs, extracted=True, cells=True, edit=None):
+    """node_conductance for several runs of one deck, so that the models load once. Each run is a table
+    of its frequency, the global parameters that it sets (then applied by a reset) and the alter lines
+    that follow; a parameter keeps its value into the next run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if cells:
         write_cells(sizing, folder, extracted)
     wire = node_wire_ff(sizing, extracted)
     opening = header(sizing, corner, conditions, kit)
+    control = []
+    for index, found in enumerate(runs):
+        frequency = found["frequency"]
+        if found.get("parameters"):
+            control += [f"alterparam {name} = {value:.6g}" for name, value in found["parameters"].items()]
+            control.append("reset")
+        control += list(found.get("alters", ()))
+        control += ["alter iy acmag = 1", f"ac lin 1 {frequency:g} {frequency:g}",
+                    "let admittance = 1 / (v(outp) - v(outn))", "let real_y = real(admittance)",
+                    f'echo "real_y_{index} = $&real_y"']
+    lines = "\n".join(control)
     deck = f"""* one node's admittance, corner {corner}
 {edit(opening) if edit else opening}{bench.loaded_node(bench.PIN_FF)}
 cwire outp outn {wire:.6g}f
 {bench.balance("outp", "outn", "hold_out")}
 .control
-alter iy acmag = 1
-ac lin 1 {frequency_hz:g} {frequency_hz:g}
-let admittance = 1 / (v(outp) - v(outn))
-let real_y = real(admittance)
-echo "real_y = $&real_y"
+{lines}
 .endc
 .end
 """
     text = spice.run(deck, folder, "node")
-    return spice.values(text, ["real_y"], f"{folder}/node.sp")["real_y"]
+    names = [f"real_y_{index}" for index in range(len(runs))]
+    found = spice.values(text, names, f"{folder}/node.sp")
+    return [found[name] for name in names]
 
 
 def layout_conductances(sizing, conditions, kit, folder, points, workers=None):
     """At every corner and point, in S: the node's conductance on the extracted model less that on the
     rendered cells, at the point's tail current and frequency. points maps each corner to {point: (pair tail
     current in uA, frequency in Hz)}. The layout adds what the wiring and drawn diffusion on the units' and
-    the trim's common sources make of the node, which the tables' figures of the rendered node lack."""
-    jobs = [(corner, point, view) for corner in conditions for point in points[corner] for view in (True, False)]
+    the trim's common sources make of the node, which the tables' figures of the rendered node lack. Each
+    corner and view is one deck whose bias sources are altered to each point's current."""
+    jobs = [(corner, view) for corner in conditions for view in (True, False)]
+    unit = sizing["gm_unit"]
 
     def one(job):
-        corner, point, view = job
-        tail, frequency_hz = points[corner][point]
-        unit = dict(sizing["gm_unit"], tail_ua_40mhz=dict(sizing["gm_unit"]["tail_ua_40mhz"], **{corner: tail}))
-        name = f"{corner}_{point}_{'extracted' if view else 'rendered'}"
-        return node_conductance(dict(sizing, gm_unit=unit), corner, conditions[corner], kit, Path(folder) / name,
-                                frequency_hz, view)
+        corner, view = job
+        runs = []
+        for tail, frequency_hz in points[corner].values():
+            replica, tail_finger = bench.bias_currents(unit, tail)
+            runs.append({"frequency": frequency_hz,
+                         "alters": [f"alter ireplica dc = {replica:.6e}", f"alter itail dc = {tail_finger:.6e}"]})
+        name = f"{corner}_{'extracted' if view else 'rendered'}"
+        return node_conductances(sizing, corner, conditions[corner], kit, Path(folder) / name, runs, view)
 
     with ThreadPoolExecutor(max_workers=tables.workers_allowed(workers)) as pool:
         found = dict(zip(jobs, pool.map(one, jobs)))
-    return {corner: {point: found[corner, point, True] - found[corner, point, False] for point in points[corner]}
+    return {corner: {point: found[corner, True][index] - found[corner, False][index]
+                     for index, point in enumerate(points[corner])}
             for corner in conditions}

@@ -5,11 +5,10 @@ voltage that it costs, so each group of interchangeable fingers is shifted throu
 with their gates, and the node's deck is run at plus and minus one group sigma."""
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bench, loss, render, spice, tables
+from . import bench, loss, render, spice
 from .extracted import write_cells
 from .units import PredictionError
 
@@ -75,15 +74,16 @@ def groups(texts, instances, constants):
 
 
 def shifted(text, names, volts):
-    """The text with the named devices' vth0 raised by volts: each takes its gate through a source that
-    lowers it by as much."""
+    """The text with the named devices' vth0 raised by volts, a number or a parameter's expression: each
+    takes its gate through a source that lowers it by as much."""
+    value = volts if isinstance(volts, str) else f"{volts:.6g}"
     lines, seen = [], set()
     for line in text.splitlines():
         fields = line.split()
         if fields and fields[0] in names:
             gate = fields[2]
             fields[2] = f"{fields[0]}_gate"
-            lines += [" ".join(fields), f"v{fields[0]}_shift {gate} {fields[0]}_gate dc {volts:.6g}"]
+            lines += [" ".join(fields), f"v{fields[0]}_shift {gate} {fields[0]}_gate dc {value}"]
             seen.add(fields[0])
         else:
             lines.append(line)
@@ -106,7 +106,7 @@ def instances(sizing):
     return counts
 
 
-def line(sizing, corner, conditions, kit, folder, frequency_hz, workers=None):
+def line(sizing, corner, conditions, kit, folder, frequency_hz):
     """The sigma in S of the node's net conductance at this corner and frequency on the extracted cells, and
     each group's share of it in S."""
     constants = coefficients(kit)
@@ -119,25 +119,33 @@ def line(sizing, corner, conditions, kit, folder, frequency_hz, workers=None):
     names = [group.name for group in found]
     if len(set(names)) != len(names):
         raise PredictionError(f"two groups share a name: {', '.join(sorted(names))}")
-    folder = Path(folder)
+    # One deck holds a zero source on every group's gates, each set by its own parameter, and steps each
+    # group to plus and then minus its sigma in turn, so the models load once
+    place = Path(folder)
+    place.mkdir(parents=True, exist_ok=True)
+    write_cells(sizing, place, extracted=True)
+    parameters = {group.name: f"mismatch_{index}" for index, group in enumerate(found)}
+    for cell in CELLS:
+        path = place / f"{cell}.spice"
+        text = path.read_text()
+        for group in found:
+            if group.cell == cell:
+                text = shifted(text, group.names, "{" + parameters[group.name] + "}")
+        path.write_text(text)
 
-    def deck(place, edit):
-        return loss.node_conductance(sizing, corner, conditions, kit, place, frequency_hz, True, False, edit)
+    def edit(text):
+        for group in found:
+            if group.cell == BENCH:
+                text = shifted(text, group.names, "{" + parameters[group.name] + "}")
+        return ".param " + " ".join(f"{name}=0" for name in parameters.values()) + "\n" + text
 
-    def one(job):
-        group, sign = job
-        place = folder / f"{group.name.replace(':', '_')}_{'plus' if sign > 0 else 'minus'}"
-        place.mkdir(parents=True, exist_ok=True)
-        write_cells(sizing, place, extracted=True)
-        volts = sign * group.sigma_v / math.sqrt(group.count)
-        if group.cell == BENCH:
-            return deck(place, lambda text: shifted(text, group.names, volts))
-        path = place / f"{group.cell}.spice"
-        path.write_text(shifted(path.read_text(), group.names, volts))
-        return deck(place, None)
-
-    jobs = [(group, sign) for group in found for sign in (1, -1)]
-    with ThreadPoolExecutor(max_workers=tables.workers_allowed(workers)) as pool:
-        results = dict(zip(jobs, pool.map(one, jobs)))
-    shares = {group.name: abs(results[group, 1] - results[group, -1]) / 2 for group in found}
+    runs, previous = [], None
+    for group in found:
+        for sign in (1, -1):
+            setting = {previous: 0.0} if previous and previous != parameters[group.name] else {}
+            setting[parameters[group.name]] = sign * group.sigma_v / math.sqrt(group.count)
+            runs.append({"frequency": frequency_hz, "parameters": setting})
+            previous = parameters[group.name]
+    values = loss.node_conductances(sizing, corner, conditions, kit, place, runs, True, False, edit)
+    shares = {group.name: abs(values[2 * index] - values[2 * index + 1]) / 2 for index, group in enumerate(found)}
     return math.sqrt(sum(value ** 2 for value in shares.values())), shares

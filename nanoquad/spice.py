@@ -103,11 +103,12 @@ def _include_digests(text, folder, digest, seen):
         if resolved in seen or (kit and resolved.startswith(str(Path(kit).resolve()))):
             continue
         seen.add(resolved)
+        # The name as the deck writes it, so that the same deck in another run folder is the same key
         if not path.is_file():
-            digest.update(f"\0missing {resolved}".encode())
+            digest.update(f"\0missing {name}".encode())
             continue
         content = path.read_bytes()
-        digest.update(f"\0{resolved}\0".encode() + content)
+        digest.update(f"\0{name}\0".encode() + content)
         _include_digests(content.decode(errors="replace"), path.parent, digest, seen)
 
 

@@ -646,7 +646,7 @@ def size(spec, limits=None, folder=tables.FOLDER, run_folder=Path("build/size"),
                                           f"{value - budget:.2f} degrees over")
     try:
         sigma, shares = mismatch.line(sizing, MISMATCH_CORNER, sizer.conditions[MISMATCH_CORNER], sizer.kit,
-                                      Path(run_folder) / "mismatch", sizer.frequency, workers)
+                                      Path(run_folder) / "mismatch", sizer.frequency)
     except spice.SpiceError as error:
         raise PredictionError(f"mismatch: {error}") from None
     node = predictions[MISMATCH_CORNER]["node"]["40mhz"]["balance"]

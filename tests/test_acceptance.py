@@ -44,11 +44,11 @@ def case(name):
     return name
 
 
-def simulate(bench, corners, folder, workers=1):
-    """One bench on the schematic netlists at these corners, without its Monte Carlo rows; the figures that
-    it printed and the run folder at each corner."""
-    command = ["signoff", "sim", "signoff/vco.toml", bench, "--schematic", "--corner", ",".join(corners),
-               "--samples", "0", "-j", str(workers), "--out", str(folder)]
+def simulate(bench, corners, folder, workers=1, schematic=True):
+    """One bench on the schematic netlists (or the extracted ones) at these corners, without its Monte Carlo
+    rows; the figures that it printed and the run folder at each corner."""
+    command = ["signoff", "sim", "signoff/vco.toml", bench, "--corner", ",".join(corners), "--samples", "0",
+               "-j", str(workers), "--out", str(folder)] + (["--schematic"] if schematic else [])
     # signoff sim exits non-zero when a row misses, which the integrator's pending rows do, so the
     # run is judged by the figures it left
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)

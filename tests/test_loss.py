@@ -233,14 +233,19 @@ def test_a_specification_without_loss_trim_is_refused(tmp_path):
 
 def test_the_layout_share_is_the_extracted_node_less_the_rendered_one_at_each_point(monkeypatch):
     seen = []
+    unit = {"finger_w_um": 0.5, "ratio": 8, "small_fingers": 2, "tail_fingers": 32}
 
-    def fake(sizing, corner, conditions, kit, folder, frequency_hz, extracted=True, cells=True, edit=None):
-        tail = sizing["gm_unit"]["tail_ua_40mhz"][corner]
-        seen.append((corner, tail, frequency_hz, extracted))
-        return (-3e-6 if extracted else -2e-6) * tail
+    def fake(sizing, corner, conditions, kit, folder, runs, extracted=True, cells=True, edit=None):
+        found = []
+        for run in runs:
+            # the tail finger's current, altered to each point's, gives back the pair's tail current
+            tail = float(run["alters"][1].split("=")[1]) * unit["tail_fingers"] * 1e6
+            seen.append((corner, round(tail, 9), run["frequency"], extracted))
+            found.append((-3e-6 if extracted else -2e-6) * tail)
+        return found
 
-    monkeypatch.setattr(loss, "node_conductance", fake)
-    sizing = {"gm_unit": {"tail_ua_40mhz": {"tt": 7.0, "ff_cold_high": 5.0}}}
+    monkeypatch.setattr(loss, "node_conductances", fake)
+    sizing = {"gm_unit": dict(unit, tail_ua_40mhz={"tt": 7.0, "ff_cold_high": 5.0})}
     points = {"tt": {"min": (2.5, 17e6), "40mhz": (7.0, 40e6)}, "ff_cold_high": {"40mhz": (5.0, 40e6)}}
     found = loss.layout_conductances(sizing, {"tt": {}, "ff_cold_high": {}}, "sky130", "unused", points, workers=1)
     assert found["tt"]["min"] == pytest.approx(-1e-6 * 2.5)

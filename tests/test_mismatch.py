@@ -1,8 +1,11 @@
 import math
+from pathlib import Path
 
 import pytest
 
-from nanoquad import mismatch, units
+from nanoquad import bench, loss, mismatch, render, tables, units
+
+ROOT = Path(__file__).resolve().parents[1]
 
 CONSTANTS = {"nfet_01v8_lvt": 5.456e-3, "pfet_01v8_lvt": 1.089e-2}
 
@@ -75,3 +78,40 @@ def test_an_integrator_without_its_trim_fails(monkeypatch):
                                                                        "xl OUTP OUTN VCM VBN VDD VSS node_load\n")
     with pytest.raises(units.PredictionError, match="holds no loss_trim"):
         mismatch.instances({})
+
+
+# ONE DECK AGAINST ONE DECK A RUN
+
+@pytest.fixture(scope="module")
+def committed():
+    kit, conditions = tables.corners(ROOT / "signoff/vco.limits.toml")
+    return render.load(ROOT / "design/vco.sizing.toml"), kit, conditions["tt"]
+
+
+def test_runs_of_one_deck_agree_with_a_deck_each(tmp_path, committed):
+    sizing, kit, conditions = committed
+    unit = sizing["gm_unit"]
+    low = unit["tail_ua_40mhz"]["tt"] / 2
+    alone = [loss.node_conductance(sizing, "tt", conditions, kit, tmp_path / "at_40mhz", 40e6),
+             loss.node_conductance(dict(sizing, gm_unit=dict(unit, tail_ua_40mhz={"tt": low})), "tt", conditions,
+                                   kit, tmp_path / "at_half", 20e6)]
+    replica, tail = bench.bias_currents(unit, low)
+    together = loss.node_conductances(sizing, "tt", conditions, kit, tmp_path / "together", [
+        {"frequency": 40e6},
+        {"frequency": 20e6, "alters": [f"alter ireplica dc = {replica:.6e}", f"alter itail dc = {tail:.6e}"]}])
+    assert together == pytest.approx(alone, rel=1e-6)
+
+
+def test_a_shift_set_by_a_parameter_matches_one_written_into_the_deck(tmp_path, committed):
+    sizing, kit, conditions = committed
+    names = ("xtail",)  # the bench's tail replica, the largest share of the line
+    written = loss.node_conductance(sizing, "tt", conditions, kit, tmp_path / "written", 40e6,
+                                    edit=lambda text: mismatch.shifted(text, names, 0.004))
+    stepped = loss.node_conductances(
+        sizing, "tt", conditions, kit, tmp_path / "stepped",
+        [{"frequency": 40e6}, {"frequency": 40e6, "parameters": {"shift": 0.004}}],
+        edit=lambda text: ".param shift=0\n" + mismatch.shifted(text, names, "{shift}"))
+    plain = loss.node_conductance(sizing, "tt", conditions, kit, tmp_path / "plain", 40e6)
+    assert stepped[0] == pytest.approx(plain, rel=1e-6)
+    assert stepped[1] == pytest.approx(written, rel=1e-6)
+    assert abs(written - plain) > 1e-3 * abs(plain)

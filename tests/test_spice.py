@@ -152,3 +152,14 @@ def test_a_failed_deck_is_not_kept(tmp_path, monkeypatch):
             with pytest.raises(spice.SpiceError, match="broken"):
                 spice.run(deck, tmp_path / folder, "broken")
     assert len(calls) == 2
+
+
+def test_the_same_deck_and_include_in_another_folder_is_read_back(tmp_path, monkeypatch):
+    calls = counted(monkeypatch)
+    deck = DIVIDER.replace("r2 b 0 1k\n", ".include lower.spice\n")
+    with spice.cached() as cache:
+        for folder in ("first", "second"):
+            (tmp_path / folder).mkdir()
+            (tmp_path / folder / "lower.spice").write_text("r2 b 0 1k\n")
+            spice.run(deck, tmp_path / folder, "divider")
+    assert len(calls) == 1 and cache.hits == 1

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 from test_acceptance import simulate  # noqa: E402
 
 CORNERS = ("tt", "ss_cold_low", "ss_hot_low")
-FIGURES = ("integrator_f_int_mhz", "integrator_phase_40mhz_deg", "integrator_dc_gain_db")
+FIGURES = ("f_int_mhz", "phase_40mhz_deg", "dc_gain_db")  # as int_ac prints them
 
 
 def fingerprint():
@@ -24,9 +24,9 @@ def main():
     found = {}
     with tempfile.TemporaryDirectory() as scratch:
         for netlist in ("schematic", "layout"):
-            for corner in CORNERS:
-                values, _ = simulate("int_ac", netlist, corner, Path(scratch) / f"{netlist}_{corner}")
-                found.setdefault(corner, {})[netlist] = {name: values[name] for name in FIGURES}
+            runs = simulate("int_ac", CORNERS, Path(scratch) / netlist, 2, netlist == "schematic")
+            for corner, (values, _) in runs.items():
+                found.setdefault(corner, {})[netlist] = {f"integrator_{name}": values[name] for name in FIGURES}
     record = {"generator": "tests/cases/make_acceptance_cases.py", "sizing_and_layout": fingerprint(),
               "corners": found}
     path = ROOT / "tests/cases/integrator_acceptance.json"
