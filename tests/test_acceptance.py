@@ -1,7 +1,9 @@
 import json
+import os
 import re
 import statistics
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -51,7 +53,9 @@ def simulate(bench, corners, folder, workers=1, schematic=True):
                "-j", str(workers), "--out", str(folder)] + (["--schematic"] if schematic else [])
     # signoff sim exits non-zero when a row misses, which the integrator's pending rows do, so the
     # run is judged by the figures it left
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    # The benches run under this interpreter's environment, as `make test` gives them the venv
+    environment = dict(os.environ, PATH=f"{Path(sys.executable).parent}{os.pathsep}{os.environ.get('PATH', '')}")
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
     found = {}
     for corner in corners:
         run = folder / "spec" / bench / corner
