@@ -69,7 +69,7 @@ bservo outn outp i = {bench.SERVO_S}*(v(held) - (v(outp) - v(outn)))
 SINE_V = 0.16     # peak differential, the top of the amplitude window
 SINE_HZ = 40e6
 SINE_PERIODS = 12
-SINE_STEPS = 200  # per period
+SINE_STEPS = 16   # per period, chosen in doc/loss_tracking.md
 
 
 def deck_sine(sizing, corner, paths):
@@ -81,6 +81,7 @@ def deck_sine(sizing, corner, paths):
 vdrive outp outn dc 0 sin(0 {SINE_V} {SINE_HZ:g})
 * The tail servo rings through the tail finger's gate-drain capacitance in a transient without this
 ctail tail_drain 0 1p
+.options klu
 .control
 tran {period / SINE_STEPS:.6g} {SINE_PERIODS * period:.6g} 0 {period / SINE_STEPS:.6g}
 let drive = v(outp) - v(outn)
@@ -114,7 +115,7 @@ wrdata integrator_quad.txt node_a
 EN_NS = 20       # EN rises here, over EN_RISE_NS
 EN_RISE_NS = 10
 EN_RECORD_NS = 3000
-EN_STEP_NS = 2   # largest step of the transient
+EN_STEP_NS = 20  # largest step of the transient, chosen in doc/loss_tracking.md
 
 
 def deck_en(sizing, corner, paths):
@@ -148,6 +149,7 @@ xnext outp outn hold hold vcm vbn vdd 0 integrator
 cloadp outp 0 {bench.PIN_FF}f
 cloadn outn 0 {bench.PIN_FF}f
 bservo outn outp i = {bench.SERVO_S} * (0 - (v(outp) - v(outn)))
+.options klu
 .control
 tran {EN_STEP_NS}n {EN_RECORD_NS}n 0 {EN_STEP_NS}n
 let common = (v(outp) + v(outn)) / 2

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import integrator as bench  # noqa: E402
+import integrator_sine_post as sine_post  # noqa: E402
 
 CELLS = ("gm_unit", "node_load", "loss_trim", "integrator")
 
@@ -58,6 +60,24 @@ def test_bench_fails_when_ngspice_fails(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "integrator_ac.sp" in done.stderr
+
+
+# TRANSIENT DECKS
+
+def tran_line(deck):
+    found = re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", deck, re.M)
+    assert len(found) == 1, deck
+    return [float(word) for word in found[0]]
+
+
+def test_sine_deck_records_whole_periods_in_whole_steps():
+    sizing = render.load(ROOT / "design/vco.sizing.toml")
+    step, stop, largest = tran_line(bench.deck_sine(sizing, "tt", {"header": "h", "netlist": "n"}))
+    period = 1 / bench.SINE_HZ
+    assert isinstance(bench.SINE_STEPS, int)
+    assert step == largest == pytest.approx(period / bench.SINE_STEPS, rel=1e-6)
+    assert stop / period == pytest.approx(bench.SINE_PERIODS, rel=1e-9)
+    assert bench.SINE_PERIODS > sine_post.MEASURED_PERIODS
 
 
 # COMMON-MODE LOOP AGAINST TIAN'S PROBE

@@ -1,8 +1,8 @@
 """The coarsest transient step that holds int_sine's and int_en's figures against a 50 ps run of the same deck.
 
 Each run copies a bench's run folder of `signoff run` (build/signoff/vco/spec/BENCH/CORNER), points its
-includes at the copy, changes the tran line's print and maximum step (and adds .options klu when asked),
-runs ngspice on one core and then the bench's own post script on the copy.
+includes at the copy, changes the tran line's print and maximum step, solves with Sparse 1.3 or, when
+asked, KLU, runs ngspice on one core and then the bench's own post script on the copy.
 
 Run from the repository root after `signoff run`:
     python3 benches/sweeps/transient_step.py int_sine [--corners ...] [--steps-ps ...] [--klu]
@@ -69,6 +69,7 @@ def prepare(bench, corner, step_ps, klu):
     if len(found) != 1 or found[0][0] != found[0][2]:
         raise spice.SpiceError(f"{deck_path}: expected one tran line with equal print and maximum steps")
     text = TRAN.sub(lambda match: f"tran {step_ps:.10g}p {match.group(2)} 0 {step_ps:.10g}p", text)
+    text = text.replace("\n.options klu\n", "\n")
     if klu:
         text = text.replace("\n.control\n", "\n.options klu\n.control\n", 1)
 

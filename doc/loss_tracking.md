@@ -111,3 +111,92 @@ benches/sweeps/en_preset.py measured how far such a preset goes, at commit 83f89
 | ff_hot_low | 0.810 | 2980 ns | 839 ns | 474 ns | 195 ns | 320 ns |
 
 Without a preset the models read within 0.2 us of int_en where both settle (1.50 against 1.69 us at tt, 0.91 against 0.91 at ff_cold_high). A preset at G's own level is not enough, because the outputs still start at the supply and the tails pull them down against loads that are fully on. A preset 50 to 100 mV above it, with the loads a little weak, brings every corner to 130 to 363 ns, inside the 500 ns row. G's biased level moves from 0.37 to 0.81 V over the corners, so the preset must track it: a diode-connected load finger in the bias cell carrying somewhat less than a load finger's share of the tail current would give such a level. That is for the bias cell to size and show.
+
+## Transient steps
+
+Every transient bench runs at the coarsest maximum step that holds its figures against a 50 ps run of the same deck. The tolerances are 0.1% in frequency, 0.5% in amplitude, 0.05 point of THD, 0.02 degree of phase and 2% of a settling time. For int_sine the phase tolerance applies to the node's admittance angle. Since net_conductance_160mv_pct is 100 G/B and the angle moves by d(G/B)/(1 + (G/B)^2), which is within 0.2% of d(G/B) inside the 4% window, 0.02 degree is 100 x 0.02 x pi/180 = 0.035 point of the figure.
+
+benches/sweeps/transient_step.py made the tables below at commit fce62f5 on cores 2 and 3, one thread a run and at most two runs at once. It took the decks of a `signoff run` build of main at commit 602a3a6 on the extracted cells (the text the benches write at that commit), copied each run folder, changed only the tran line's print and maximum step (and added `.options klu` where a row says KLU), ran `ngspice -b` in the copy and then the bench's own post script with SIGNOFF_DIR at the copy. The commands were `python3 benches/sweeps/transient_step.py int_sine --klu 1562.5` and `python3 benches/sweeps/transient_step.py int_en --klu 20000`. The script as committed after it also drops a deck's own `.options klu` before it sets the solver, which changes nothing on the decks of 602a3a6. The ngspice times in those tables are wall times with another run on the other core. They scatter by up to about 30%, and the 50 ps run at tt took 51 to 71 s over five invocations of the script.
+
+The post script of int_sine resamples the last 8 periods onto 256 points a period by linear interpolation, so the figures below carry the sampling's share as well as the integrator's. The record stays 12 whole periods at every step tried.
+
+### int_sine
+
+net_conductance_160mv_pct, with its change from the 50 ps run in points:
+
+| maximum step | steps a period | tt | ss_hot_low | ngspice, tt / ss_hot_low (s) |
+|---|---|---|---|---|
+| 50 ps | 500 | -2.85965 | 0.82115 | 51.1 / 60.4 |
+| 125 ps | 200 | -2.85895 (+0.0007) | 0.82098 (-0.0002) | 25.9 / 25.2 |
+| 250 ps | 100 | -2.86108 (-0.0014) | 0.82079 (-0.0004) | 13.3 / 13.2 |
+| 500 ps | 50 | -2.85983 (-0.0002) | 0.81790 (-0.0033) | 9.0 / 8.8 |
+| 1 ns | 25 | -2.85477 (+0.0049) | 0.80800 (-0.0132) | 5.9 / 5.6 |
+| 1.25 ns | 20 | -2.85107 (+0.0086) | 0.80045 (-0.0207) | 5.5 / 5.3 |
+| 1.5625 ns | 16 | -2.84543 (+0.0142) | 0.78840 (-0.0328) | 4.1 / 4.9 |
+| 1.5625 ns, KLU | 16 | -2.84543 (+0.0142) | 0.78843 (-0.0327) | 3.4 / 4.8 |
+| 1.667 ns | 15 | -2.84337 (+0.0163) | 0.78380 (-0.0374) | 4.1 / 4.6 |
+| 2.083 ns | 12 | -2.83405 (+0.0256) | 0.76156 (-0.0596) | 3.9 / 5.0 |
+| 2.5 ns | 10 | -2.82501 (+0.0346) | 0.73194 (-0.0892) | 3.3 / 3.9 |
+| 5 ns | 5 | -1.93276 (+0.9269) | 1.21992 (+0.3988) | 3.6 / 5.1 |
+
+- 1.5625 ns (SINE_STEPS = 16) is the coarsest whole fraction of the period that holds at both corners. ss_hot_low sets it, and the change grows about as the square of the step there (0.013, 0.021 and 0.033 point at 1, 1.25 and 1.5625 ns), so the chosen step uses 94% of the tolerance. 15 steps a period read -0.0374 point at ss_hot_low.
+- Past 1 ns the time hardly falls, and even the 5 ns runs take 3.6 to 5.1 s.
+- With the runs of the chosen step, the acceptance test's comparison at 160 mV reads the sine drive 0.136 and 0.158 uS above the tool at tt and ss_hot_low (build/predictions of 602a3a6), against 0.154 and 0.176 uS at 125 ps and a limit of 0.37 and 0.39 uS.
+
+### int_en
+
+en_settle_ns where the common mode settles inside the record, with its change from the 50 ps run:
+
+| maximum step | tt | ss_hot_low | ff_cold_high | ngspice, tt / ss_hot_low / ff_cold_high (s) |
+|---|---|---|---|---|
+| 50 ps | 1684.5 | 2508.8 | 910.6 | 384.5 / 420.9 / 475.7 |
+| 1 ns | 1685.5 (+0.06%) | 2509.5 (+0.03%) | 910.5 (-0.01%) | 26.1 / 26.5 / 22.5 |
+| 2 ns | 1685.0 (+0.03%) | 2510.8 (+0.08%) | 911.0 (+0.04%) | 13.2 / 13.6 / 15.7 |
+| 4 ns | 1685.6 (+0.06%) | 2512.0 (+0.13%) | 910.0 (-0.07%) | 7.2 / 7.3 / 6.9 |
+| 5 ns | 1689.0 (+0.27%) | 2514.2 (+0.22%) | 909.2 (-0.15%) | 7.7 / 9.1 / 5.7 |
+| 10 ns | 1684.3 (-0.01%) | 2515.3 (+0.26%) | 909.8 (-0.09%) | 3.9 / 5.5 / 4.4 |
+| 20 ns | 1687.2 (+0.16%) | 2531.3 (+0.90%) | 927.0 (+1.80%) | 3.2 / 4.1 / 3.2 |
+| 20 ns, KLU | 1687.2 (+0.16%) | 2531.3 (+0.90%) | 927.0 (+1.80%) | 2.8 / 2.7 / 3.0 |
+| 25 ns | 1696.9 (+0.74%) | 2526.3 (+0.70%) | 933.4 (+2.50%) | 3.0 / 3.9 / 3.0 |
+| 30 ns | 1691.9 (+0.44%) | 2536.9 (+1.12%) | 943.4 (+3.59%) | 2.9 / 3.4 / 3.0 |
+| 40 ns | 1711.9 (+1.63%) | 2516.5 (+0.31%) | 933.4 (+2.50%) | 2.6 / 3.1 / 2.9 |
+| 50 ns | 1712.8 (+1.68%) | 2554.7 (+1.83%) | 933.1 (+2.46%) | 2.7 / 3.1 / 3.0 |
+
+At ss_cold_low and ff_hot_low the figure is the whole record (2980 ns) at every step, so there we compare the common mode's final level (its mean over the last 300 ns), which must stay within 5 mV, and the time from EN of its last entry into 5 mV of that level, which must stay within 2%:
+
+| maximum step | ss_cold_low, entry (ns) / final (mV) | ff_hot_low, entry (ns) / final (mV) | ngspice, ss_cold_low / ff_hot_low (s) |
+|---|---|---|---|
+| 50 ps | 2559.0 / 788.29 | 1986.7 / 1057.83 | 417.8 / 408.4 |
+| 1 ns | 2559.5 (+0.02%) / 788.29 | 1987.5 (+0.04%) / 1057.83 | 24.5 / 21.3 |
+| 2 ns | 2558.7 (-0.01%) / 788.29 | 1989.0 (+0.12%) / 1057.82 | 14.1 / 11.0 |
+| 4 ns | 2559.7 (+0.03%) / 788.27 | 1995.2 (+0.43%) / 1057.80 | 8.2 / 7.3 |
+| 5 ns | 2559.7 (+0.03%) / 788.27 | 1990.4 (+0.19%) / 1057.83 | 6.7 / 6.2 |
+| 10 ns | 2564.6 (+0.22%) / 788.27 | 1997.0 (+0.52%) / 1057.78 | 4.4 / 3.8 |
+| 20 ns | 2575.2 (+0.63%) / 788.23 | 2015.8 (+1.46%) / 1057.73 | 3.2 / 3.0 |
+| 20 ns, KLU | 2575.2 (+0.63%) / 788.23 | 2015.8 (+1.46%) / 1057.73 | 3.0 / 2.4 |
+| 25 ns | 2570.2 (+0.44%) / 788.24 | 2005.8 (+0.96%) / 1057.84 | 3.1 / 2.8 |
+| 30 ns | 2583.8 (+0.97%) / 788.23 | 2035.8 (+2.47%) / 1057.74 | 3.0 / 2.7 |
+| 40 ns | 2643.8 (+3.31%) / 788.42 | 2006.4 (+0.99%) / 1057.75 | 3.1 / 2.6 |
+| 50 ns | 2672.0 (+4.42%) / 788.29 | 2079.2 (+4.66%) / 1057.55 | 2.7 / 2.4 |
+
+- 20 ns (EN_STEP_NS = 20) is the coarsest step that holds at all five corners, and every step from 1 to 20 ns holds at each of them. ff_cold_high sets it at +1.80% (16.4 of the 18.2 ns allowed), and 25 ns reads +2.50% there.
+- The settling time is read at a time point, so above about 10 ns the change follows where the points fall more than the step itself, and a coarser step can read closer (40 ns at ss_hot_low).
+- The final levels agree within 0.3 mV at every step. EN's 10 ns rise is still resolved at 20 ns, because the pwl source's corners at 20 and 30 ns are time points of the record and ngspice takes steps of 0.25 to 3.4 ns between them.
+
+### KLU
+
+Each bench's former and chosen steps were timed again with each solver, one run at a time on one core and three times each, with `python3 benches/sweeps/transient_step.py int_sine --steps-ps 125 1562.5 --timing 3` on core 2 and `python3 benches/sweeps/transient_step.py int_en --steps-ps 2000 20000 --timing 3` on core 3 at the same commit. Median ngspice wall times, Sparse 1.3 / KLU:
+
+| bench | corner | former step (s) | chosen step (s) |
+|---|---|---|---|
+| int_sine | tt | 20.21 / 17.75 | 3.71 / 3.28 |
+| int_sine | ss_hot_low | 23.11 / 16.20 | 4.49 / 4.31 |
+| int_en | tt | 12.05 / 9.37 | 2.94 / 2.71 |
+| int_en | ss_hot_low | 10.46 / 9.91 | 3.21 / 2.90 |
+| int_en | ff_cold_high | 12.73 / 9.95 | 3.08 / 2.76 |
+| int_en | ss_cold_low | 13.85 / 11.73 | 3.26 / 2.72 |
+| int_en | ff_hot_low | 9.89 / 8.84 | 2.91 / 2.83 |
+
+At the chosen steps KLU saves 3 to 17% (4 to 12% for int_sine), and it moved no figure by more than 0.00004 point or 0.001 ns. ngspice accepts `.options klu` in both decks ("Using KLU as Direct Linear Solver"), so both decks carry it. With the steps, int_sine runs 5.4 to 6.2 times and int_en 3.5 to 5.1 times faster than at 125 ps and 2 ns on Sparse 1.3.
+
+With the benches of the commit that sets these steps, `signoff sim signoff/vco.toml int_sine int_en -j 2` on cores 2 and 3 read -2.8454 and 0.78843% for int_sine and 1687.2, 2980, 2531.3, 927 and 2980 ns for int_en at tt, ss_cold_low, ss_hot_low, ff_cold_high and ff_hot_low, as the KLU rows above. en_cm_error_mv, which no row holds, moved by at most 0.09 mV from the 2 ns run.
