@@ -69,7 +69,7 @@ bservo outn outp i = {bench.SERVO_S}*(v(held) - (v(outp) - v(outn)))
 SINE_V = 0.16     # peak differential, the top of the amplitude window
 SINE_HZ = 40e6
 SINE_PERIODS = 12
-SINE_STEPS = 16   # per period, chosen in doc/loss_tracking.md
+SINE_STEPS = 25   # per period, chosen in doc/loss_tracking.md (Transient steps)
 
 
 def deck_sine(sizing, corner, paths):
@@ -115,7 +115,7 @@ wrdata integrator_quad.txt node_a
 EN_NS = 20       # EN rises here, over EN_RISE_NS
 EN_RISE_NS = 10
 EN_RECORD_NS = 3000
-EN_STEP_NS = 20  # largest step of the transient, chosen in doc/loss_tracking.md
+EN_STEP_NS = 10  # largest step of the transient, chosen in doc/loss_tracking.md (Transient steps)
 
 
 def deck_en(sizing, corner, paths):

@@ -60,7 +60,7 @@ Both benches are command benches (benches/integrator.py) that simulate the extra
 - Each output is loaded by the next integrator, the same cell as the DUT and extracted when the DUT is, with its outputs held at the reference, and by 20 fF. The node therefore carries the next stage's input wiring as it will in the loop (DR38).
 - int_ac runs the operating point and two .ac analyses at the 40 MHz tail current. The first drives the input and gives the integration frequency, the gain at 1 kHz and the phase at 40 MHz. The second drives VCM through a zero source and gives the common-mode loop's closed-loop response H. The loop gain is H/(1-H), because VCM enters the sense pairs exactly as the output level does.
 - int_op holds the output difference at +/-160 mV with a bench current servo, as the capacitor current does in the loop, for each of +/-160 mV at the input. It lists every device at the 40 MHz and IABC-max currents, and benches/headroom_post.py takes the least vds - vdsat, with shorted dummies left out.
-- int_sine and int_en are transients, described with the loss tracking (doc/loss_tracking.md). Each runs at the coarsest maximum step that holds its figures against a 50 ps run of the same deck, 1.5625 ns (16 steps a period) and 20 ns, and solves with KLU. The study is in doc/loss_tracking.md (Transient steps).
+- int_sine and int_en are transients, described with the loss tracking (doc/loss_tracking.md). Each runs at the coarsest maximum step that holds its figures within half of each tolerance against a 50 ps run of the same deck, 1 ns (25 steps a period) and 10 ns, and solves with KLU. The study is in doc/loss_tracking.md (Transient steps).
 
 The loop-gain method was held against Tian's probe at G on the schematic at tt, ss_hot_low and ff_cold_high during design. The phase margins agreed within 0.6 degree and the crossovers within 3%. tests/test_integrator_bench.py repeats the comparison at tt.
 

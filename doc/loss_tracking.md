@@ -114,7 +114,7 @@ Without a preset the models read within 0.2 us of int_en where both settle (1.50
 
 ## Transient steps
 
-Every transient bench runs at the coarsest maximum step that holds its figures against a 50 ps run of the same deck. The tolerances are 0.1% in frequency, 0.5% in amplitude, 0.05 point of THD, 0.02 degree of phase and 2% of a settling time. For int_sine the phase tolerance applies to the node's admittance angle. Since net_conductance_160mv_pct is 100 G/B and the angle moves by d(G/B)/(1 + (G/B)^2), which is within 0.2% of d(G/B) inside the 4% window, 0.02 degree is 100 x 0.02 x pi/180 = 0.035 point of the figure.
+Every transient bench runs at the coarsest maximum step that holds its figures against a 50 ps run of the same deck. We take the coarsest step that keeps every corner tried within half of each tolerance, because the study is made once and a later sizing can move the error, and the time saved by the last factor of two is small. The tolerances are 0.1% in frequency, 0.5% in amplitude, 0.05 point of THD, 0.02 degree of phase and 2% of a settling time. For int_sine the phase tolerance applies to the node's admittance angle. Since net_conductance_160mv_pct is 100 G/B and the angle moves by d(G/B)/(1 + (G/B)^2), which is within 0.2% of d(G/B) inside the 4% window, 0.02 degree is 100 x 0.02 x pi/180 = 0.035 point of the figure.
 
 benches/sweeps/transient_step.py made the tables below at commit fce62f5 on cores 2 and 3, one thread a run and at most two runs at once. It took the decks of a `signoff run` build of main at commit 602a3a6 on the extracted cells (the text the benches write at that commit), copied each run folder, changed only the tran line's print and maximum step (and added `.options klu` where a row says KLU), ran `ngspice -b` in the copy and then the bench's own post script with SIGNOFF_DIR at the copy. The commands were `python3 benches/sweeps/transient_step.py int_sine --klu 1562.5` and `python3 benches/sweeps/transient_step.py int_en --klu 20000`. The script as committed after it also drops a deck's own `.options klu` before it sets the solver, which changes nothing on the decks of 602a3a6. The ngspice times in those tables are wall times with another run on the other core. They scatter by up to about 30%, and the 50 ps run at tt took 51 to 71 s over five invocations of the script.
 
@@ -139,9 +139,9 @@ net_conductance_160mv_pct, with its change from the 50 ps run in points:
 | 2.5 ns | 10 | -2.82501 (+0.0346) | 0.73194 (-0.0892) | 3.3 / 3.9 |
 | 5 ns | 5 | -1.93276 (+0.9269) | 1.21992 (+0.3988) | 3.6 / 5.1 |
 
-- 1.5625 ns (SINE_STEPS = 16) is the coarsest whole fraction of the period that holds at both corners. ss_hot_low sets it, and the change grows about as the square of the step there (0.013, 0.021 and 0.033 point at 1, 1.25 and 1.5625 ns), so the chosen step uses 94% of the tolerance. 15 steps a period read -0.0374 point at ss_hot_low.
+- 1 ns (SINE_STEPS = 25) is the chosen step. ss_hot_low sets it, and the change grows about as the square of the step there (0.013, 0.021 and 0.033 point at 1, 1.25 and 1.5625 ns), so 1 ns uses 38% of the tolerance. 1.5625 ns (16 steps a period) is the coarsest whole fraction of the period that holds at all, at 94% of the tolerance, and 15 steps a period read -0.0374 point at ss_hot_low.
 - Past 1 ns the time hardly falls, and even the 5 ns runs take 3.6 to 5.1 s.
-- With the runs of the chosen step, the acceptance test's comparison at 160 mV reads the sine drive 0.136 and 0.158 uS above the tool at tt and ss_hot_low (build/predictions of 602a3a6), against 0.154 and 0.176 uS at 125 ps and a limit of 0.37 and 0.39 uS.
+- With the runs of 1.5625 ns, the acceptance test's comparison at 160 mV read the sine drive 0.136 and 0.158 uS above the tool at tt and ss_hot_low (build/predictions of 602a3a6), against 0.154 and 0.176 uS at 125 ps and a limit of 0.37 and 0.39 uS.
 
 ### int_en
 
@@ -179,7 +179,7 @@ At ss_cold_low and ff_hot_low the figure is the whole record (2980 ns) at every 
 | 40 ns | 2643.8 (+3.31%) / 788.42 | 2006.4 (+0.99%) / 1057.75 | 3.1 / 2.6 |
 | 50 ns | 2672.0 (+4.42%) / 788.29 | 2079.2 (+4.66%) / 1057.55 | 2.7 / 2.4 |
 
-- 20 ns (EN_STEP_NS = 20) is the coarsest step that holds at all five corners, and every step from 1 to 20 ns holds at each of them. ff_cold_high sets it at +1.80% (16.4 of the 18.2 ns allowed), and 25 ns reads +2.50% there.
+- 10 ns (EN_STEP_NS = 10) is the chosen step, with at most +0.52% (ff_hot_low's entry) against the 2%. 20 ns is the coarsest step that holds at all five corners, and every step from 1 to 20 ns holds at each of them, but ff_cold_high reads +1.80% there (16.4 of the 18.2 ns allowed), and 25 ns reads +2.50%.
 - The settling time is read at a time point, so above about 10 ns the change follows where the points fall more than the step itself, and a coarser step can read closer (40 ns at ss_hot_low).
 - The final levels agree within 0.3 mV at every step. EN's 10 ns rise is still resolved at 20 ns, because the pwl source's corners at 20 and 30 ns are time points of the record and ngspice takes steps of 0.25 to 3.4 ns between them.
 
@@ -199,4 +199,4 @@ Each bench's former and chosen steps were timed again with each solver, one run 
 
 At the chosen steps KLU saves 3 to 17% (4 to 12% for int_sine), and it moved no figure by more than 0.00004 point or 0.001 ns. ngspice accepts `.options klu` in both decks ("Using KLU as Direct Linear Solver"), so both decks carry it. With the steps, int_sine runs 5.4 to 6.2 times and int_en 3.5 to 5.1 times faster than at 125 ps and 2 ns on Sparse 1.3.
 
-With the benches of the commit that sets these steps, `signoff sim signoff/vco.toml int_sine int_en -j 2` on cores 2 and 3 read -2.8454 and 0.78843% for int_sine and 1687.2, 2980, 2531.3, 927 and 2980 ns for int_en at tt, ss_cold_low, ss_hot_low, ff_cold_high and ff_hot_low, as the KLU rows above. en_cm_error_mv, which no row holds, moved by at most 0.09 mV from the 2 ns run.
+With 1.5625 ns and 20 ns on KLU, `signoff sim signoff/vco.toml int_sine int_en -j 2` on cores 2 and 3 read -2.8454 and 0.78843% for int_sine and 1687.2, 2980, 2531.3, 927 and 2980 ns for int_en at tt, ss_cold_low, ss_hot_low, ff_cold_high and ff_hot_low, as the KLU rows above, and en_cm_error_mv, which no row holds, moved by at most 0.09 mV from the 2 ns run. With the chosen 1 ns and 10 ns on KLU, the same command at commit 8dd5009 with the two constants set, on cores 6 and 7, read -2.85477 and 0.808034% for int_sine and 1684.31, 2980, 2515.26, 909.781 and 2980 ns for int_en, within 0.0001 point and 0.05 ns of the Sparse 1.3 rows of the same steps above. Both benches at their seven corners took 21 s on those two cores.

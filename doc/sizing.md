@@ -58,8 +58,8 @@ The excess phase phi of an integrator is the lag of its output current behind it
 9. **Excess phase.** The .ac runs give phi and the unit's phase.
 10. **loss_trim.** For each candidate input length the tail fingers are scanned from 2 upward. At each corner and at IABC min, the 40 MHz point and IABC max the tool takes the node's net conductance at balance and at 115 and 160 mV peak, and the error theta_A - phi1 that it leaves with node B's pull on node A. The trim that holds the quadrature budget at every 40 MHz point with the least error over the whole range is chosen, and the 40 MHz points are found again with it. A specification whose budget no trim holds is refused with budget quadrature, and one whose net conductance leaves the window anywhere with budget loss.
 11. **Quadrature.** node A is run with gm1 driven and gm2 and node B attached, as the int_quad bench has them, on the extracted models of the unit and the trim with the node's wiring as floating capacitors. Its phase against an ideal integrator is theta_A - phi1 at balance, and node B's pull is that phase less the tool's own estimate from the node's conductance. The deck runs again at each new choice of trim until the choice stands, and each pass after the first scans the tail fingers, at both input lengths, only within RESCAN of the previous choice (nanoquad/loss.py), and its figure, moved by node A's change of conductance from balance to the fundamental, is held to the budget once more before the files are written.
-12. **The layout's share of the node's conductance.** The node of int_ac (one integrator, the next one's inputs and the pin loads, its difference held at DC) is run at 40 MHz at each corner, once on the rendered cells and once on the extracted models with the node's wiring, and again at IABC min and IABC max at the law's frequency there. The difference is what the layout adds to the node's conductance at the fundamental, and it is added to the tables' figure at every amplitude of that point. It comes from the wiring and drawn diffusion on the units' and the trim's common sources, which the tables do not see, and it runs from -0.63 to -0.72 uS at the 40 MHz points. The trim's model takes its tails' wiring in four classes (to ground, to the other tail, to the wire of its big devices' gates and to the wire they drain) and their drawn diffusion from the [wiring] figures, read from the extracted loss_trim by `nanoquad wiring`. Both decks run again at each new choice of trim, with the quadrature deck.
-13. **Mismatch line.** At tt, the node's deck on the extracted models is run once for each group of fingers that share every net, with the group's vth0 raised and then lowered by one group sigma, and half the difference is that group's share of the net conductance's sigma; the shares add in quadrature. The kit's continuous models vary only vth0 under mismatch, by sw_mm_vth0 of the device over sqrt(W*L) for each finger (5.456 mV um for nfet_01v8_lvt and 10.89 mV um for pfet_01v8_lvt, read from the kit's models_global.spice), and the oxide term is commented out there. A group of n fingers moves by that over sqrt(n), and a shift of vth0 is applied as a source in series with the fingers' gates, the gate voltage that it costs. The benches' own replica fingers are groups too, because the Monte Carlo of a bench varies them. The next integrator's fingers move with the DUT's, since they share its cells, which only its inputs see. The line is reported, not budgeted (issue 18 budgets the net excess's).
+12. **The layout's share of the node's conductance.** The node of int_ac (one integrator, the next one's inputs and the pin loads, its difference held at DC) is run at 40 MHz at each corner, once on the rendered cells and once on the extracted models with the node's wiring, and again at IABC min and IABC max at the law's frequency there. Each corner and view is one deck, whose bias sources are altered to each point's current before its .ac, so the models load once for the three points. The difference is what the layout adds to the node's conductance at the fundamental, and it is added to the tables' figure at every amplitude of that point. It comes from the wiring and drawn diffusion on the units' and the trim's common sources, which the tables do not see, and it runs from -0.63 to -0.72 uS at the 40 MHz points. The trim's model takes its tails' wiring in four classes (to ground, to the other tail, to the wire of its big devices' gates and to the wire they drain) and their drawn diffusion from the [wiring] figures, read from the extracted loss_trim by `nanoquad wiring`. Both decks run again at each new choice of trim, with the quadrature deck.
+13. **Mismatch line.** At tt, the node's deck on the extracted models is run once for each group of fingers that share every net, with the group's vth0 raised and then lowered by one group sigma, and half the difference is that group's share of the net conductance's sigma; the shares add in quadrature. All the runs are one deck: each group's shift is a global parameter, stepped with `alterparam` and `reset` before each .ac, so the models load once for all of them. The kit's continuous models vary only vth0 under mismatch, by sw_mm_vth0 of the device over sqrt(W*L) for each finger (5.456 mV um for nfet_01v8_lvt and 10.89 mV um for pfet_01v8_lvt, read from the kit's models_global.spice), and the oxide term is commented out there. A group of n fingers moves by that over sqrt(n), and a shift of vth0 is applied as a source in series with the fingers' gates, the gate voltage that it costs. The benches' own replica fingers are groups too, because the Monte Carlo of a bench varies them. The next integrator's fingers move with the DUT's, since they share its cells, which only its inputs see. The line is reported, not budgeted (issue 18 budgets the net excess's).
 
 loss_trim is a gm_unit variant on its own node: the gates and drains of both pairs sit on the node with each big device draining the opposite wire, so it adds a negative conductance of half its transconductance. Its tails are fingers of the units' tail on VBN. The tool takes its transfer from the tables at the units' level and tail gate, and its conductance at the fundamental from that transfer's describing function. The loads' conductance at the fundamental comes from their current against the wire's voltage at G's operating point, through the same describing function, since G holds still for a differential swing. The units' drains are taken at balance. The trim's gates and drains are added to the node's capacitance with the same share as the next integrator's gates, and its current to the loads' and the supply's.
 
