@@ -1,7 +1,9 @@
+import ctypes.util
 import os
 import re
 import shutil
 import subprocess
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -69,8 +71,17 @@ def start_lines():
     return lines + [line for line in SPICEINIT if line not in lines]
 
 
-def run(deck, folder, name="deck"):
-    """Write the deck into its own folder, run ngspice in batch mode and return what it printed."""
+@lru_cache(maxsize=None)
+def fast_allocator():
+    """jemalloc, where this machine has it, else None."""
+    return ctypes.util.find_library("jemalloc")
+
+
+def run(deck, folder, name="deck", rawfile=None, allocator=None):
+    """Write the deck into its own folder, run ngspice in batch mode and return what it printed.
+
+    With a rawfile, ngspice writes every saved vector to it point by point as the analysis runs.
+    An allocator is a shared library that ngspice is started with in place of the C library's malloc."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(start_lines()) + "\n")
@@ -78,8 +89,15 @@ def run(deck, folder, name="deck"):
     path.write_text(deck)
     if shutil.which("ngspice") is None:
         raise SpiceError(f"{path}: ngspice is not installed")
+    command = ["ngspice", "-b"]
+    if rawfile is not None:
+        # A rawfile left by an earlier run must not pass for this one's
+        (folder / rawfile).unlink(missing_ok=True)
+        command += ["-r", str(rawfile)]
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, env=environment)
+    if allocator:
+        environment["LD_PRELOAD"] = " ".join(filter(None, [allocator, os.environ.get("LD_PRELOAD")]))
+    done = subprocess.run(command + [path.name], cwd=folder, capture_output=True, text=True, env=environment)
     text = done.stdout + done.stderr
     (folder / f"{name}.out").write_text(text)
     found = ERROR.search(text)

@@ -20,7 +20,7 @@ from scipy.optimize import brentq
 
 from . import spice
 
-FORMAT = 3  # raised whenever what a table holds changes
+FORMAT = 4  # raised whenever what a table holds or how it is swept changes
 FOLDER = Path("build/tables")
 LIMITS = Path("signoff/vco.limits.toml")
 
@@ -295,34 +295,62 @@ def swept_lengths(kit, process, grid):
 
 
 # SWEEP
+# Every entry of one corner that shares the gate and drain sweeps is placed in one deck, so the kit's
+# library is loaded once for all of them. A PMOS finger takes its gate and drain from mirror sources.
 
-def instance(index, step):
-    return f"x{index}_{step}"
+def instance(entry, index, step):
+    return f"x{entry}_{index}_{step}"
 
 
-def sweep_deck(kit, grid, corner, process, temp):
-    """One deck for one device and corner: every length and VSB of the grid as its own finger."""
-    sign = 1 if grid.polarity == "n" else -1
+def sweep_of(grid):
+    """What an entry must share with the others of its deck: its gate and drain sweeps."""
+    return grid.vgs, grid.vds
+
+
+def sweep_deck(kit, grids, corner, process, temp):
+    """One deck for entries of one corner that share their sweeps: every length and VSB as its own finger."""
+    grids = list(grids)
+    if not grids:
+        raise TableError(f"no grid entries for a deck at corner {corner}")
+    vgs, vds = sweep_of(grids[0])
+    for grid in grids[1:]:
+        if sweep_of(grid) != (vgs, vds):
+            raise TableError(f"{grid.device} and {grids[0].device} sweep other gate or drain voltages, "
+                             f"so they cannot share a deck")
     try:
         library = spice.model_library(kit, process)
     except spice.SpiceError as error:
         raise TableError(str(error)) from None
-    lines = [f"* {grid.device} table at corner {corner}", library, f".temp {temp:g}", "vg g 0 0", "vd d 0 0"]
+    names = ", ".join(grid.device for grid in grids)
+    lines = [f"* {names} tables at corner {corner}", library, f".temp {temp:g}", "vg g 0 0", "vd d 0 0"]
     saves = ["v(g)", "v(d)"]
-    for step, vsb in enumerate(grid.vsb):
-        lines.append(f"vb{step} b{step} 0 {-sign * vsb:g}")
-        for index, length in enumerate(grid.lengths):
-            name = instance(index, step)
-            area, perimeter = grid.junctions(length)
-            lines.append(f"{name} d g 0 b{step} sky130_fd_pr__{grid.model} w={grid.width:g} l={length:.9g} "
-                         f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}")
-            saves += [f"@m.{name}.msky130_fd_pr__{grid.model}[{figure}]" for figure in SAVED]
-    gate = (sign * grid.vgs[0], sign * grid.vgs[-1], sign * (grid.vgs[1] - grid.vgs[0]))
-    drain = (sign * grid.vds[0], sign * grid.vds[-1], sign * (grid.vds[1] - grid.vds[0]))
-    lines.append(".control")
-    lines += ["save " + " ".join(saves[start:start + 16]) for start in range(0, len(saves), 16)]
-    lines.append("dc vg {:.6g} {:.6g} {:.6g} vd {:.6g} {:.6g} {:.6g}".format(*gate, *drain))
-    lines += ["write sweep.raw", ".endc", ".end"]
+    if any(grid.polarity == "p" for grid in grids):
+        lines += ["egp gp 0 g 0 -1", "edp dp 0 d 0 -1"]
+        saves += ["v(gp)", "v(dp)"]
+
+    # FINGERS
+    bodies = {}
+    for entry, grid in enumerate(grids):
+        sign = 1 if grid.polarity == "n" else -1
+        gate, drain = ("g", "d") if sign == 1 else ("gp", "dp")
+        for step, vsb in enumerate(grid.vsb):
+            voltage = round(-sign * vsb, 9) + 0.0
+            if voltage not in bodies:
+                bodies[voltage] = f"b{len(bodies)}"
+                lines.append(f"v{bodies[voltage]} {bodies[voltage]} 0 {voltage:g}")
+            for index, length in enumerate(grid.lengths):
+                name = instance(entry, index, step)
+                area, perimeter = grid.junctions(length)
+                lines.append(f"{name} {drain} {gate} 0 {bodies[voltage]} sky130_fd_pr__{grid.model} "
+                             f"w={grid.width:g} l={length:.9g} ad={area:.6g} as={area:.6g} pd={perimeter:.6g} "
+                             f"ps={perimeter:.6g}")
+                saves += [f"@m.{name}.msky130_fd_pr__{grid.model}[{figure}]" for figure in SAVED]
+
+    # ANALYSIS
+    lines += [".save " + " ".join(saves[start:start + 16]) for start in range(0, len(saves), 16)]
+    lines.append(".dc vg {:.6g} {:.6g} {:.6g} vd {:.6g} {:.6g} {:.6g}".format(
+        vgs[0], vgs[-1], vgs[1] - vgs[0], vds[0], vds[-1], vds[1] - vds[0]))
+    lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
@@ -345,37 +373,75 @@ def _totals(column):
     }
 
 
-def parse_sweep(path, grid):
-    """Arrays of shape (L, VSB, VDS, VGS) for every stored figure, from the sweep's rawfile."""
+def parse_deck(path, grids):
+    """Arrays of shape (L, VSB, VDS, VGS) for every stored figure of each entry, from the deck's rawfile."""
+    grids = list(grids)
     names, data = spice.read_raw(path)
-    shape = (len(grid.vds), len(grid.vgs))
+    vgs, vds = sweep_of(grids[0])
+    shape = (len(vds), len(vgs))
     if data.shape[0] != shape[0] * shape[1]:
         raise TableError(f"{path}: {data.shape[0]} points where the grid has {shape[0] * shape[1]}")
     position = {name.lower(): index for index, name in enumerate(names)}
-    sign = 1 if grid.polarity == "n" else -1
-    for node, axis, repeat in (("g", grid.vgs, "tile"), ("d", grid.vds, "repeat")):
+    nodes = [("g", 1, vgs, "tile"), ("d", 1, vds, "repeat")]
+    if any(grid.polarity == "p" for grid in grids):
+        nodes += [("gp", -1, vgs, "tile"), ("dp", -1, vds, "repeat")]
+    for node, sign, axis, repeat in nodes:
         if node not in position:
             raise TableError(f"{path}: no vector v({node})")
         expected = np.tile(axis, shape[0]) if repeat == "tile" else np.repeat(axis, shape[1])
         if not np.allclose(sign * data[:, position[node]], expected, atol=1e-6):
             raise TableError(f"{path}: v({node}) does not follow the grid")
-    arrays = {name: np.empty((len(grid.lengths), len(grid.vsb)) + shape) for name in STORED}
-    for index in range(len(grid.lengths)):
-        for step in range(len(grid.vsb)):
-            prefix = f"@m.{instance(index, step)}.msky130_fd_pr__{grid.model}"
 
-            def column(figure):
-                key = f"{prefix}[{figure}]".lower()
-                if key not in position:
-                    raise TableError(f"{path}: no vector {prefix}[{figure}]")
-                return data[:, position[key]].reshape(shape)
+    found = {}
+    for entry, grid in enumerate(grids):
+        columns = np.empty((len(grid.lengths), len(grid.vsb), len(SAVED)), dtype=np.intp)
+        for index in range(len(grid.lengths)):
+            for step in range(len(grid.vsb)):
+                prefix = f"@m.{instance(entry, index, step)}.msky130_fd_pr__{grid.model}"
+                for number, figure in enumerate(SAVED):
+                    key = f"{prefix}[{figure}]".lower()
+                    if key not in position:
+                        raise TableError(f"{path}: no vector {prefix}[{figure}]")
+                    columns[index, step, number] = position[key]
+        gathered = {}
 
-            for name, values in _totals(column).items():
-                arrays[name][index, step] = values
-    for name, values in arrays.items():
-        if not np.all(np.isfinite(values)):
-            raise TableError(f"{path}: {name} holds numbers that are not finite")
-    return arrays
+        def column(figure):
+            # One gather of the figure's columns, each point's row read once, then (L, VSB, VDS, VGS)
+            if figure not in gathered:
+                picked = data[:, columns[:, :, SAVED.index(figure)].ravel()]
+                picked = picked.reshape(shape + columns.shape[:2])
+                gathered[figure] = np.ascontiguousarray(picked.transpose(2, 3, 0, 1))
+            return gathered[figure]
+
+        arrays = _totals(column)
+        for name, values in arrays.items():
+            if not np.all(np.isfinite(values)):
+                raise TableError(f"{path}: {name} of {grid.device} holds numbers that are not finite")
+        found[grid.device] = arrays
+    return found
+
+
+def parse_sweep(path, grid):
+    """The arrays of a deck that holds one entry."""
+    return parse_deck(path, [grid])[grid.device]
+
+
+def plan(kit, grid, jobs, conditions):
+    """The decks that sweep these (device, corner) jobs, the one with the most DC points first.
+
+    Each deck holds the entries of one corner that share their sweeps, in the order of the grid file."""
+    decks = {}
+    for device, corner in jobs:
+        decks.setdefault((corner, sweep_of(grid[device])), []).append(device)
+
+    def points(deck):
+        (corner, (vgs, vds)), devices = deck
+        process = conditions[corner]["process"]
+        fingers = sum(len(swept_lengths(kit, process, grid[device])) * len(grid[device].vsb) for device in devices)
+        return fingers * len(vgs) * len(vds)
+
+    ordered = sorted(decks.items(), key=points, reverse=True)
+    return [(corner, devices) for (corner, _), devices in ordered]
 
 
 # CACHE
@@ -435,23 +501,27 @@ def write(path, meta, grid, arrays):
     os.replace(partial, path)
 
 
-def sweep(kit, grid, corner, conditions, folder=FOLDER):
-    """Run one device-and-corner sweep in its own run folder and cache the table."""
+def sweep(kit, grids, corner, conditions, folder=FOLDER):
+    """Run one deck for entries of one corner in its own run folder and cache each entry's table."""
+    grids = list(grids)
     process, temp = conditions["process"], conditions["temp"]
-    check_lengths(kit, process, grid)
-    meta = key(kit, grid, corner, conditions)
-    grid = dataclasses.replace(grid, lengths=swept_lengths(kit, process, grid))
-    run_folder = Path(folder) / "runs" / f"{grid.device}__{corner}"
-    deck = sweep_deck(kit, grid, corner, process, temp)
+    for grid in grids:
+        check_lengths(kit, process, grid)
+    metas = [key(kit, grid, corner, conditions) for grid in grids]
+    swept = [dataclasses.replace(grid, lengths=swept_lengths(kit, process, grid)) for grid in grids]
+    run_folder = Path(folder) / "runs" / "__".join([corner] + [grid.device for grid in grids])
+    deck = sweep_deck(kit, swept, corner, process, temp)
     try:
-        spice.run(deck, run_folder, "sweep")
-        arrays = parse_sweep(run_folder / "sweep.raw", grid)
+        spice.run(deck, run_folder, "sweep", rawfile="sweep.raw", allocator=spice.fast_allocator())
+        arrays = parse_deck(run_folder / "sweep.raw", swept)
     except spice.SpiceError as error:
         raise TableError(str(error)) from None
-    path = path_of(folder, kit, grid.device, corner)
-    write(path, meta, grid, arrays)
+    paths = []
+    for grid, meta in zip(swept, metas):
+        paths.append(path_of(folder, kit, grid.device, corner))
+        write(paths[-1], meta, grid, arrays[grid.device])
     (run_folder / "sweep.raw").unlink()
-    return path
+    return paths
 
 
 def workers_allowed(requested=None):
@@ -494,27 +564,33 @@ def build(limits=LIMITS, devices=None, corner_names=None, folder=FOLDER, workers
                         log(f"{error}; sweeping again")
             jobs.append((device, corner))
 
+    decks = plan(kit, grid, jobs, conditions)
     started = time.monotonic()
-    pool_size = min(workers_allowed(workers), max(1, len(jobs)))
+    pool_size = min(workers_allowed(workers), max(1, len(decks)))
 
-    def one(device, corner):
+    def one(corner, names):
         begin = time.monotonic()
-        sweep(kit, grid[device], corner, conditions[corner], folder)
+        sweep(kit, [grid[device] for device in names], corner, conditions[corner], folder)
         return time.monotonic() - begin
 
+    # The pool takes the decks in turn as workers come free, so the largest go first
     with ThreadPoolExecutor(max_workers=pool_size) as pool:
-        running = {pool.submit(one, device, corner): (device, corner) for device, corner in jobs}
+        running = {pool.submit(one, corner, names): (corner, names) for corner, names in decks}
         failures = []
         for done in as_completed(running):
-            device, corner = running[done]
+            corner, names = running[done]
             try:
-                log(f"table {device} {corner}: {done.result():.1f} s")
+                seconds = done.result()
             except TableError as error:
                 failures.append(str(error))
+                continue
+            for device in names:
+                log(f"table {device} {corner}: {seconds:.1f} s")
     if failures:
         raise TableError("; ".join(failures))
     if jobs:
-        log(f"{len(jobs)} tables in {time.monotonic() - started:.1f} s with {pool_size} workers")
+        log(f"{len(jobs)} tables from {len(decks)} decks in {time.monotonic() - started:.1f} s "
+            f"with {pool_size} workers")
     return paths
 
 
