@@ -1,4 +1,5 @@
 import ctypes.util
+import mmap
 import os
 import re
 import shutil
@@ -157,7 +158,9 @@ def read_raw(path):
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"{path}: the simulation wrote no rawfile")
-    data = path.read_bytes()
+    # Mapped, not read, because a table deck's rawfile holds several hundred megabytes
+    with path.open("rb") as file:
+        data = mmap.mmap(file.fileno(), 0, access=mmap.ACCESS_READ) if path.stat().st_size else b""
     marker = data.find(b"Binary:\n")
     if marker < 0:
         raise SpiceError(f"{path}: not a binary rawfile")
@@ -178,8 +181,11 @@ def read_raw(path):
         raise SpiceError(f"{path}: complex data; only real analyses are read")
     if len(names) != count:
         raise SpiceError(f"{path}: the header names {len(names)} vectors, not {count}")
-    body = np.frombuffer(data[marker + len(b"Binary:\n"):], dtype="<f8")
-    if body.size != count * points:
-        raise SpiceError(f"{path}: {body.size} numbers where {count} vectors of {points} points were expected")
+    start = marker + len(b"Binary:\n")
+    numbers, rest = divmod(len(data) - start, 8)
+    if rest or numbers != count * points:
+        raise SpiceError(f"{path}: {(len(data) - start) / 8:g} numbers where {count} vectors of {points} points "
+                         f"were expected")
+    body = np.frombuffer(data, dtype="<f8", offset=start)
     names = [re.sub(r"^[iv]\((.*)\)$", r"\1", name) for name in names]
     return names, body.reshape(points, count)

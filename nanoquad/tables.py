@@ -295,16 +295,16 @@ def swept_lengths(kit, process, grid):
 
 
 # SWEEP
-# Every entry of one corner that shares the gate and drain sweeps is placed in one deck, so the kit's
-# library is loaded once for all of them. A PMOS finger takes its gate and drain from mirror sources.
+# Entries of one corner with the same polarity and sweeps share a deck and so one load of the library.
+# A deck of every entry of a corner was tried and is slower: each DC point costs more as the fingers grow.
 
 def instance(entry, index, step):
     return f"x{entry}_{index}_{step}"
 
 
 def sweep_of(grid):
-    """What an entry must share with the others of its deck: its gate and drain sweeps."""
-    return grid.vgs, grid.vds
+    """What an entry must share with the others of its deck: its polarity and its gate and drain sweeps."""
+    return grid.polarity, grid.vgs, grid.vds
 
 
 def sweep_deck(kit, grids, corner, process, temp):
@@ -312,11 +312,12 @@ def sweep_deck(kit, grids, corner, process, temp):
     grids = list(grids)
     if not grids:
         raise TableError(f"no grid entries for a deck at corner {corner}")
-    vgs, vds = sweep_of(grids[0])
+    polarity, vgs, vds = sweep_of(grids[0])
     for grid in grids[1:]:
-        if sweep_of(grid) != (vgs, vds):
-            raise TableError(f"{grid.device} and {grids[0].device} sweep other gate or drain voltages, "
-                             f"so they cannot share a deck")
+        if sweep_of(grid) != (polarity, vgs, vds):
+            raise TableError(f"{grid.device} and {grids[0].device} differ in polarity or in their gate or drain "
+                             f"sweeps, so they cannot share a deck")
+    sign = 1 if polarity == "n" else -1
     try:
         library = spice.model_library(kit, process)
     except spice.SpiceError as error:
@@ -324,32 +325,26 @@ def sweep_deck(kit, grids, corner, process, temp):
     names = ", ".join(grid.device for grid in grids)
     lines = [f"* {names} tables at corner {corner}", library, f".temp {temp:g}", "vg g 0 0", "vd d 0 0"]
     saves = ["v(g)", "v(d)"]
-    if any(grid.polarity == "p" for grid in grids):
-        lines += ["egp gp 0 g 0 -1", "edp dp 0 d 0 -1"]
-        saves += ["v(gp)", "v(dp)"]
 
     # FINGERS
     bodies = {}
     for entry, grid in enumerate(grids):
-        sign = 1 if grid.polarity == "n" else -1
-        gate, drain = ("g", "d") if sign == 1 else ("gp", "dp")
         for step, vsb in enumerate(grid.vsb):
-            voltage = round(-sign * vsb, 9) + 0.0
-            if voltage not in bodies:
-                bodies[voltage] = f"b{len(bodies)}"
-                lines.append(f"v{bodies[voltage]} {bodies[voltage]} 0 {voltage:g}")
+            if vsb not in bodies:
+                bodies[vsb] = f"b{len(bodies)}"
+                lines.append(f"v{bodies[vsb]} {bodies[vsb]} 0 {-sign * vsb:g}")
             for index, length in enumerate(grid.lengths):
                 name = instance(entry, index, step)
                 area, perimeter = grid.junctions(length)
-                lines.append(f"{name} {drain} {gate} 0 {bodies[voltage]} sky130_fd_pr__{grid.model} "
-                             f"w={grid.width:g} l={length:.9g} ad={area:.6g} as={area:.6g} pd={perimeter:.6g} "
-                             f"ps={perimeter:.6g}")
+                lines.append(f"{name} d g 0 {bodies[vsb]} sky130_fd_pr__{grid.model} w={grid.width:g} "
+                             f"l={length:.9g} ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}")
                 saves += [f"@m.{name}.msky130_fd_pr__{grid.model}[{figure}]" for figure in SAVED]
 
     # ANALYSIS
+    gate = (sign * vgs[0], sign * vgs[-1], sign * (vgs[1] - vgs[0]))
+    drain = (sign * vds[0], sign * vds[-1], sign * (vds[1] - vds[0]))
     lines += [".save " + " ".join(saves[start:start + 16]) for start in range(0, len(saves), 16)]
-    lines.append(".dc vg {:.6g} {:.6g} {:.6g} vd {:.6g} {:.6g} {:.6g}".format(
-        vgs[0], vgs[-1], vgs[1] - vgs[0], vds[0], vds[-1], vds[1] - vds[0]))
+    lines.append(".dc vg {:.6g} {:.6g} {:.6g} vd {:.6g} {:.6g} {:.6g}".format(*gate, *drain))
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -377,15 +372,13 @@ def parse_deck(path, grids):
     """Arrays of shape (L, VSB, VDS, VGS) for every stored figure of each entry, from the deck's rawfile."""
     grids = list(grids)
     names, data = spice.read_raw(path)
-    vgs, vds = sweep_of(grids[0])
+    _, vgs, vds = sweep_of(grids[0])
     shape = (len(vds), len(vgs))
     if data.shape[0] != shape[0] * shape[1]:
         raise TableError(f"{path}: {data.shape[0]} points where the grid has {shape[0] * shape[1]}")
     position = {name.lower(): index for index, name in enumerate(names)}
-    nodes = [("g", 1, vgs, "tile"), ("d", 1, vds, "repeat")]
-    if any(grid.polarity == "p" for grid in grids):
-        nodes += [("gp", -1, vgs, "tile"), ("dp", -1, vds, "repeat")]
-    for node, sign, axis, repeat in nodes:
+    sign = 1 if grids[0].polarity == "n" else -1
+    for node, axis, repeat in (("g", vgs, "tile"), ("d", vds, "repeat")):
         if node not in position:
             raise TableError(f"{path}: no vector v({node})")
         expected = np.tile(axis, shape[0]) if repeat == "tile" else np.repeat(axis, shape[1])
@@ -435,7 +428,7 @@ def plan(kit, grid, jobs, conditions):
         decks.setdefault((corner, sweep_of(grid[device])), []).append(device)
 
     def points(deck):
-        (corner, (vgs, vds)), devices = deck
+        (corner, (_, vgs, vds)), devices = deck
         process = conditions[corner]["process"]
         fingers = sum(len(swept_lengths(kit, process, grid[device])) * len(grid[device].vsb) for device in devices)
         return fingers * len(vgs) * len(vds)
@@ -512,6 +505,7 @@ def sweep(kit, grids, corner, conditions, folder=FOLDER):
     run_folder = Path(folder) / "runs" / "__".join([corner] + [grid.device for grid in grids])
     deck = sweep_deck(kit, swept, corner, process, temp)
     try:
+        # jemalloc halves the library load and trims every DC point; the rawfile is the same to the bit
         spice.run(deck, run_folder, "sweep", rawfile="sweep.raw", allocator=spice.fast_allocator())
         arrays = parse_deck(run_folder / "sweep.raw", swept)
     except spice.SpiceError as error:
