@@ -28,6 +28,8 @@ LIMITS = Path("signoff/vco.limits.toml")
 SAVED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "csb",
          "capbd", "capbs", "cgso", "cgdo", "cgbo")
 STORED = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "csb")
+# The gate-bulk overlap does not change with bias, so only the first VSB finger of each length saves it
+BIAS_FREE = ("cgbo",)
 DERIVED = ("id_w", "gm_id", "gm_gds", "gmb_gm", "ft")
 LOGARITHMIC = ("id", "gm", "gds", "gmb")
 TOLERANCE = 1e-9
@@ -190,6 +192,115 @@ def model_files(kit, process):
     return tuple(found)
 
 
+def _statements(lines):
+    """The lines with continuation lines joined and comments left out."""
+    joined = []
+    for line in lines:
+        text = line.strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+") and joined:
+            joined[-1] += " " + text[1:]
+        else:
+            joined.append(text)
+    return joined
+
+
+@lru_cache(maxsize=None)
+def _expanded(path, section=None):
+    """The statements of a file, or of one section of it, with every file that they read put in place."""
+    if not path.is_file():
+        raise TableError(f"the model library reads {path}, which is missing")
+    lines = _section(path, section) if section else path.read_text(errors="replace").splitlines()
+    found = []
+    for statement in _statements(lines):
+        words = statement.split()
+        if words[0].lower() == ".include" and len(words) >= 2:
+            found += _expanded((path.parent / words[1].strip("\"'")).resolve())
+        elif words[0].lower() == ".lib" and len(words) >= 3:
+            found += _expanded((path.parent / words[1].strip("\"'")).resolve(), words[2])
+        else:
+            found.append(statement)
+    return tuple(found)
+
+
+def _defined(statements):
+    """The parameters, functions, models and subcircuits that statements define outside any subcircuit,
+    and the options that they set."""
+    found = {"parameter": set(), "function": set(), "model": set(), "subcircuit": set(), "option": set()}
+    depth = 0
+    for statement in statements:
+        words = statement.lower().split()
+        if words[0] == ".subckt":
+            if depth == 0 and len(words) > 1:
+                found["subcircuit"].add(words[1])
+            depth += 1
+        elif words[0] == ".ends":
+            depth = max(depth - 1, 0)
+        elif depth:
+            continue
+        elif words[0] == ".param":
+            # Names are what stands before an = outside braces and quotes
+            text = re.sub(r"\{[^}]*\}|'[^']*'|[=!<>]=", " ", statement[len(".param"):])
+            found["parameter"] |= {name.lower() for name in re.findall(r"([A-Za-z_][\w.]*)\s*=", text)}
+        elif words[0] == ".func" and len(words) > 1:
+            found["function"].add(words[1].split("(")[0])
+        elif words[0] == ".model" and len(words) > 1:
+            found["model"].add(words[1])
+        elif words[0] in (".option", ".options"):
+            found["option"].add(" ".join(words[1:]))
+    return found
+
+
+def _reading(library, statement):
+    """The statements that one statement of a library section reads, and a deck line that reads the same."""
+    words = statement.split()
+    if words[0].lower() == ".include" and len(words) >= 2:
+        path = (library.parent / words[1].strip("\"'")).resolve()
+        return _expanded(path), f".include {path}"
+    if words[0].lower() == ".lib" and len(words) >= 3:
+        path = (library.parent / words[1].strip("\"'")).resolve()
+        return _expanded(path, words[2]), f".lib {path} {words[2]}"
+    return (statement,), statement
+
+
+def library_lines(library, section, subcircuits):
+    """Deck lines that read a library section only as far as the statement after which these subcircuits are
+    all defined, or the whole section if a later statement defines one of the same names again or sets
+    another option."""
+    statements = _statements(_section(library, section))
+    wanted = {name.lower() for name in subcircuits}
+    lines, kept = [], _defined(())
+    for position, statement in enumerate(statements):
+        read, line = _reading(library, statement)
+        lines.append(line)
+        for kind, names in _defined(read).items():
+            kept[kind] |= names
+        if wanted <= kept["subcircuit"]:
+            break
+    else:
+        missing = ", ".join(sorted(wanted - kept["subcircuit"]))
+        raise TableError(f"{library}: section {section} defines no subcircuit {missing}")
+
+    later = _defined([read for statement in statements[position + 1:] for read in _reading(library, statement)[0]])
+    clashes = [name for kind in ("parameter", "function", "model", "subcircuit") for name in later[kind] & kept[kind]]
+    if clashes or later["option"] - kept["option"]:
+        return [f".lib {library} {section}"]
+    return lines
+
+
+@lru_cache(maxsize=None)
+def fet_library(kit, process, models):
+    """The kit's library at a process corner, read only as far as these models' subcircuits.
+
+    The bipolar, passive and legacy models after them take nearly all of the two seconds that ngspice
+    needs to load the whole section, and a table deck uses none of them."""
+    if process not in spice.PROCESSES:
+        raise TableError(f"unknown process corner {process!r}; one of {', '.join(spice.PROCESSES)}")
+    names = [f"sky130_fd_pr__{model}" for model in models]
+    return "\n".join(library_lines(_library(kit).resolve(), process, names))
+
+
 @lru_cache(maxsize=None)
 def model_hash(kit, process):
     digest = hashlib.sha256()
@@ -295,54 +406,31 @@ def swept_lengths(kit, process, grid):
 
 
 # SWEEP
-# Entries of one corner with the same polarity and sweeps share a deck and so one load of the library.
-# A deck of every entry of a corner was tried and is slower: each DC point costs more as the fingers grow.
 
-def instance(entry, index, step):
-    return f"x{entry}_{index}_{step}"
+def instance(index, step):
+    return f"x{index}_{step}"
 
 
-def sweep_of(grid):
-    """What an entry must share with the others of its deck: its polarity and its gate and drain sweeps."""
-    return grid.polarity, grid.vgs, grid.vds
-
-
-def sweep_deck(kit, grids, corner, process, temp):
-    """One deck for entries of one corner that share their sweeps: every length and VSB as its own finger."""
-    grids = list(grids)
-    if not grids:
-        raise TableError(f"no grid entries for a deck at corner {corner}")
-    polarity, vgs, vds = sweep_of(grids[0])
-    for grid in grids[1:]:
-        if sweep_of(grid) != (polarity, vgs, vds):
-            raise TableError(f"{grid.device} and {grids[0].device} differ in polarity or in their gate or drain "
-                             f"sweeps, so they cannot share a deck")
-    sign = 1 if polarity == "n" else -1
-    try:
-        library = spice.model_library(kit, process)
-    except spice.SpiceError as error:
-        raise TableError(str(error)) from None
-    names = ", ".join(grid.device for grid in grids)
-    lines = [f"* {names} tables at corner {corner}", library, f".temp {temp:g}", "vg g 0 0", "vd d 0 0"]
+def sweep_deck(kit, grid, corner, process, temp):
+    """One deck for one device and corner: every length and VSB of the grid as its own finger."""
+    sign = 1 if grid.polarity == "n" else -1
+    lines = [f"* {grid.device} table at corner {corner}", fet_library(kit, process, (grid.model,)), f".temp {temp:g}",
+             "vg g 0 0", "vd d 0 0"]
     saves = ["v(g)", "v(d)"]
+    for step, vsb in enumerate(grid.vsb):
+        lines.append(f"vb{step} b{step} 0 {-sign * vsb:g}")
+        for index, length in enumerate(grid.lengths):
+            name = instance(index, step)
+            area, perimeter = grid.junctions(length)
+            lines.append(f"{name} d g 0 b{step} sky130_fd_pr__{grid.model} w={grid.width:g} l={length:.9g} "
+                         f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}")
+            saves += [f"@m.{name}.msky130_fd_pr__{grid.model}[{figure}]" for figure in SAVED
+                      if step == 0 or figure not in BIAS_FREE]
+    gate = (sign * grid.vgs[0], sign * grid.vgs[-1], sign * (grid.vgs[1] - grid.vgs[0]))
+    drain = (sign * grid.vds[0], sign * grid.vds[-1], sign * (grid.vds[1] - grid.vds[0]))
 
-    # FINGERS
-    bodies = {}
-    for entry, grid in enumerate(grids):
-        for step, vsb in enumerate(grid.vsb):
-            if vsb not in bodies:
-                bodies[vsb] = f"b{len(bodies)}"
-                lines.append(f"v{bodies[vsb]} {bodies[vsb]} 0 {-sign * vsb:g}")
-            for index, length in enumerate(grid.lengths):
-                name = instance(entry, index, step)
-                area, perimeter = grid.junctions(length)
-                lines.append(f"{name} d g 0 {bodies[vsb]} sky130_fd_pr__{grid.model} w={grid.width:g} "
-                             f"l={length:.9g} ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}")
-                saves += [f"@m.{name}.msky130_fd_pr__{grid.model}[{figure}]" for figure in SAVED]
-
-    # ANALYSIS
-    gate = (sign * vgs[0], sign * vgs[-1], sign * (vgs[1] - vgs[0]))
-    drain = (sign * vds[0], sign * vds[-1], sign * (vds[1] - vds[0]))
+    # ngspice writes the saved vectors to the rawfile point by point in batch mode, so no copy of the
+    # sweep is held in memory
     lines += [".save " + " ".join(saves[start:start + 16]) for start in range(0, len(saves), 16)]
     lines.append(".dc vg {:.6g} {:.6g} {:.6g} vd {:.6g} {:.6g} {:.6g}".format(*gate, *drain))
     lines.append(".end")
@@ -368,73 +456,50 @@ def _totals(column):
     }
 
 
-def parse_deck(path, grids):
-    """Arrays of shape (L, VSB, VDS, VGS) for every stored figure of each entry, from the deck's rawfile."""
-    grids = list(grids)
+def parse_sweep(path, grid):
+    """Arrays of shape (L, VSB, VDS, VGS) for every stored figure, from the sweep's rawfile."""
     names, data = spice.read_raw(path)
-    _, vgs, vds = sweep_of(grids[0])
-    shape = (len(vds), len(vgs))
+    shape = (len(grid.vds), len(grid.vgs))
     if data.shape[0] != shape[0] * shape[1]:
         raise TableError(f"{path}: {data.shape[0]} points where the grid has {shape[0] * shape[1]}")
     position = {name.lower(): index for index, name in enumerate(names)}
-    sign = 1 if grids[0].polarity == "n" else -1
-    for node, axis, repeat in (("g", vgs, "tile"), ("d", vds, "repeat")):
+    sign = 1 if grid.polarity == "n" else -1
+    for node, axis, repeat in (("g", grid.vgs, "tile"), ("d", grid.vds, "repeat")):
         if node not in position:
             raise TableError(f"{path}: no vector v({node})")
         expected = np.tile(axis, shape[0]) if repeat == "tile" else np.repeat(axis, shape[1])
         if not np.allclose(sign * data[:, position[node]], expected, atol=1e-6):
             raise TableError(f"{path}: v({node}) does not follow the grid")
 
-    found = {}
-    for entry, grid in enumerate(grids):
-        columns = np.empty((len(grid.lengths), len(grid.vsb), len(SAVED)), dtype=np.intp)
-        for index in range(len(grid.lengths)):
-            for step in range(len(grid.vsb)):
-                prefix = f"@m.{instance(entry, index, step)}.msky130_fd_pr__{grid.model}"
-                for number, figure in enumerate(SAVED):
-                    key = f"{prefix}[{figure}]".lower()
-                    if key not in position:
-                        raise TableError(f"{path}: no vector {prefix}[{figure}]")
-                    columns[index, step, number] = position[key]
-        gathered = {}
+    # COLUMNS
+    columns = np.empty((len(grid.lengths), len(grid.vsb), len(SAVED)), dtype=np.intp)
+    for index in range(len(grid.lengths)):
+        for step in range(len(grid.vsb)):
+            for number, figure in enumerate(SAVED):
+                prefix = f"@m.{instance(index, 0 if figure in BIAS_FREE else step)}.msky130_fd_pr__{grid.model}"
+                key = f"{prefix}[{figure}]".lower()
+                if key not in position:
+                    raise TableError(f"{path}: no vector {prefix}[{figure}]")
+                columns[index, step, number] = position[key]
+        for figure in BIAS_FREE:
+            values = data[:, columns[index, 0, SAVED.index(figure)]]
+            if np.any(values != values[0]):
+                raise TableError(f"{path}: {figure} at L = {grid.lengths[index]:.9g} um changes with bias, so one "
+                                 f"finger cannot stand for every VSB")
+    gathered = {}
 
-        def column(figure):
-            # One gather of the figure's columns, each point's row read once, then (L, VSB, VDS, VGS)
-            if figure not in gathered:
-                picked = data[:, columns[:, :, SAVED.index(figure)].ravel()]
-                picked = picked.reshape(shape + columns.shape[:2])
-                gathered[figure] = np.ascontiguousarray(picked.transpose(2, 3, 0, 1))
-            return gathered[figure]
+    def column(figure):
+        # One gather of a figure's columns reads each point's row once; then (L, VSB, VDS, VGS)
+        if figure not in gathered:
+            picked = data[:, columns[:, :, SAVED.index(figure)].ravel()].reshape(shape + columns.shape[:2])
+            gathered[figure] = np.ascontiguousarray(picked.transpose(2, 3, 0, 1))
+        return gathered[figure]
 
-        arrays = _totals(column)
-        for name, values in arrays.items():
-            if not np.all(np.isfinite(values)):
-                raise TableError(f"{path}: {name} of {grid.device} holds numbers that are not finite")
-        found[grid.device] = arrays
-    return found
-
-
-def parse_sweep(path, grid):
-    """The arrays of a deck that holds one entry."""
-    return parse_deck(path, [grid])[grid.device]
-
-
-def plan(kit, grid, jobs, conditions):
-    """The decks that sweep these (device, corner) jobs, the one with the most DC points first.
-
-    Each deck holds the entries of one corner that share their sweeps, in the order of the grid file."""
-    decks = {}
-    for device, corner in jobs:
-        decks.setdefault((corner, sweep_of(grid[device])), []).append(device)
-
-    def points(deck):
-        (corner, (_, vgs, vds)), devices = deck
-        process = conditions[corner]["process"]
-        fingers = sum(len(swept_lengths(kit, process, grid[device])) * len(grid[device].vsb) for device in devices)
-        return fingers * len(vgs) * len(vds)
-
-    ordered = sorted(decks.items(), key=points, reverse=True)
-    return [(corner, devices) for (corner, _), devices in ordered]
+    arrays = _totals(column)
+    for name, values in arrays.items():
+        if not np.all(np.isfinite(values)):
+            raise TableError(f"{path}: {name} holds numbers that are not finite")
+    return arrays
 
 
 # CACHE
@@ -494,28 +559,24 @@ def write(path, meta, grid, arrays):
     os.replace(partial, path)
 
 
-def sweep(kit, grids, corner, conditions, folder=FOLDER):
-    """Run one deck for entries of one corner in its own run folder and cache each entry's table."""
-    grids = list(grids)
+def sweep(kit, grid, corner, conditions, folder=FOLDER):
+    """Run one device-and-corner sweep in its own run folder and cache the table."""
     process, temp = conditions["process"], conditions["temp"]
-    for grid in grids:
-        check_lengths(kit, process, grid)
-    metas = [key(kit, grid, corner, conditions) for grid in grids]
-    swept = [dataclasses.replace(grid, lengths=swept_lengths(kit, process, grid)) for grid in grids]
-    run_folder = Path(folder) / "runs" / "__".join([corner] + [grid.device for grid in grids])
-    deck = sweep_deck(kit, swept, corner, process, temp)
+    check_lengths(kit, process, grid)
+    meta = key(kit, grid, corner, conditions)
+    grid = dataclasses.replace(grid, lengths=swept_lengths(kit, process, grid))
+    run_folder = Path(folder) / "runs" / f"{grid.device}__{corner}"
+    deck = sweep_deck(kit, grid, corner, process, temp)
     try:
         # jemalloc halves the library load and trims every DC point; the rawfile is the same to the bit
         spice.run(deck, run_folder, "sweep", rawfile="sweep.raw", allocator=spice.fast_allocator())
-        arrays = parse_deck(run_folder / "sweep.raw", swept)
+        arrays = parse_sweep(run_folder / "sweep.raw", grid)
     except spice.SpiceError as error:
         raise TableError(str(error)) from None
-    paths = []
-    for grid, meta in zip(swept, metas):
-        paths.append(path_of(folder, kit, grid.device, corner))
-        write(paths[-1], meta, grid, arrays[grid.device])
+    path = path_of(folder, kit, grid.device, corner)
+    write(path, meta, grid, arrays)
     (run_folder / "sweep.raw").unlink()
-    return paths
+    return path
 
 
 def workers_allowed(requested=None):
@@ -558,33 +619,34 @@ def build(limits=LIMITS, devices=None, corner_names=None, folder=FOLDER, workers
                         log(f"{error}; sweeping again")
             jobs.append((device, corner))
 
-    decks = plan(kit, grid, jobs, conditions)
-    started = time.monotonic()
-    pool_size = min(workers_allowed(workers), max(1, len(decks)))
+    # The pool takes the jobs in turn as workers come free, so the one with the most DC points goes first
+    def points(job):
+        device, corner = job
+        fingers = len(swept_lengths(kit, conditions[corner]["process"], grid[device])) * len(grid[device].vsb)
+        return fingers * len(grid[device].vgs) * len(grid[device].vds)
 
-    def one(corner, names):
+    jobs.sort(key=points, reverse=True)
+    started = time.monotonic()
+    pool_size = min(workers_allowed(workers), max(1, len(jobs)))
+
+    def one(device, corner):
         begin = time.monotonic()
-        sweep(kit, [grid[device] for device in names], corner, conditions[corner], folder)
+        sweep(kit, grid[device], corner, conditions[corner], folder)
         return time.monotonic() - begin
 
-    # The pool takes the decks in turn as workers come free, so the largest go first
     with ThreadPoolExecutor(max_workers=pool_size) as pool:
-        running = {pool.submit(one, corner, names): (corner, names) for corner, names in decks}
+        running = {pool.submit(one, device, corner): (device, corner) for device, corner in jobs}
         failures = []
         for done in as_completed(running):
-            corner, names = running[done]
+            device, corner = running[done]
             try:
-                seconds = done.result()
+                log(f"table {device} {corner}: {done.result():.1f} s")
             except TableError as error:
                 failures.append(str(error))
-                continue
-            for device in names:
-                log(f"table {device} {corner}: {seconds:.1f} s")
     if failures:
         raise TableError("; ".join(failures))
     if jobs:
-        log(f"{len(jobs)} tables from {len(decks)} decks in {time.monotonic() - started:.1f} s "
-            f"with {pool_size} workers")
+        log(f"{len(jobs)} tables in {time.monotonic() - started:.1f} s with {pool_size} workers")
     return paths
 
 
