@@ -183,9 +183,10 @@ def read_raw(path):
         raise SpiceError(f"{path}: the header names {len(names)} vectors, not {count}")
     start = marker + len(b"Binary:\n")
     numbers, rest = divmod(len(data) - start, 8)
-    if rest or numbers != count * points:
-        raise SpiceError(f"{path}: {(len(data) - start) / 8:g} numbers where {count} vectors of {points} points "
-                         f"were expected")
+    if rest:
+        raise SpiceError(f"{path}: the binary part ends inside a number")
+    if numbers != count * points:
+        raise SpiceError(f"{path}: {numbers} numbers where {count} vectors of {points} points were expected")
     body = np.frombuffer(data, dtype="<f8", offset=start)
     names = [re.sub(r"^[iv]\((.*)\)$", r"\1", name) for name in names]
     return names, body.reshape(points, count)

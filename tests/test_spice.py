@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from nanoquad import spice
@@ -86,3 +87,53 @@ def test_garbled_rawfiles_fail(tmp_path, content, reason):
 def test_missing_rawfile_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="absent.raw: the simulation wrote no rawfile"):
         spice.read_raw(tmp_path / "absent.raw")
+
+
+@pytest.mark.parametrize("content, reason", [
+    (b"", "not a binary rawfile"),
+    (b"Title: x\nNo. Variables: 1\nNo. Points: 2\nVariables:\n\t0\tv(a)\tvoltage\nBinary:\n" + b"\0" * 12,
+     "the binary part ends inside a number"),
+])
+def test_empty_or_cut_rawfiles_fail(tmp_path, content, reason):
+    path = tmp_path / "cut.raw"
+    path.write_bytes(content)
+    with pytest.raises(spice.SpiceError, match=f"cut.raw: {reason}"):
+        spice.read_raw(path)
+
+
+BATCH = """* divider in batch
+v1 a 0 1.2
+r1 a b 1k
+r2 b 0 1k
+.save v(b)
+.dc v1 0 1.2 0.4
+.end
+"""
+
+
+def test_a_batch_run_writes_its_rawfile_as_it_runs(tmp_path):
+    spice.run(BATCH, tmp_path, "divider", rawfile="divider.raw")
+    names, data = spice.read_raw(tmp_path / "divider.raw")
+    assert data[:, names.index("b")] == pytest.approx([0.0, 0.2, 0.4, 0.6])
+
+
+def test_a_rawfile_from_an_earlier_run_is_removed_first(tmp_path):
+    (tmp_path / "divider.raw").write_bytes(b"left by an earlier run")
+    spice.run(BATCH.replace(".dc v1 0 1.2 0.4\n", ""), tmp_path, "divider", rawfile="divider.raw")
+    with pytest.raises(spice.SpiceError, match="divider.raw: the simulation wrote no rawfile"):
+        spice.read_raw(tmp_path / "divider.raw")
+
+
+def test_the_allocator_changes_no_number(tmp_path):
+    allocator = spice.fast_allocator()
+    assert allocator, "jemalloc is not on this machine"
+    spice.run(BATCH, tmp_path / "plain", "divider", rawfile="divider.raw")
+    spice.run(BATCH, tmp_path / "preloaded", "divider", rawfile="divider.raw", allocator=allocator)
+    plain = spice.read_raw(tmp_path / "plain/divider.raw")[1]
+    preloaded = spice.read_raw(tmp_path / "preloaded/divider.raw")[1]
+    assert np.array_equal(plain, preloaded)
+
+
+def test_an_allocator_that_cannot_be_loaded_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match=r"divider\.sp: ngspice failed"):
+        spice.run(BATCH, tmp_path, "divider", rawfile="divider.raw", allocator=str(tmp_path / "libnokit.so"))

@@ -1,4 +1,6 @@
+import dataclasses
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -404,3 +406,153 @@ def test_a_table_is_found_by_model_and_finger_width():
     assert tables.find("pfet_01v8_lvt", 0.5) == "pfet_01v8_lvt"
     with pytest.raises(tables.TableError, match="no table holds pfet_01v8_lvt at a 3 um finger"):
         tables.find("pfet_01v8_lvt", 3.0)
+
+
+# SHORT LIBRARY
+# A made-up section that reads its FET subcircuit from one file and other models from a later one.
+SECTION = """* made-up library
+.lib tt
+.param switch=0
+.include fets.spice
+.include later.spice
+.endl tt
+"""
+FETS = """.param vth_shift=0.01
+.subckt sky130_fd_pr__nfet_nokit d g s b
+.param l=1 w=1
+M1 d g s b nokit_model l={l} w={w}
+.model nokit_model nmos level=54
+.ends
+"""
+
+
+def made_up_library(folder, later):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "fets.spice").write_text(FETS)
+    (folder / "later.spice").write_text(later)
+    (folder / "lib.spice").write_text(SECTION)
+    return folder / "lib.spice"
+
+
+def test_the_short_library_stops_after_the_subcircuits(tmp_path):
+    later = ".param other=1\n.subckt other_cell a b\n.param l=2 w=2\nR1 a b 1k\n.ends\n"
+    library = made_up_library(tmp_path, later)
+    assert tables.library_lines(library, "tt", ["sky130_fd_pr__nfet_nokit"]) == [
+        ".param switch=0", f".include {tmp_path.resolve() / 'fets.spice'}"]
+
+
+@pytest.mark.parametrize("later", [".param vth_shift=0.02\n", ".option scale=1e-6\n",
+                                   ".subckt sky130_fd_pr__nfet_nokit d g s b\n.ends\n",
+                                   ".param switch=1\n"])
+def test_a_later_file_that_could_change_the_fets_keeps_the_whole_section(tmp_path, later):
+    library = made_up_library(tmp_path, later)
+    assert tables.library_lines(library, "tt", ["sky130_fd_pr__nfet_nokit"]) == [f".lib {library} tt"]
+
+
+def test_a_subcircuit_that_no_file_defines_is_refused(tmp_path):
+    library = made_up_library(tmp_path, "")
+    with pytest.raises(TableError, match="section tt defines no subcircuit sky130_fd_pr__pfet_nokit"):
+        tables.library_lines(library, "tt", ["sky130_fd_pr__nfet_nokit", "sky130_fd_pr__pfet_nokit"])
+
+
+def test_a_missing_file_of_the_section_is_refused(tmp_path):
+    library = made_up_library(tmp_path, "")
+    library.write_text(SECTION.replace(".include fets.spice", ".include absent.spice\n.include fets.spice"))
+    with pytest.raises(TableError, match="absent.spice, which is missing"):
+        tables.library_lines(library, "tt", ["sky130_fd_pr__nfet_nokit"])
+
+
+def test_the_kits_short_library_reads_its_parameters_and_fet_models_only():
+    lines = tables.fet_library("sky130", "ss", ("pfet_01v8_lvt",)).splitlines()
+    assert lines[0] == ".param MC_MM_SWITCH=0"
+    assert lines[-1].endswith("continuous/models_fet.spice")
+    assert any(line.endswith("continuous/parameters_fet_ss.spice") for line in lines)
+    assert not any("models_bjt" in line or "corners/" in line for line in lines)
+
+
+@pytest.mark.parametrize("polarity, model", [("n", "nfet_01v8_lvt"), ("p", "pfet_01v8_lvt")])
+def test_the_short_library_sweeps_the_same_numbers_as_the_whole_section(tmp_path, polarity, model):
+    grid = dataclasses.replace(tables.grids(SMALL)["nfet_01v8_lvt"], device=model, model=model, polarity=polarity)
+    grid = dataclasses.replace(grid, lengths=tables.swept_lengths("sky130", "tt", grid))
+    short = tables.sweep_deck("sky130", grid, "tt", "tt", 27)
+    whole = short.replace(tables.fet_library("sky130", "tt", (model,)), spice.model_library("sky130", "tt"))
+    assert whole != short
+    found = {}
+    for name, deck in (("short", short), ("whole", whole)):
+        spice.run(deck, tmp_path / name, "sweep", rawfile="sweep.raw")
+        found[name] = tables.parse_sweep(tmp_path / name / "sweep.raw", grid)
+    for figure in tables.STORED:
+        assert np.array_equal(found["short"][figure], found["whole"][figure]), figure
+
+
+# RAWFILE OF A SWEEP
+# A made-up rawfile of the small grid in which every figure of every finger is a number that says where it
+# belongs, so that a figure read from the wrong finger, bias point or VSB shows.
+
+def made_up_sweep(grid, leave_out=(), changed=None):
+    vgs, vds = np.meshgrid(grid.vgs, grid.vds)
+    point = np.arange(vgs.size) * 1e-6
+    columns = {"v-sweep": vgs.ravel(), "g": vgs.ravel(), "d": vds.ravel()}
+    for index in range(len(grid.lengths)):
+        for step in range(len(grid.vsb)):
+            for number, figure in enumerate(tables.SAVED):
+                name = f"@m.{tables.instance(index, step)}.msky130_fd_pr__{grid.model}[{figure}]"
+                if figure in tables.BIAS_FREE:
+                    if step == 0:
+                        columns[name] = np.full(vgs.size, 7.0 + index)
+                else:
+                    columns[name] = 1000 * index + 100 * step + number + point
+    for name in leave_out:
+        del columns[name]
+    if changed:
+        columns[changed][5] += 1e-3
+    return columns
+
+
+def write_raw(path, columns):
+    header = "Title: made up\nPlotname: DC transfer characteristic\nFlags: real\n"
+    header += f"No. Variables: {len(columns)}\nNo. Points: {len(next(iter(columns.values())))}\nVariables:\n"
+    header += "".join(f"\t{number}\t{name}\tvoltage\n" for number, name in enumerate(columns))
+    path.write_bytes(header.encode() + b"Binary:\n" + np.column_stack(list(columns.values())).astype("<f8").tobytes())
+    return path
+
+
+def test_each_figure_comes_from_its_own_finger_and_cgbo_from_the_first_vsb(tmp_path):
+    grid = tables.grids(SMALL)["nfet_01v8_lvt"]
+    arrays = tables.parse_sweep(write_raw(tmp_path / "sweep.raw", made_up_sweep(grid)), grid)
+    point = (np.arange(len(grid.vds) * len(grid.vgs)) * 1e-6).reshape(len(grid.vds), len(grid.vgs))
+    number = {figure: tables.SAVED.index(figure) for figure in tables.SAVED}
+    for index in range(len(grid.lengths)):
+        for step in range(len(grid.vsb)):
+            def saved(figure):
+                return 1000 * index + 100 * step + number[figure] + point
+            assert arrays["gm"][index, step] == pytest.approx(saved("gm"), rel=1e-12)
+            assert arrays["gmb"][index, step] == pytest.approx(saved("gmbs"), rel=1e-12)
+            expected = saved("cgg") + saved("cgso") + saved("cgdo") + 7.0 + index
+            assert arrays["cgg"][index, step] == pytest.approx(expected, rel=1e-12)
+            assert arrays["csb"][index, step] == pytest.approx(-saved("csb") + saved("capbs"), rel=1e-12)
+
+
+def test_a_missing_vector_names_it(tmp_path):
+    grid = tables.grids(SMALL)["nfet_01v8_lvt"]
+    absent = "@m.x1_2.msky130_fd_pr__nfet_01v8_lvt[capbs]"
+    path = write_raw(tmp_path / "sweep.raw", made_up_sweep(grid, leave_out=[absent]))
+    with pytest.raises(TableError, match=re.escape(f"sweep.raw: no vector {absent}")):
+        tables.parse_sweep(path, grid)
+
+
+def test_a_cgbo_that_changes_with_bias_is_refused(tmp_path):
+    grid = tables.grids(SMALL)["nfet_01v8_lvt"]
+    path = write_raw(tmp_path / "sweep.raw", made_up_sweep(grid, changed="@m.x1_0.msky130_fd_pr__nfet_01v8_lvt[cgbo]"))
+    with pytest.raises(TableError, match="cgbo at L = 1 um changes with bias"):
+        tables.parse_sweep(path, grid)
+
+
+def test_the_largest_sweeps_go_first(tmp_path, monkeypatch):
+    started = []
+    monkeypatch.setattr(tables, "sweep", lambda kit, grid, corner, conditions, folder: started.append(
+        (grid.device, corner)))
+    tables.build(LIMITS, corner_names=["tt", "ss_hot_low"], folder=tmp_path, workers=1, rebuild=True,
+                 log=lambda line: None)
+    devices = ["nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt", "pfet_01v8_lvt_w4", "pfet_01v8_lvt_w2"]
+    assert started == [(device, corner) for device in devices for corner in ("tt", "ss_hot_low")]
