@@ -1,10 +1,13 @@
+import ctypes.util
 import hashlib
+import mmap
 import os
 import re
 import shutil
 import subprocess
 import threading
 from contextlib import contextmanager
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -128,13 +131,22 @@ def _listing(folder):
     return {path.name: path.stat().st_mtime_ns for path in folder.iterdir() if path.is_file()}
 
 
-def run(deck, folder, name="deck"):
-    """Write the deck into its own folder, run ngspice in batch mode and return what it printed."""
+@lru_cache(maxsize=None)
+def fast_allocator():
+    """jemalloc, where this machine has it, else None."""
+    return ctypes.util.find_library("jemalloc")
+
+
+def run(deck, folder, name="deck", rawfile=None, allocator=None):
+    """Write the deck into its own folder, run ngspice in batch mode and return what it printed.
+
+    With a rawfile, ngspice writes every saved vector to it point by point as the analysis runs.
+    An allocator is a shared library that ngspice is started with in place of the C library's malloc."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     lines = start_lines()
     cache = _cache
-    key = cache.key(deck, folder, name, lines) if cache else None
+    key = cache.key(deck, folder, f"{name} {rawfile}", lines) if cache else None
     if cache:
         with cache.lock:
             hit = cache.runs.get(key)
@@ -151,8 +163,15 @@ def run(deck, folder, name="deck"):
     path.write_text(deck)
     if shutil.which("ngspice") is None:
         raise SpiceError(f"{path}: ngspice is not installed")
+    command = ["ngspice", "-b"]
+    if rawfile is not None:
+        # A rawfile left by an earlier run must not pass for this one's
+        (folder / rawfile).unlink(missing_ok=True)
+        command += ["-r", str(rawfile)]
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, env=environment)
+    if allocator:
+        environment["LD_PRELOAD"] = " ".join(filter(None, [allocator, os.environ.get("LD_PRELOAD")]))
+    done = subprocess.run(command + [path.name], cwd=folder, capture_output=True, text=True, env=environment)
     text = done.stdout + done.stderr
     (folder / f"{name}.out").write_text(text)
     found = ERROR.search(text)
@@ -218,7 +237,9 @@ def read_raw(path):
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"{path}: the simulation wrote no rawfile")
-    data = path.read_bytes()
+    # Mapped, not read, because a table deck's rawfile holds several hundred megabytes
+    with path.open("rb") as file:
+        data = mmap.mmap(file.fileno(), 0, access=mmap.ACCESS_READ) if path.stat().st_size else b""
     marker = data.find(b"Binary:\n")
     if marker < 0:
         raise SpiceError(f"{path}: not a binary rawfile")
@@ -239,8 +260,12 @@ def read_raw(path):
         raise SpiceError(f"{path}: complex data; only real analyses are read")
     if len(names) != count:
         raise SpiceError(f"{path}: the header names {len(names)} vectors, not {count}")
-    body = np.frombuffer(data[marker + len(b"Binary:\n"):], dtype="<f8")
-    if body.size != count * points:
-        raise SpiceError(f"{path}: {body.size} numbers where {count} vectors of {points} points were expected")
+    start = marker + len(b"Binary:\n")
+    numbers, rest = divmod(len(data) - start, 8)
+    if rest:
+        raise SpiceError(f"{path}: the binary part ends inside a number")
+    if numbers != count * points:
+        raise SpiceError(f"{path}: {numbers} numbers where {count} vectors of {points} points were expected")
+    body = np.frombuffer(data, dtype="<f8", offset=start)
     names = [re.sub(r"^[iv]\((.*)\)$", r"\1", name) for name in names]
     return names, body.reshape(points, count)
