@@ -568,7 +568,7 @@ def sweep(kit, grid, corner, conditions, folder=FOLDER):
     run_folder = Path(folder) / "runs" / f"{grid.device}__{corner}"
     deck = sweep_deck(kit, grid, corner, process, temp)
     try:
-        # jemalloc halves the library load and trims every DC point; the rawfile is the same to the bit
+        # jemalloc makes every DC point cheaper; the rawfile is the same to the bit
         spice.run(deck, run_folder, "sweep", rawfile="sweep.raw", allocator=spice.fast_allocator())
         arrays = parse_sweep(run_folder / "sweep.raw", grid)
     except spice.SpiceError as error:

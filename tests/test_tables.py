@@ -556,3 +556,10 @@ def test_the_largest_sweeps_go_first(tmp_path, monkeypatch):
                  log=lambda line: None)
     devices = ["nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt", "pfet_01v8_lvt_w4", "pfet_01v8_lvt_w2"]
     assert started == [(device, corner) for device in devices for corner in ("tt", "ss_hot_low")]
+
+
+def test_a_table_of_the_format_before_is_refused(cached, tmp_path):
+    folder, path = copy_of(cached, tmp_path)
+    rewrite_meta(path, format=tables.FORMAT - 1)
+    with pytest.raises(TableError, match=f"written in format {tables.FORMAT - 1}, this tool reads {tables.FORMAT}"):
+        tables.load("nfet_01v8_lvt", "tt", LIMITS, folder, SMALL)

@@ -58,11 +58,19 @@ The lookup derives ID/W (uA/um), gm/ID, gm/gds, gmb/gm and fT = gm/(2 pi cgg) fr
 
 ## Sweep and cache
 
-One deck is written for each device and corner. It holds every length and VSB of the grid as its own finger, with a common gate and drain and one body source for each VSB, and a nested DC sweep of VGS inside VDS runs them all, so the model library is loaded once. The figures are saved from the instances (`@m.<instance>.msky130_fd_pr__<device>[cgg]`) and written as a binary rawfile, which the tool reads and checks against the grid. The nfet_01v8_lvt deck holds 144 fingers (24 lengths, 6 of them the lower ends of bins, at six VSB) over 7896 bias points.
+One deck is written for each device and corner. It holds every length and VSB of the grid as its own finger, with a common gate and drain and one body source for each VSB, and a nested DC sweep of VGS inside VDS runs them all, so the models are loaded once per table. The figures are saved from the instances (`@m.<instance>.msky130_fd_pr__<device>[cgg]`). ngspice runs the deck in batch mode and writes the saved vectors to a binary rawfile point by point as the sweep goes, so no copy of the sweep is kept in its memory. The tool reads the rawfile and checks it against the grid. The nfet_01v8_lvt deck holds 144 fingers (24 lengths, 6 of them the lower ends of bins, at six VSB) over 7896 bias points.
 
-The twenty-five runs go through a thread pool of at most as many workers as there are cores, one ngspice process with one thread each, in its own folder under build/tables/runs. A progress line with the wall time is printed as each table is finished.
+Three details keep a deck short.
 
-A table is cached as build/tables/sky130/DEVICE__CORNER.npz and is never committed. It carries a description of what it was made from: the table format, the kit, the device, the corner's process and temperature, a SHA-256 hash of every model file that the kit's library section reads (119 files at tt), the bin edges in L at the finger width, and a hash of the grid. `nanoquad tables` keeps a table whose description matches and sweeps again one that is missing, stale or garbled, saying why. `load` refuses such a table, and one made for another kit, with a message that names the file, and never sweeps.
+- The deck reads the kit's library section for the corner's process only as far as the file that defines the device's subcircuit. For sky130 these are the section's own parameters, parameters_fet, parameters_res, parameters_cap, models_global and models_fet. The bipolar, diode, resistor, capacitor and legacy models after them take nearly all of the time that ngspice needs to load the whole section (see Benchmark below). The tool reads every later file of the section, and the deck reads the whole section instead if one of them defines a parameter, function, model or subcircuit of the files before it again, or sets an option that they do not set.
+- The gate-bulk overlap cgbo does not change with bias, so only the first VSB finger of each length saves it and the fingers at the other VSB take its column. A sweep in which it changes at any bias point is refused.
+- ngspice is started with jemalloc (libjemalloc.so.2, found with `ctypes.util.find_library`) in place of the C library's malloc. The rawfile holds the same numbers to the bit, and each DC point costs less. Where the machine has no jemalloc the sweep runs with the C library's allocator.
+
+The twenty-five runs go through a thread pool of at most as many workers as there are cores, the runs with the most DC points first. Each is one ngspice process with one thread, in its own folder under build/tables/runs. A progress line with the wall time is printed as each table is finished. A deck that ngspice rejects fails with a message that names the deck, and no table is written for it.
+
+A table is cached as build/tables/sky130/DEVICE__CORNER.npz and is never committed. It carries a description of what it was made from: the table format (4), the kit, the device, the corner's process and temperature, a SHA-256 hash of every model file that the kit's library section reads (119 files at tt, including those that the deck leaves out), the bin edges in L at the finger width, and a hash of the grid. `nanoquad tables` keeps a table whose description matches and sweeps again one that is missing, stale or garbled, saying why. `load` refuses such a table, and one made for another kit, with a message that names the file, and never sweeps.
+
+The tables of format 4 are the same to the bit as those of format 3 (whole library section, every vector of every finger kept in ngspice's memory and written at the end). All 25 tables built at commit bb83f2f were compared point by point with those built at commit 602a3a6, both with `taskset -c 4,5 .venv/bin/python -m nanoquad.cli tables --rebuild --workers 2`, and no stored figure differed.
 
 ## Lookup
 
@@ -159,18 +167,45 @@ The gm_unit predicted from the tables against the gm_dc bench on the schematic n
 
 ## Benchmark
 
-benches/tables_benchmark.py sweeps the nfet_01v8_lvt table at tt in one deck and then the same grid with one ngspice process for each of its 60 (L, VSB) points, one after another, and compares the two. It then built all fifteen tables of that commit with two workers. One run, pinned to two cores of this machine while other work ran on the remaining cores, printed:
+The tables step took 215.3 s of wall time on two cores before this format and takes 106.0 s now.
+
+| run | commit | wall time of `taskset -c 4,5 .venv/bin/python -m nanoquad.cli tables --rebuild --workers 2` |
+|---|---|---|
+| format 3, other work on the remaining cores (load average 4.8) | 602a3a6 | 215.3 s |
+| format 3, little other work (load average 0.3) | 602a3a6 | 180.0 s |
+| format 4, right after the run above | bb83f2f | 106.0 s |
+
+benches/tables_benchmark.py first profiles the nfet_01v8_lvt table at tt. Each deck below is run twice with the C library's malloc and twice with jemalloc, and the least ngspice CPU time (user and system) counts. The first four decks are the table's own deck, its library alone and the deck without device vectors. The last is the deck of format 3. The benchmark then sweeps the same table in one deck and with one ngspice process for each of its 144 (L, VSB) points, one after another, and compares the two, and it builds all twenty-five tables with two workers. One run of `taskset -c 4,5 .venv/bin/python benches/tables_benchmark.py` at commit bb83f2f, with little other work on the remaining cores, printed:
+
+| deck | C library malloc | jemalloc |
+|---|---|---|
+| whole library section alone | 3.5 s | 2.1 s |
+| short library alone | 0.1 s | 0.1 s |
+| DC sweep without device vectors | 8.2 s | 7.5 s |
+| DC sweep with the vectors, rawfile written as it runs (format 4) | 13.5 s | 12.5 s |
+| whole section, every vector kept in memory and written at the end (format 3) | 19.2 s | 16.5 s |
 
 | measure | result |
 |---|---|
-| one deck, one ngspice run | 9.4 s |
-| 60 decks, one ngspice run each | 201.9 s |
-| ratio | 21.4 |
-| largest difference between the two, any figure | 1.2e-7 relative (one float32 step) |
-| fifteen tables, two workers | 53.5 s |
-| peak RSS of one ngspice run | 252 MiB |
-| peak RSS of the Python process | 285 MiB |
+| rawfile of the table | 132 MiB |
+| Python parse of the rawfile | 0.40 s |
+| npz write | 0.07 s |
+| one deck, one ngspice run | 13.1 s |
+| 144 decks, one ngspice run each | 31.2 s |
+| ratio | 2.4 |
+| largest difference between the two, any figure | 1.18e-7 relative (id, one float32 step) |
+| twenty-five tables, two workers | 104.1 s |
+| peak RSS of one ngspice run | 83 MiB |
+| peak RSS of the Python process | 812 MiB |
 
-The bins made the sweep longer, because the nfet_01v8_lvt deck went from 60 to 144 fingers and the others grew alike. One run of `nanoquad tables --rebuild --workers 2` on this machine built the twenty-five tables in 147.6 s before the change and in 283.2 s after it.
+A format 3 table of nfet_01v8_lvt therefore spent 3.5 s loading the library, 8.1 s in the DC sweep itself, 5.3 s saving the 16 device vectors at every point, and 2.3 s keeping them in memory and writing the rawfile at the end, with the C library's malloc. Format 4 keeps the sweep and the vectors and drops the rest. Python takes under half a second. The sweep is now the larger part and cannot be cut without changing a number, and the saving comes next. A perf profile of ngspice on the nfet_01v8_lvt deck written at commit 98a31c1 put 26% of its time in strcmp. ngspice looks each saved figure up by name in the BSIM4 list of instance parameters at every point, and cgso, cgdo and cgbo come last in that list. The Python peak includes the pages of the mapped rawfile of each of the two workers. The ngspice peak was sampled from /proc every 50 ms, because a child's `ru_maxrss` starts from its parent's peak.
 
-A per-point run takes about 3.4 s, nearly all of it the loading of the model library (a lone .op of one finger takes 3.7 s on this machine), which the one-deck sweep pays once. The ngspice peak was sampled from /proc every 50 ms, because a child's `ru_maxrss` starts from its parent's peak.
+These were tried on cores 4 and 5 and dropped. Each was run on the nfet_01v8_lvt deck at tt of format 3 unless another is named.
+
+- One deck for the entries of a corner that share a gate sweep (nfet_01v8_lvt through mirror sources and the three pfet_01v8_lvt widths, 378 fingers), written at commit 98a31c1 with the whole library and run with jemalloc. Each DC point of a finger costs more as a deck grows, about 12.0 us at 378 fingers against 11.0 to 11.3 us at 138 to 144, so the one deck saved only 0.9 s of the 38.7 s of three decks. With the short library, in decks of the work between commits 00ad406 and ba684f2, the three pfet widths took 19.5 s in one deck against 18.6 s in three.
+- `.option bypass=1`, which changed id by up to 0.9% (4.5e-5 even with reltol at 1e-6).
+- Looser tolerances (reltol 0.1, abstol 1 uA, vntol 10 mV), which left the Newton iterations at four per point. BSIM4 takes four at every point of a DC sweep, at a 1 mV step too, and a resistor network takes three.
+- KLU in place of Sparse 1.3, and one swept source that walks the grid back and forth through behavioural gate and drain sources so that no VDS step restarts from the junction guess. Neither saved time.
+- Saving other figures once. Only cgbo is constant. cgso changes by 1.1% across VGS and capbs by 1.9%, because the drop across the source resistance and the body network moves the inner nodes.
+
+The bins made the sweep longer at an earlier commit, because the nfet_01v8_lvt deck went from 60 to 144 fingers and the others grew alike. One run of `nanoquad tables --rebuild --workers 2` on this machine built the twenty-five tables in 147.6 s before that change and in 283.2 s after it.
