@@ -15,7 +15,7 @@ On a fresh machine, from the repository's root:
 | `make run` | sets up a Python venv, sweeps the device tables, sizes the packaged default specification (specs/vco.toml) with `nanoquad size`, renders the netlists, draws the layouts, runs `signoff run signoff/vco.toml`, compares the fresh extraction's wiring with the sizing's and reports the capacitance that Magic counts over each MIM's top plate (`nanoquad mim`) |
 | `make test` | sets up the venv, sweeps the device tables, sizes the default specification, renders the netlists, draws the layouts, runs `signoff run signoff/vco.toml` if build/signoff/vco holds no run newer than what it simulates, and runs the tests; the acceptance tests read the extracted benches from that run and simulate only the schematic netlists |
 
-`.ci/run` does both on a clean tree and prints signoff/pending, the list of every row, cell, fault and view that is not met or not built yet.
+`.ci/run` does both on a clean tree and prints signoff/pending, the list of every row, cell, fault and view that is not met or not built yet. doc/ci.md gives its steps, their simulations and their times on two cores.
 
 ## Required tools
 

@@ -112,4 +112,16 @@ The fast form of the acceptance test (tests/test_acceptance_fast.py) holds the t
 
 ## Benchmark
 
-benches/size_benchmark.py times `nanoquad size` with warm tables and two workers pinned to two cores. Three runs on this machine, at the commit that adds this note, took 38.4 s at best and 41.9 s at worst. The five excess-phase runs take about 10 s of it on two workers, measured alone. The rest is table lookups in Python: the tuning laws of the five corners and of each candidate ratio at tt, the density scans of ratios 8 and 9, and the unit count of 1 that is tried and refused.
+benches/size_benchmark.py times `nanoquad size` with warm tables and two workers pinned to two cores. The sizing step of the two-core CI run at commit c983f4d took 177 s (doc/ci.md), against 385 s in the two-core run at fb0ad7e that the repair issue quotes.
+
+A profile of `nanoquad size` with the sizing code of commit 602a3a6, on cores 0 and 1, with cProfile and every ngspice start logged, ran 450 s while other work loaded the machine. It started ngspice 158 times for 344 s of ngspice time, of which 60 were the layout's share, 56 the mismatch line, 15 the quadrature deck, 20 the excess phase and 7 the phase MIMs, and only 5 decks (the quadrature deck of the last coupling pass) were run twice with the same text and files. 233 s went to table lookups in Python, 128 s of them in the interpolator's call and its checks and 170 s under the solution of the pairs' common sources.
+
+| change | what it does |
+|---|---|
+| spline called directly | a lookup calls the interpolator's spline after the table's own bounds check, and checks one point as floats; a scalar lookup fell from 105 to 30 us on one core |
+| false position | each pair's common source is solved by false position with the Illinois halving in 16 steps in place of 48 bisections, within 2e-15 V of them at ss_hot_low |
+| one deck per corner and view | the layout's share alters the bias sources to each point's current inside one deck, 20 decks in place of 60 |
+| one mismatch deck | the groups' shifts are global parameters stepped with `alterparam` and `reset`, one deck in place of 56 |
+| deck cache | a deck run again with the same text, start lines and included files is read back with the files it wrote (nanoquad.spice.cached), 5 decks |
+
+After each change a run of `nanoquad size` on cores 0 and 1 wrote the same design/vco.sizing.toml and a build/predictions/vco.json equal byte for byte to that of 602a3a6. The last such run, before the deck cache found its hits, took 206 s while other work loaded the machine.
