@@ -32,7 +32,7 @@ Each run is a clean clone of main with an empty HOME, run as `.ci/run` pinned to
 | total | 2645 | 2582 | 756 |
 
 - fb0ad7e is the commit before this work, with 1084 tests passed and one listed miss, and its steps ran the tests before the build. The first column is the run that the repair issue quotes. The second ran while other work ran on the remaining cores, so its steps are a little slower than an idle machine's would be.
-- c983f4d passed 1140 tests with the same listed miss, and the signoff run ended SIGNOFF OPEN with every failing row on signoff/pending. It ran on cores 0 and 1 while one helper's table tests ran on two of the other six cores.
+- c983f4d passed 1140 tests with the same listed miss, and the signoff run ended SIGNOFF OPEN with every failing row on signoff/pending. It ran on cores 0 and 1 while table tests of another worktree ran on two of the other six cores.
 
 ## Where the time went
 
