@@ -76,6 +76,9 @@ def test_rawfile_written_by_ngspice_reads_back(tmp_path):
      + b"\0" * 16, "complex data"),
     (b"Title: x\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\tv(a)\tvoltage\nBinary:\n" + b"\0" * 16,
      "names 1 vectors, not 2"),
+    (b"", "not a binary rawfile"),
+    (b"Title: x\nNo. Variables: 1\nNo. Points: 2\nVariables:\n\t0\tv(a)\tvoltage\nBinary:\n" + b"\0" * 12,
+     "the binary part ends inside a number"),
 ])
 def test_garbled_rawfiles_fail(tmp_path, content, reason):
     path = tmp_path / "bad.raw"
@@ -164,18 +167,6 @@ def test_the_same_deck_and_include_in_another_folder_is_read_back(tmp_path, monk
             (tmp_path / folder / "lower.spice").write_text("r2 b 0 1k\n")
             spice.run(deck, tmp_path / folder, "divider")
     assert len(calls) == 1 and cache.hits == 1
-
-
-@pytest.mark.parametrize("content, reason", [
-    (b"", "not a binary rawfile"),
-    (b"Title: x\nNo. Variables: 1\nNo. Points: 2\nVariables:\n\t0\tv(a)\tvoltage\nBinary:\n" + b"\0" * 12,
-     "the binary part ends inside a number"),
-])
-def test_empty_or_cut_rawfiles_fail(tmp_path, content, reason):
-    path = tmp_path / "cut.raw"
-    path.write_bytes(content)
-    with pytest.raises(spice.SpiceError, match=f"cut.raw: {reason}"):
-        spice.read_raw(path)
 
 
 BATCH = """* divider in batch

@@ -73,7 +73,7 @@ def prepare(bench, corner, step_ps, klu):
     if klu:
         text = text.replace("\n.control\n", "\n.options klu\n.control\n", 1)
 
-    # signoff's start-up lines name /work/main as the source path; the copy reads only absolute includes
+    # signoff's start-up lines name the project's root as the source path; the copy reads only absolute includes
     lines = [line for line in (place / ".spiceinit").read_text().splitlines() if "sourcepath" not in line]
     (place / ".spiceinit").write_text("\n".join(lines + [line for line in spice.SPICEINIT if line not in lines]) + "\n")
     (place / f"{name}.sp").write_text(text)
