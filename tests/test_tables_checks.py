@@ -1,6 +1,8 @@
+import numpy as np
 import pytest
+from scipy.optimize import brentq
 
-from nanoquad import measure, probe, render, spice, tables, units
+from nanoquad import measure, probe, render, spec as specs, spice, tables, units, vco
 
 from test_gm_unit_bench import ROOT, bench
 from test_integrator_bench import header
@@ -102,3 +104,27 @@ def test_predicted_gm_rises_with_the_tail_current():
     assert low < high
     # Between weak inversion (gm in proportion to I) and square law (gm in proportion to its root)
     assert (8.0 / 5.0) ** 0.5 < high / low < 8.0 / 5.0
+
+
+def test_the_pairs_common_source_agrees_with_a_scalar_root_finder():
+    # Second method for the false-position solution: brentq on the same tail balance at each input
+    sizer = vco.Sizer(specs.load(), LIMITS)
+    sizing = render.load(ROOT / "design/vco.sizing.toml")
+    for corner in ("ss_hot_low", "ff_cold_high"):
+        cell = sizer.node(sizing, corner).cell
+        unit = cell.unit
+        level, gate = cell.bias(unit["tail_ua_40mhz"][corner])
+        difference = np.array([-0.16, -0.05, 0.0, 0.07, 0.16])
+        source, _, _ = cell._pair(level, gate, level + difference / 2, level - difference / 2)
+        for index, value in enumerate(difference):
+            big_gate, small_gate = level + value / 2, level - value / 2
+
+            def excess(common):
+                drain = level - common
+                return float(unit["ratio"] * unit["small_fingers"] * cell._input(big_gate - common, drain, common)
+                             + unit["small_fingers"] * cell._input(small_gate - common, drain, common)
+                             - unit["tail_fingers"] * cell._tail(gate, common))
+
+            top = min(level - units.LEAST_EDGE_V, cell.inputs.axes["vsb"][-1])
+            expected = brentq(excess, units.LEAST_EDGE_V, top, xtol=1e-14)
+            assert source[index] == pytest.approx(expected, abs=1e-12)
