@@ -20,7 +20,7 @@ Findings of the first review
    * - DR1
      - At ss, -40 C, 1.08 V the input VGS and body effect leave a common-mode window of 80 mV at 40 MHz and 45 mV at a 90 MHz IABC max.
      - high
-     - Tuning target 18 to 70 MHz at tt, input density capped at 1.5 uA/um at IABC max, tails and loads sized for saturation at IABC max, an isolated p-well if the window still falls below 50 mV. The tails' drain-source target rises from 0.165 V at -40 C to 0.20 V at 125 C, because the kit's vdsat of a wide nfet_01v8_lvt tail is near 0.1 V at 125 C however wide it is drawn, and one pair's source falls by about 40 mV at a swing extreme.
+     - Tuning target 18 to 70 MHz at tt, input density capped at 1.5 uA/um at IABC max, tails and loads sized for saturation at IABC max, an isolated p-well if the window still falls below 50 mV. ``nanoquad size`` sets the tails' drain-source target at each corner, highest at the hot corners, because the kit's vdsat of a wide nfet_01v8_lvt tail is near 0.1 V at 125 C however wide it is drawn, and one pair's source falls by about 40 mV at a swing extreme.
      - gm_op bench: least vds - vdsat of every gm_unit device at both swing extremes, at the 40 MHz and IABC-max tail currents, at least 50 mV at the five corners, *present*. int_op bench: the same for every device of the integrator, node_load's loads and common-mode amplifier included, *present*. The loads are sized for it at ss_cold_low and ss_hot_low (doc/integrator.md). Tune bench and crossings run, *to be built*.
    * - DR2
      - A ratio-4 doublet has 4 to 7% third-harmonic current at 300 mVpp and its describing-function gm is 10% low, which breaks THD and the frequency prediction.
@@ -153,11 +153,6 @@ Findings of the integrator work
      - high
      - int_ac and int_op load each output with the next integrator itself, extracted when the DUT is. The specification gains the next integrator's input wiring (input_ff) read from the extraction, the tool adds it to the extracted node, and ``make wiring`` holds it within 15%. The gm_unit's input tracks were parted (INP, INN, INN, INP, 1.5 um apart), which took INP to INN from 8.4 to 4.1 fF a unit. With the wiring and the phase MIMs counted, two units no longer reach 40 MHz with the tuning margin at ss_hot_low (43.3 MHz at IABC max), so the tool sizes three.
      - tests/test_acceptance.py holds the tool's extracted f_int within 3% of the loaded int_ac at tt, ss_cold_low and ss_hot_low (1.1 to 1.7% in the run of doc/integrator.md), *present*. The loop benches, *to be built*.
-   * - id
-     - failing case
-     - severity
-     - fix
-     - test or run, status
    * - I7.1
      - The benches' tail replica is one 0.5 um by 0.5 um finger, and under mismatch the unit's gm has a sigma of 6.8 uS on 48 uS (14%). By hand, that finger alone has a vth sigma of about 11 mV (5.46 mV um over 0.5 um), which moves its current by about 15% at a gm/ID near 14, so most of the spread is likely the replica's. A bias cell that mirrors IABC from one finger would move every gm by as much.
      - medium
@@ -168,6 +163,11 @@ Findings of the integrator work
      - medium
      - The sizing tool carries the units' mismatch into the THD and amplitude estimates, and a cell row on the unit's matching gets a limit from that budget.
      - build:row:gm_unit_tail_length on signoff/pending. The osc and quad benches, *to be built*.
+   * - I32.1
+     - Two extracted integrators in a loop, powered up with no preset of G, stayed dead, the common modes swapping between the rails (ff_cold_high, tt after a power-down).
+     - high
+     - The EN scheme must avoid or leave it.
+     - vco:spec:settle_us, *to be built*.
 
 Findings of the review of the sizing chain
 ------------------------------------------
