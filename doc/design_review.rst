@@ -25,7 +25,7 @@ Findings of the first review
    * - DR2
      - A ratio-4 doublet has 4 to 7% third-harmonic current at 300 mVpp and its describing-function gm is 10% low, which breaks THD and the frequency prediction.
      - high
-     - The doublet ratio is chosen from simulated DC transfer curves. ``nanoquad size`` chooses it with the least 40 MHz density from the table-predicted transfer at tt and ss_cold_low (doc/sizing.md), and takes ratio 8 at 0.71 uA/um at tt, which keeps HD3 below 0.4% over the corners' 40 MHz densities of 0.53 to 1.0 uA/um. The tool will solve amplitude and frequency together from Gm(A) and N(A).
+     - The doublet ratio is chosen from simulated DC transfer curves. ``nanoquad size`` chooses it with the least 40 MHz density from the table-predicted transfer at tt and ss_cold_low (doc/sizing.md), and takes ratio 8, whose extracted HD3 stays under half its row at every corner's 40 MHz density (doc/gm_unit.md). The tool will solve amplitude and frequency together from Gm(A) and N(A).
      - gm_dc bench: HD3 at 160 mV peak at most 1% and Gm(0.16 V)/gm at least 0.97 at the five corners, *present*. Sine-drive transient against the describing function, acceptance test, osc thd_pct, *to be built*.
    * - DR3
      - A fixed IREF makes E follow the xhrpoly sheet resistance, a 2:1 spread, and the amplitude spread reaches 3:1.

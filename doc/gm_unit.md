@@ -26,27 +26,27 @@ Every device is a row of identical 0.5 um fingers, so that each device of a grou
 | xc1 | | top s1 | bottom INP | | MIM, 2.7 x 2.7 |
 | xc2 | | top s2 | bottom INN | | MIM, 2.7 x 2.7 |
 
-The sizes live in design/vco.sizing.toml, which both the netlist template and the layout generator read. The ratio and the 40 MHz density come from benches/sweeps/gm_unit_sweep.md. Ratio 7 left HD3 at 0.88% and Gm(160 mV)/gm at 0.972 at two corners on the schematic, while ratio 8 keeps both well inside their rows over the 40 MHz densities of the five corners (0.54 to 1.04 uA/um). The cost is about 7% less gm for the same current.
+The sizes live in design/vco.sizing.toml, which both the netlist template and the layout generator read. `nanoquad size` chooses the ratio and the 40 MHz density from the table-predicted transfer (doc/sizing.md, steps 2 and 4), and benches/sweeps/gm_unit_sweep.md holds the schematic sweep of both. On the schematic of the hand sizing that the tool replaced, ratio 7 left HD3 at 0.88% and Gm(160 mV)/gm at 0.972 at two corners. Ratio 8 keeps both inside their rows at the sized 40 MHz densities of 0.60 to 1.09 uA/um (Results). The cost is about 7% less gm for the same current.
 
 ## Bias and the benches
 
 The benches hold the unit as the loop will. The input and output common-mode level is set by a replica input finger at the pair's current density whose source sits at the tails' drain-source target, which is what node_load's reference is to do. The tail gate comes from one tail finger at the tail's density with its drain servoed to the same target, so the tails carry their current without the drain-voltage error of a plain diode mirror.
 
-The target is not one number. At a swing extreme the common source of one pair falls by about 40 mV, and the kit's vdsat of a wide nfet_01v8_lvt tail grows from about 60 mV at -40 C to 95 mV at 125 C at the IABC-max current. The target is therefore 0.165 V at the cold corners, 0.18 V at tt and 0.20 V at the hot corners. The hot corners also have the lowest thresholds, so the higher level there costs no common-mode window.
+The target is not one number. At a swing extreme the common source of one pair falls by about 40 mV, and the kit's vdsat of a wide nfet_01v8_lvt tail grows from about 60 mV at -40 C to 95 mV at 125 C at the IABC-max current. `nanoquad size` therefore sets the target at each corner from that vdsat, that fall and the headroom margin ([gm_unit.tail_vds_v] in design/vco.sizing.toml, doc/sizing.md step 1). The hot corners also have the lowest thresholds, so the higher level there costs no common-mode window.
 
-The 40 MHz tail current at each corner is the current that gives the typical corner's gm times the corner's capacitance factor. The IABC-max current is 12 uA a pair at every corner, 1.33 uA/um.
+The 40 MHz tail current at each corner is the one at which the integrator reaches 40 MHz on that corner's extracted node ([gm_unit.tail_ua_40mhz], doc/sizing.md step 6). The IABC-max current is 12 uA a pair at every corner, 1.33 uA/um.
 
 ## Results
 
-The run below is `.ci/run` on a clean clone of commit 6807da3, restricted to two cores, 2026-12-24. The figures are from the extracted layout.
+The figures below are the gm_dc and gm_op benches of `signoff run signoff/vco.toml` in `.ci/run` on a clean clone of commit 3dc386d, restricted to two cores, 2026-12-25, on the extracted layout of the sizing in design/vco.sizing.toml.
 
 | corner | gm (uS) | Gm(160 mV)/gm | HD3 at 160 mV (%) | headroom at 40 MHz (mV) | headroom at IABC max (mV) |
 |---|---|---|---|---|---|
-| tt | 47.1 | 1.016 | 0.31 | 84.0 | 67.9 |
-| ss_cold_low | 51.1 | 1.018 | 0.14 | 85.1 | 68.0 |
-| ss_hot_low | 51.1 | 0.985 | 0.36 | 70.5 | 62.7 |
-| ff_cold_high | 43.5 | 1.048 | 0.15 | 95.2 | 72.8 |
-| ff_hot_low | 43.3 | 1.015 | 0.36 | 83.1 | 67.3 |
+| tt | 49.5 | 1.012 | 0.23 | 77.4 | 62.9 |
+| ss_cold_low | 52.5 | 1.016 | 0.11 | 79.2 | 63.0 |
+| ss_hot_low | 52.6 | 0.984 | 0.41 | 69.2 | 62.7 |
+| ff_cold_high | 47.0 | 1.042 | 0.15 | 83.2 | 62.8 |
+| ff_hot_low | 47.3 | 1.008 | 0.20 | 75.1 | 62.4 |
 
 Headroom is the least of |vds| - |vdsat| over every device at the four combinations of a +/-160 mV input and a +/-160 mV output. In every case the least margin was a tail finger. Gm(A)/gm above 1 means that the doublet is slightly expansive at 160 mV, which the tool's describing-function solution will carry into the amplitude and frequency.
 
