@@ -32,7 +32,7 @@ The sizes live in design/vco.sizing.toml, which both the netlist template and th
 
 The benches hold the unit as the loop will. The input and output common-mode level is set by a replica input finger at the pair's current density whose source sits at the tails' drain-source target, which is what node_load's reference is to do. The tail gate comes from one tail finger at the tail's density with its drain servoed to the same target, so the tails carry their current without the drain-voltage error of a plain diode mirror.
 
-The target is not one number. At a swing extreme the common source of one pair falls by about 40 mV, and the kit's vdsat of a wide nfet_01v8_lvt tail grows from about 60 mV at -40 C to 95 mV at 125 C at the IABC-max current. `nanoquad size` therefore sets the target at each corner from that vdsat, that fall and the headroom margin ([gm_unit.tail_vds_v] in design/vco.sizing.toml, doc/sizing.md step 1). The hot corners also have the lowest thresholds, so the higher level there costs no common-mode window.
+The target is not one number. At a swing extreme the common source of one pair falls by about 40 mV, and the kit's vdsat of a wide nfet_01v8_lvt tail grows from about 60 mV at -40 C to 95 mV at 125 C at the IABC-max current. `nanoquad size` therefore sets the target at each corner to that vdsat plus that fall, the headroom margin and its guard, rounded up to 5 mV ([gm_unit.tail_vds_v] in design/vco.sizing.toml, doc/sizing.md step 1). The hot corners also have the lowest thresholds, so the higher level there costs no common-mode window.
 
 The 40 MHz tail current at each corner is the one at which the integrator reaches 40 MHz on that corner's extracted node ([gm_unit.tail_ua_40mhz], doc/sizing.md step 6). The IABC-max current is 12 uA a pair at every corner, 1.33 uA/um.
 
